@@ -1,0 +1,164 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. They worked concrete cases through it and reported faults that they
+could show. A second review of the plan added three cases. The change of core topology and
+enable scheme (see the design notes) was then given to one more reviewer, with the requirements,
+the plan and the change.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - At ss, 1.08 V and -40 C the DC stack V_GS,n + V_SG,p of a DC cross-coupled
+       complementary core is above the supply, so the tail sits in triode and the core does
+       not start.
+     - high
+     - Confirmed by the ``headroom`` bench (1218 mV at 1 mA). The PMOS pair is cross-coupled
+       through cap_cmim with its gates biased to VSS, the NMOS pair is 0.3 um long, and the
+       NMOS pair alone sets the common mode.
+     - ``headroom`` bench, recorded in the design notes. ``main`` prints ``tail_vsd_mv`` and
+       ``tail_ratio`` at every corner, and the project's row tail_headroom holds the tail's
+       voltage to 100 mV. Rows startup and amplitude at the slow corner.
+   * - R2
+     - The EN step on the tail's drain couples through C_gd into the filtered gate and cuts the
+       tail current for about 1 us, while a bench that takes the final amplitude at the end of
+       a short record reads a fast start-up.
+     - high
+     - The tail's drain never moves between EN states: EN switches the core's foot and a
+       replica's foot, and the replica holds TAIL at the core's voltage. The filter capacitor
+       is 10 pF.
+     - ``startup`` takes its final amplitude from a reference run with EN high from the
+       operating point, and prints ``tail_step_mv``.
+   * - R3
+     - The 1.4 pF row had 16 to 20 fF of margin at the slow corner, and a two-point fit reads
+       C_fixed 13 to 29 fF low because the coil's series R gives 1/w^2 = LC + R^2 C^2.
+     - medium
+     - ``tuning`` fits each point exactly with the coil's L and R at the corner's temperature,
+       and takes the largest.
+     - ``tuning`` bench (``c_fixed_pf``), row fixed_capacitance. The fit is tested in
+       ``tests/test_waves.py``.
+   * - R4
+     - At ss and -40 C a self-biased inverter at L = 0.13 um sits in weak inversion and the
+       buffer loses its gain at 2.4 GHz.
+     - medium
+     - The buffer's first stage is sized for the slow corner (see the buffer schematic).
+     - ``bufloop`` bench at every corner (``pm_deg``, row buffer_stability, and
+       ``min_amp_mv``). Row function_typ and the division rows.
+   * - R5
+     - DONE of the planned counter depended on clk_div, so a stopped oscillator or
+       n_cycles = 0 left it low, and a reset with clk_div stopped left flops unknown.
+     - medium
+     - The counter's plan was changed to a free-running Gray counter in clk_div, synchronised
+       into clk_ref.
+     - Not built yet. Listed in ``signoff/pending`` (rows counter_bench, counter_reset).
+   * - R6
+     - Off array switches biased at VDD follow the tank to 1.66 to 1.88 V against a gate at
+       0 V, above the kit's 1.65 V gate limit.
+     - medium
+     - Each off switch node is biased from its own tank node through 5 kohm rppd and a small
+       NMOS that conducts only while the bit is off, so it sits near the tank's common mode.
+     - ``main`` prints ``vstress_max_v`` over core, tail and array devices, held to 1.65 V by
+       the project's row device_stress. ``array_stress`` drives the array alone with 0.9 V.
+   * - R7
+     - The plan's amplitude figure put the core in the voltage-limited regime.
+     - low
+     - Core current 2 mA.
+     - ``main`` prints ``amp_mv``. Row pushing.
+   * - R8
+     - function_mismatch's corner was implicit.
+     - low
+     - The locked row names its corner and reason.
+     - ``signoff validate`` of the limits file.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - No row showed that the prescaler divides by 16 at the top of the sensor range, since
+       tuning and pushing could take their frequency from the tank's zero crossings.
+     - medium
+     - Every whole-circuit bench takes its frequency from CLKDIV and prints ``div_err_pct``,
+       the worst settled divided period against 16 tank periods of the same span.
+     - The project's rows division_tuning (each sensor value from 0.8 to 1.2 pF) and
+       division_pushing, at every corner.
+   * - S2
+     - The AC-coupled NMOS fallback puts two current sources in series, so nothing sets the
+       tank's DC level.
+     - medium
+     - Not taken. The PMOS pair is the AC-coupled one, and the DC cross-coupled NMOS pair sets
+       the common mode, with the tail as the only current source.
+     - ``main`` (``tail_vsd_mv``, ``tail_ratio``) at every corner and in the 8 mismatch samples
+       of function_mismatch.
+   * - S3
+     - Rows required on extracted transistors can be judged on schematics without wiring.
+     - medium
+     - Once a cell has its layout key, signoff simulates its extracted netlist in every bench
+       that holds it, and fails when the layout or extraction is missing. Until then the rows
+       stand on schematics with the kit's estimated wire loads, and signoff's report says so
+       for each row.
+     - Layout is not built yet. Listed in ``signoff/pending``.
+
+Review of the changed core and enable
+-------------------------------------
+
+The reviewer simulated the changed core with its full enable path, the kit's MOS models, an ideal
+coil with R(T) and the array's capacitance as plain cap_cmim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - At ff, 1.32 V and 85 C, with 1.2 pF and full code, the core's differential peak was
+       174 mV and the 90% point came 151 ns after EN. With the PMOS gates at 0 V, the PMOS pair
+       keeps only V_SG,p - V_GS,n (about 0.15 V) across it and sits at the edge of triode, so
+       the core's conductance (-5.1 mS) barely beats the tank's loss (4.7 mS).
+     - high
+     - Core current raised from 2 to 3 mA (mirror 1:30), NMOS pair widened to 120 um, and the
+       PMOS gates biased at VB (about 80 mV from a quarter mirror unit into 3.2 kohm) instead of
+       VSS. A sweep of the core alone at 1.2 pF plus full code gave 502 mV at the fast corner
+       and kept the tail in saturation at the slow one (2.85 of 3 mA).
+     - ``startup`` at every corner (rows startup and amplitude).
+   * - C2
+     - The tail's C_gd is about 131 fF, so a 10 pF filter is only 76 times it.
+     - low
+     - The wider tail (480 um) has about 0.2 pF, and the filter is now 50 kohm and 20 pF.
+     - ``startup`` prints ``tail_step_mv``.
+   * - C3
+     - Under kind models a cell's netlist is chosen by its configuration key, so a drawn cell
+       is judged extracted only once that key says so.
+     - medium
+     - Each drawn cell gets its layout key and a configuration of kind analog of its own. Until
+       then every row that the specification requires on extracted transistors stands in
+       ``signoff/pending``.
+     - Layout is not built yet. Listed in ``signoff/pending``.
+
+The reviewer also found these parts sound: tail headroom at the slow corner, the replica's match
+to the core (3 mV), the EN-low state, gate stress, the coupling ratio (0.87), freedom from
+latching and squegging, start-up from a symmetric state, pushing of the core alone, the gm cell's
+share of the fixed capacitance (0.28 pF) and the separate digital supply.

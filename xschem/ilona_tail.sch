@@ -1,0 +1,121 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {MIRROR AND FILTER} -40 -330 0 0 0.4 0.4 {}
+T {REPLICA STACK} 400 -10 0 0 0.4 0.4 {}
+T {FOOT SWITCHES} 400 330 0 0 0.4 0.4 {}
+T {PMOS PAIR BIAS} 800 -10 0 0 0.4 0.4 {}
+T {quarter unit: 25 uA} 880 40 0 0 0.2 0.2 {}
+T {3.2k: VB near 80 mV, adds V_SD to the
+core PMOS pair at the fast corner} 880 200 0 0 0.2 0.2 {}
+T {2p: holds VB quiet against the gate resistors} 1000 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MB l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l60 lab=VDD}
+C {lab_pin.sym} 780 100 0 0 {name=l61 lab=TG}
+C {lab_pin.sym} 820 130 0 0 {name=l62 lab=VB}
+C {lab_pin.sym} 820 100 0 0 {name=l63 lab=VDD}
+C {sg13g2_pr/rppd.sym} 820 250 0 0 {name=RVB w=1e-6 l=12.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 820 220 0 0 {name=l64 lab=VB}
+C {lab_pin.sym} 820 280 0 0 {name=l65 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 950 250 0 0 {name=CVB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 950 220 0 0 {name=l66 lab=VB}
+C {lab_pin.sym} 950 280 0 0 {name=l67 lab=VSS}
+T {ENABLE BUFFERS} -40 200 0 0 0.4 0.4 {}
+T {unit 16u/0.5u at 100 uA} 40 -290 0 0 0.2 0.2 {}
+T {50k: with 20p, tau 1 us, corner 160 kHz} 170 -290 0 0 0.2 0.2 {}
+T {20p to VDD: about 100 x C_gd of the tail (near 0.2 pF),
+so a step on TAIL moves the gate little} 170 -140 0 0 0.2 0.2 {}
+T {30 units, 120 fingers: 3 mA
+L=0.5u for output resistance, in
+saturation down to V_SD near 0.25 V} 480 -290 0 0 0.2 0.2 {}
+T {2p: shorts the 2f0 ripple on TAIL} 620 -140 0 0 0.2 0.2 {}
+T {twice the core PMOS, gate at VB as in the core
+so TAIL holds the same V_SG while EN is low} 480 40 0 0 0.2 0.2 {}
+T {twice the core NMOS, diode: same density} 480 230 0 0 0.2 0.2 {}
+T {150u/0.13u, gate at VDD when on: about 7 ohm,
+20 mV at 3 mA} 480 440 0 0 0.2 0.2 {}
+T {12u/6u: drives about 0.2 pF of switch gate
+in about 100 ps} -40 460 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=IBIAS}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=EN}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=TAIL}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=FOOT}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=VB}
+C {iopin.sym} -400 -220 0 0 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MD l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=IBIAS}
+C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/rppd.sym} 150 -200 0 0 {name=RF w=0.5e-6 l=97.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 -230 0 0 {name=l5 lab=IBIAS}
+C {lab_pin.sym} 150 -170 0 0 {name=l6 lab=TG}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CF model=cap_cmim w=115.4e-6 l=115.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -230 0 0 {name=l7 lab=TG}
+C {lab_pin.sym} 300 -170 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 -200 0 0 {name=MT l=0.5u w=480u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 -230 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 430 -200 0 0 {name=l10 lab=TG}
+C {lab_pin.sym} 470 -170 0 0 {name=l11 lab=TAIL}
+C {lab_pin.sym} 470 -200 0 0 {name=l12 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CT model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -230 0 0 {name=l13 lab=TAIL}
+C {lab_pin.sym} 600 -170 0 0 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=MRP l=0.13u w=160u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 380 100 0 0 {name=l16 lab=VB}
+C {lab_pin.sym} 420 130 0 0 {name=l17 lab=REP}
+C {lab_pin.sym} 420 100 0 0 {name=l18 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MRN l=0.3u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 220 0 0 {name=l19 lab=REP}
+C {lab_pin.sym} 380 250 0 0 {name=l20 lab=REP}
+C {lab_pin.sym} 420 280 0 0 {name=l21 lab=RFOOT}
+C {lab_pin.sym} 420 250 0 0 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MSR l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l23 lab=RFOOT}
+C {lab_pin.sym} 380 400 0 0 {name=l24 lab=ENB}
+C {lab_pin.sym} 420 430 0 0 {name=l25 lab=VSS}
+C {lab_pin.sym} 420 400 0 0 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 400 0 0 {name=MSC l=0.13u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 670 370 0 0 {name=l27 lab=FOOT}
+C {lab_pin.sym} 630 400 0 0 {name=l28 lab=ENI}
+C {lab_pin.sym} 670 430 0 0 {name=l29 lab=VSS}
+C {lab_pin.sym} 670 400 0 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MI1P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} -20 300 0 0 {name=l32 lab=EN}
+C {lab_pin.sym} 20 330 0 0 {name=l33 lab=ENB}
+C {lab_pin.sym} 20 300 0 0 {name=l34 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MI1N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l35 lab=ENB}
+C {lab_pin.sym} -20 400 0 0 {name=l36 lab=EN}
+C {lab_pin.sym} 20 430 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 20 400 0 0 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MI2P l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 270 0 0 {name=l39 lab=VDD}
+C {lab_pin.sym} 180 300 0 0 {name=l40 lab=ENB}
+C {lab_pin.sym} 220 330 0 0 {name=l41 lab=ENI}
+C {lab_pin.sym} 220 300 0 0 {name=l42 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MI2N l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l43 lab=ENI}
+C {lab_pin.sym} 180 400 0 0 {name=l44 lab=ENB}
+C {lab_pin.sym} 220 430 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 220 400 0 0 {name=l46 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 750 -200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 750 -230 0 0 {name=l47 lab=TAIL}
+C {lab_pin.sym} 750 -170 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 850 -200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 850 -230 0 0 {name=l49 lab=FOOT}
+C {lab_pin.sym} 850 -170 0 0 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 950 -200 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 950 -230 0 0 {name=l51 lab=ENB}
+C {lab_pin.sym} 950 -170 0 0 {name=l52 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1050 -200 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1050 -230 0 0 {name=l53 lab=ENI}
+C {lab_pin.sym} 1050 -170 0 0 {name=l54 lab=VSS}
+T {TAIL to the core, about 100 um of Metal4
+FOOT and enable lines about 30 um each} 750 -120 0 0 0.2 0.2 {}
