@@ -20,14 +20,14 @@ op
 let cold_c = v(cold)
 let hot_c = v(hot)
 setplot const
-let cold = op1.cold_c
-let hot = op1.hot_c
+let temp_cold = op1.cold_c
+let temp_hot = op1.hot_c
 reset
-option temp = $&cold
+option temp = $&const.temp_cold
 tran 2p 90n 0 5p
 wrdata drift_cold v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 reset
-option temp = $&hot
+option temp = $&const.temp_hot
 tran 2p 90n 0 5p
 wrdata drift_hot v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 .endc

@@ -37,6 +37,24 @@ three corners (``psd_ac_mv``). We did not take the plan's fallback of an AC-coup
 biased from a diode, because it puts the tail in series with a second current source and leaves
 the tank's DC level to their mismatch.
 
+After the review of this change, the core current went from 2 to 3 mA, the NMOS pair from 80 to
+120 um, and the PMOS gates from VSS to VB, about 80 mV from a quarter mirror unit into 3.2 kohm.
+At the fast corner the PMOS pair otherwise kept only 0.15 V across it, sat at the edge of triode
+and left the core at -5.1 mS against 4.7 mS of tank loss. A sweep of the core alone (ideal current
+reference, real tail device, the coil with its R(T), 2.6 pF across the tank) gave these
+differential peak amplitudes at 1.2 pF plus full code:
+
+=====================================  ========  ========  ========
+Core                                   tt (mV)   ss (mV)   ff (mV)
+=====================================  ========  ========  ========
+2 mA, NMOS 80 um, gates at VSS         424       667       5 (no start)
+3 mA, NMOS 120 um, gates at VSS        610       798       422
+3 mA, NMOS 120 um, gates at 80 mV      675       847       502
+=====================================  ========  ========  ========
+
+The last line costs the slow corner a little tail headroom (2.85 of 3 mA reach the core), which we
+accept for the fast corner's margin.
+
 Enable
 ------
 
@@ -46,3 +64,34 @@ slow corner. We switch the feet instead. The core's NMOS sources meet at FOOT, a
 (gate at VDD when on) ties FOOT to VSS while EN is high. A replica stack hangs from TAIL with its
 own foot switch, on while EN is low. The replica is twice the core's PMOS and NMOS, so it runs at the
 core's current density, and TAIL holds the same voltage in both states.
+
+Failures met
+------------
+
+- The operating point failed at -40 C with gmin and source stepping. The stacked inner nodes of the
+  TSPC stages are isolated by off devices whose leakage falls below the solver's tolerance when
+  cold. Each stage got a weak keeper on QB (0.15/1 um), and every simulation runs with
+  ``rshunt=1e12``. Its 1 pS per node is far below any junction's leakage.
+- The drift bench ran both of its runs at 27 C. ``reset`` reads the deck's ``.temp`` again, so
+  ``option temp`` must come after it.
+- Sources that carry a corner's parameter into ``.control`` (sensor step, temperatures) read as
+  empty. The deck's ``.save`` list left them out, and they are now saved.
+- The drift bench's hot run still ran at the corner's own temperature, because ``$&hot`` found the
+  saved node ``hot`` of the previous transient before the constant of that name. The constants
+  now have names of their own and are read as ``$&const.temp_hot``.
+- A final amplitude taken at the end of the enabled run itself would hide a slow tail recovery, so
+  ``startup`` takes it from a reference run with EN high from the operating point.
+- The buffer's least dividing amplitude was 200 mV with an L = 0.13 um second inverter, because of
+  a 50 mV offset between the two trip points. The second inverter is now a quarter copy of the
+  first (L = 0.2 um), and the figure is 80 mV at typical.
+- At the slow corner the buffer's first stage runs at about 23 uA and the chain divides only from
+  600 mV of tank amplitude (``bufloop``). The tank swings well above that there, but the margin is
+  thin, and a current-biased first stage is the next step.
+- Array bits had a Q of 43 at typical and 31.5 at the slow corner with 12 um switches. They are now
+  14 um per LSB (Q 51 and 36.5), and the off-state capacitance rose from 53 to 59 fF.
+- The binary weights came out uneven (bit 3 at 8.2 LSB), because the bias path and wiring do not
+  scale with the bit. The capacitor sides are trimmed per bit, and every step now lies between
+  22.4 and 22.7 fF at typical.
+- A shared common-mode node for the off switches drooped as bits turned on. Each switch node is now
+  biased from its own tank node through 5 kohm and a small NMOS that conducts only while the bit
+  is off.

@@ -277,7 +277,8 @@ def run(arguments):
         steps = len(records) - 1
         sensors = [first + (last - first) * index / steps for index in range(len(records))]
         figures = tuning([one["f_ghz"] * 1e9 for one in settled], sensors, arguments.temp[0])
-        return {**figures, **errors}
+        points = {f"f_{round(sensor * 1e15)}ff_ghz": one["f_ghz"] for sensor, one in zip(sensors, settled)}
+        return {**points, **figures, **errors}
 
     if arguments.kind == "pushing":
         if len(records) != 3:

@@ -215,3 +215,21 @@ def test_command_line_reports_a_missing_record(tmp_path, capsys):
     code = waves.main(["main", str(tmp_path / "absent.txt"), "--supply", "1.2"])
     assert code == 2
     assert "no such record" in capsys.readouterr().err
+
+
+def test_tuning_command_prints_each_point_and_fails_without_a_range(tmp_path, capsys):
+    paths = []
+    for index, frequency in enumerate([2.62e9, 2.57e9, 2.52e9]):
+        time, tank = sine(frequency, 40e-9, amplitude=0.6)
+        divided = square(16 / frequency, time)
+        path = tmp_path / f"tuning_{index}"
+        write(path, ["time", "v(tankp)", "v(tankn)", "v(clkdiv)"], [time, tank, [0.0] * len(time), divided])
+        paths.append(str(path))
+    arguments = ["tuning", *paths, "--supply", "1.2", "--settle", "5e-9", "--temp", "27"]
+    assert waves.main(arguments + ["--sensor-range", "0.8e-12", "1.2e-12"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f_800ff_ghz"]) == pytest.approx(2.62, rel=1e-3)
+    assert float(printed["f_1000ff_ghz"]) == pytest.approx(2.57, rel=1e-3)
+    assert float(printed["f_1200ff_ghz"]) == pytest.approx(2.52, rel=1e-3)
+    assert float(printed["step_min_mhz"]) == pytest.approx(50, rel=0.05)
+    assert waves.main(arguments) == 2
