@@ -40,9 +40,9 @@ the tank's DC level to their mismatch.
 After the review of this change, the core current went from 2 to 3 mA, the NMOS pair from 80 to
 120 um, and the PMOS gates from VSS to VB, about 80 mV from a quarter mirror unit into 3.2 kohm.
 At the fast corner the PMOS pair otherwise kept only 0.15 V across it, sat at the edge of triode
-and left the core at -5.1 mS against 4.7 mS of tank loss. A sweep of the core alone (ideal current
-reference, real tail device, the coil with its R(T), 2.6 pF across the tank) gave these
-differential peak amplitudes at 1.2 pF plus full code:
+and left the core at -5.1 mS against 4.7 mS of tank loss. A scratch sweep of the core alone, run
+outside the project and not kept (ideal current reference, real tail device, the coil with its
+R(T), 2.6 pF across the tank), gave these differential peak amplitudes at 1.2 pF plus full code:
 
 =====================================  ========  ========  ========
 Core                                   tt (mV)   ss (mV)   ff (mV)
@@ -83,15 +83,20 @@ Failures met
   ``startup`` takes it from a reference run with EN high from the operating point.
 - The buffer's least dividing amplitude was 200 mV with an L = 0.13 um second inverter, because of
   a 50 mV offset between the two trip points. The second inverter is now a quarter copy of the
-  first (L = 0.2 um), and the figure is 80 mV at typical.
+  first (L = 0.2 um), and ``bufloop`` gives 80 mV at typical.
+- In one of the eight mismatch samples at typical (sample 2 of ``main``), Newton, gmin and source
+  stepping all failed and the operating point came from ngspice's transient fallback. The figures
+  of that sample agree with the others, but a divider node may start unsettled. This stays open:
+  the prescaler's stacked nodes are the first suspects, as at -40 C.
 - At the slow corner the buffer's first stage runs at about 23 uA and the chain divides only from
   600 mV of tank amplitude (``bufloop``). The tank swings well above that there, but the margin is
   thin, and a current-biased first stage is the next step.
 - Array bits had a Q of 43 at typical and 31.5 at the slow corner with 12 um switches. They are now
-  14 um per LSB (Q 51 and 36.5), and the off-state capacitance rose from 53 to 59 fF.
+  14 um per LSB (Q 51 and 36.5 in the ``array`` bench), and the off-state capacitance rose from
+  53 to 59 fF.
 - The binary weights came out uneven (bit 3 at 8.2 LSB), because the bias path and wiring do not
   scale with the bit. The capacitor sides are trimmed per bit, and every step now lies between
-  22.4 and 22.7 fF at typical.
+  22.4 and 22.7 fF at typical (``array`` bench).
 - A shared common-mode node for the off switches drooped as bits turned on. Each switch node is now
   biased from its own tank node through 5 kohm and a small NMOS that conducts only while the bit
   is off.

@@ -43,10 +43,40 @@ resolved.
 
 ## Results
 
-The table is signoff's `spec/table.md` of the run named in each row. Figures come from the
-schematics with the kit's estimated wire loads; no cell is drawn yet.
+Every figure below comes from one run: `.ci/run` (`signoff run signoff/ilona.toml`) in a fresh
+clone of commit d56c94b, and the table is that run's `spec/table.md`. The figures come from the
+schematics with the kit's estimated wire loads, since no cell is drawn yet. Each row gives its
+worst figure over the three corners (typ 1.20 V 27 C, slow ss 1.08 V -40 C, fast ff 1.32 V 85 C)
+and the corner or sample where it lies. Rows marked "not measured" have no bench yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency at the divided output times 16, sensor 1.0 pF, offset code 0, whole circuit | at least 2.33, at most 2.53 | 2.5077 | GHz | typ_1p20V_27C | 2.5077 | 2.5077 | met on the schematic |
+| Frequency at the divided output times 16, sensor 1.0 pF, at the offset code that the trim search picks | at least 2.33, at most 2.53 |  | GHz |  |  |  | not measured |
+| As function_typ, in each of 8 fixed-seed mismatch samples: the buffer and prescaler still divide by 16 | at least 2.33, at most 2.53 | 2.5086 | GHz | typ_1p20V_27C sample 8 | 2.5063 | 2.5086 | met on the schematic |
+| The counter, co-simulated with the transistor circuit, against the divided edges of the same run | at most 1 |  | counts |  |  |  | not measured |
+| Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code | at most 150 | 33.955 | ns | fast_1p32V_85C | 30.2 | 33.955 | met on the schematic |
+| Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting) | at least 300 | 522.02 | mV | fast_1p32V_85C | 522.02 | 835.67 | met on the schematic |
+| Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two | at least 8 | 8.554 | % | slow_1p08V_m40C | 8.554 | 9.1525 | met on the schematic |
+| Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic) | at least 0 | 48.061 | MHz | slow_1p08V_m40C | 48.061 | 52.723 | met on the schematic |
+| Fixed differential tank capacitance at code 0, devices and wiring, from the two-point fit of f(0.8p) and f(1.2p) | at most 1.4 | 1.2965 | pF | slow_1p08V_m40C | 1.1577 | 1.2965 | met on the schematic |
+| Supply pushing, \|f(1.26 V) - f(1.14 V)\| / 0.12 V, sensor 0.8 pF, code 0 | at most 80 | 34.909 | MHz/V | slow_1p08V_m40C | 15.326 | 34.909 | met on the schematic |
+| Mean supply current of the whole circuit while oscillating | at most 7 | 3.4983 | mA | typ_1p20V_27C | 3.4983 | 3.4983 | met on the schematic |
+| Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0 | at most 1.5 |  | % |  |  |  | not measured |
+| Phase margin of the self-biased buffer's resistive feedback loop | at least 45 | 73.91 | deg | slow_1p08V_m40C | 73.91 | 85.91 | met on the schematic |
+| Core enable to a steady divided clock: every later period within 1% of 16 tank periods | at most 150 | 22.368 | ns | fast_1p32V_85C | 17.139 | 22.368 | met on the schematic |
+| Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis | at most -110 | -119.15 | dBc/Hz | fast_1p32V_85C | -123.14 | -119.15 | met on the schematic (stretch) |
+| Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF | at most 100 | 55.399 | ppm/C | fast_1p32V_85C | 31.393 | 55.399 | met on the schematic (stretch) |
+| Self-checking bench of the counter around the model of the divided clock (Icarus) | at most 0 |  | failures |  |  |  | not measured |
+| Outputs still unknown after reset, in the reset test (Icarus) | at most 0 |  | outputs |  |  |  | not measured |
+| Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations left in the routed counter | at most 0 |  | violations |  |  |  | not measured |
+| Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit) | at most 1.65 | 1.2245 | V | fast_1p32V_85C | 1.1544 | 1.2245 | met on the schematic |
+| Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode | at least 100 | 200.5 | mV | slow_1p08V_m40C | 200.5 | 625.95 | met on the schematic |
+| Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF | at most 1 | 0.016953 | % | slow_1p08V_m40C | 0.0091686 | 0.016953 | met on the schematic |
+| Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply | at most 1 | 0.016953 | % | slow_1p08V_m40C | 0.0095674 | 0.016953 | met on the schematic |
+| As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner | at least 100 | 198.5 | mV | slow_1p08V_m40C sample 5 | 198.5 | 203.72 | met on the schematic |
 
 Rows not yet met, benches not yet built and parts not yet drawn are listed, each with its reason,
 in `signoff/pending`, which CI prints.
