@@ -20,11 +20,11 @@ wrdata main.txt v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 
 * tail bias, settled window
 meas tran tail_v avg v(xdut.tail) from=50n to=100n
-meas tran vdd_core_ma avg i(vdd) from=50n to=100n
+meas tran core_supply_a avg i(vdd) from=50n to=100n
 meas tran ibias_v avg v(ibias) from=50n to=100n
 let tail_vsd_mv = 1000*(v(vdd)[0] - tail_v)
 let bias_in = 100u + ibias_v/1meg
-let tail_ratio = (-vdd_core_ma - bias_in)/(30.25*bias_in)
+let tail_ratio = (-core_supply_a - bias_in)/(30.25*bias_in)
 print tail_vsd_mv tail_ratio
 
 * largest gate-to-channel voltage on core, tail and array devices
