@@ -27,7 +27,8 @@ T {ENABLE BUFFERS} -40 200 0 0 0.4 0.4 {}
 T {unit 16u/0.5u at 100 uA} 40 -290 0 0 0.2 0.2 {}
 T {50k: with 20p, tau 1 us, corner 160 kHz} 170 -290 0 0 0.2 0.2 {}
 T {20p to VDD: about 100 x C_gd of the tail (near 0.2 pF),
-so a step on TAIL moves the gate little} 170 -140 0 0 0.2 0.2 {}
+so a step on TAIL moves the gate little
+four 5p devices, since MIM.g allows 5625 um2 each} 170 -140 0 0 0.2 0.2 {}
 T {30 units, 120 fingers: 3 mA
 L=0.5u for output resistance, in
 saturation down to V_SD near 0.25 V} 480 -290 0 0 0.2 0.2 {}
@@ -54,9 +55,18 @@ C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=VDD}
 C {sg13g2_pr/rppd.sym} 150 -200 0 0 {name=RF w=0.5e-6 l=97.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -230 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 150 -170 0 0 {name=l6 lab=TG}
-C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CF model=cap_cmim w=115.4e-6 l=115.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -230 0 0 {name=l7 lab=TG}
-C {lab_pin.sym} 300 -170 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 260 -200 0 0 {name=CF1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 260 -230 0 0 {name=lf1t lab=TG}
+C {lab_pin.sym} 260 -170 0 0 {name=lf1b lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 300 -200 0 0 {name=CF2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -230 0 0 {name=lf2t lab=TG}
+C {lab_pin.sym} 300 -170 0 0 {name=lf2b lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 340 -200 0 0 {name=CF3 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 340 -230 0 0 {name=lf3t lab=TG}
+C {lab_pin.sym} 340 -170 0 0 {name=lf3b lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 380 -200 0 0 {name=CF4 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 -230 0 0 {name=lf4t lab=TG}
+C {lab_pin.sym} 380 -170 0 0 {name=lf4b lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 -200 0 0 {name=MT l=0.5u w=480u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 -230 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 430 -200 0 0 {name=l10 lab=TG}
