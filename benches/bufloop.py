@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import concurrent.futures
 import math
 import os
 import re
@@ -13,18 +12,21 @@ BUFFER = "ilona_buffer"
 PRESCALER = "ilona_prescaler"
 LOOP_COPY = "ilona_buffer_loop"
 BREAK_NODE = "loop_break"
+LOOPS = ["XRFB", "XRFB2"]  # preamplifier and first inverter, each self-biased through its resistor
 
 SOURCE_OHMS = 125          # tank, single-ended, at resonance
 COMMON_MODE = 0.45
 CLOCK_LOAD = "10f"         # counter clock input
 TEST_GHZ = 2.7
-AMPLITUDES_MV = [40, 60, 80, 100, 150, 200, 300, 400, 600]   # differential peak
+LOWEST_MV = 40             # differential peak
+HIGHEST_MV = 600
+BISECTIONS = 5             # (600 - 40) / 32: the figure lies within 18 mV above the true least
 NOMINAL_MV = 400           # supply currents are reported at this amplitude
 DIVIDE_BY = 16
 TOLERANCE = 0.01
 MIN_PERIODS = 6
 SETTLE_NS = 8.0
-STOP_NS = 55.0
+STOP_NS = 52.0
 CIN_GHZ = 2.4
 
 
@@ -50,17 +52,17 @@ def drains(lines):
     return nets
 
 
-def loop_copy(netlist):
-    """The buffer under another name, broken at XRFB's driven end by a series voltage and a shunt current source."""
+def loop_copy(netlist, resistor="XRFB"):
+    """The buffer under another name, broken at the resistor's driven end by a series voltage and a shunt current source."""
     lines = subckt_text(netlist, BUFFER).split("\n")
-    index = next((i for i, line in enumerate(lines) if re.match(r"(?i)xrfb\s", line)), None)
+    index = next((i for i, line in enumerate(lines) if re.match(rf"(?i){re.escape(resistor)}\s", line)), None)
     if index is None:
-        raise BenchError(f"no XRFB in {BUFFER}: the loop can't be broken")
+        raise BenchError(f"no {resistor} in {BUFFER}: the loop can't be broken")
     words = lines[index].split()
     driven = drains(lines)
     ends = [words[1].lower() in driven, words[2].lower() in driven]
     if ends.count(True) != 1:
-        raise BenchError(f"XRFB must join one transistor drain to a gate node, not {words[1]} and {words[2]}")
+        raise BenchError(f"{resistor} must join one transistor drain to a gate node, not {words[1]} and {words[2]}")
     side = 1 if ends[0] else 2
     driver = words[side]
     words[side] = BREAK_NODE
@@ -124,14 +126,30 @@ def divides(periods, input_period, ratio=DIVIDE_BY, tolerance=TOLERANCE, least=M
     return bool(np.all(np.abs(periods / expected - 1) <= tolerance))
 
 
-def least_amplitude(results):
-    """The least amplitude from which every larger one divided, or None."""
-    least = None
-    for amplitude in sorted(results, reverse=True):
-        if not results[amplitude]:
-            break
-        least = amplitude
-    return least
+def least_amplitude(divides_at, lowest=LOWEST_MV, highest=HIGHEST_MV, steps=BISECTIONS):
+    """The least amplitude seen to divide, by bisection between lowest and highest.
+
+    Returns the amplitude and every result by amplitude. Where lowest already divides, the
+    figure is lowest, an upper bound on the true least.
+    """
+    results = {}
+
+    def run(amplitude):
+        results[amplitude] = divides_at(amplitude)
+        return results[amplitude]
+
+    if not run(highest):
+        raise BenchError(f"the prescaler does not divide by {DIVIDE_BY} at {highest} mV, the largest amplitude")
+    if run(lowest):
+        return lowest, results
+    failing, dividing = lowest, highest
+    for _ in range(steps):
+        middle = round((failing + dividing) / 2, 1)
+        if run(middle):
+            dividing = middle
+        else:
+            failing = middle
+    return dividing, results
 
 
 # SIMULATION
@@ -157,7 +175,7 @@ def deck_head(title, header, netlist):
     return [f"* {title}", f".include {header}", f".include {netlist}"]
 
 
-def loop_deck(folder, header, netlist, copy_text, driver):
+def loop_deck(folder, header, netlist, copy_text, driver, tag):
     lines = deck_head("bufloop: loop gain and input capacitance", header, netlist) + [copy_text, "",
         "vdd vdd 0 {vdd}",
         f"vcmv srcv 0 dc {COMMON_MODE}", f"rsv srcv inv {SOURCE_OHMS}",
@@ -173,12 +191,12 @@ def loop_deck(folder, header, netlist, copy_text, driver):
         f"let vd = v(xbufv.{driver})", f"let vb = v(xbufv.{BREAK_NODE})", "let ii = i(v.xbufi.vloopinj)",
         f"let yin = (v(srcc) - v(inc)) / {SOURCE_OHMS} / v(inc)",
         "set wr_singlescale", "set wr_vecnames",
-        "wrdata loop.txt real(vd) imag(vd) real(vb) imag(vb) real(ii) imag(ii) real(yin) imag(yin)",
+        f"wrdata loop_{tag}.txt real(vd) imag(vd) real(vb) imag(vb) real(ii) imag(ii) real(yin) imag(yin)",
         ".endc", ".end"]
-    path = folder / "bufloop_ac.sp"
+    path = folder / f"bufloop_ac_{tag}.sp"
     path.write_text("\n".join(lines) + "\n")
     text = ngspice(path)
-    data = read_columns(folder / "loop.txt")
+    data = read_columns(folder / f"loop_{tag}.txt")
     freqs = data[:, 0]
     voltage_run = (data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
     current_run = data[:, 5] + 1j * data[:, 6]
@@ -192,7 +210,7 @@ def loop_deck(folder, header, netlist, copy_text, driver):
 
 
 def division_run(folder, header, netlist, amplitude_mv):
-    name = f"bufloop_div_{amplitude_mv}mv"
+    name = f"bufloop_div_{amplitude_mv:g}mv"
     amplitude = amplitude_mv / 2000
     step = 1 / (TEST_GHZ * 1e9)
     lines = deck_head(f"bufloop: division at {amplitude_mv} mV", header, netlist) + [
@@ -223,25 +241,28 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     netlist = Path(netlist_path).read_text()
-    copy_text, driver = loop_copy(netlist)
 
     # signoff gives each run one core, so the simulations go one at a time
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        loop = pool.submit(loop_deck, folder, header, netlist_path, copy_text, driver)
-        runs = {a: pool.submit(division_run, folder, header, netlist_path, a) for a in AMPLITUDES_MV}
-        pm, cin, buf_dc = loop.result()
-        results = {a: run.result() for a, run in runs.items()}
+    margins = {}
+    for resistor in LOOPS:
+        copy_text, driver = loop_copy(netlist, resistor)
+        margins[resistor], cin, buf_dc = loop_deck(folder, header, netlist_path, copy_text, driver, resistor.lower())
+    currents = {}
 
-    passed = {a: ok for a, (ok, _) in results.items()}
-    for amplitude in AMPLITUDES_MV:
-        print(f"# {amplitude} mV: {'divides by 16' if passed[amplitude] else 'fails'}", file=sys.stderr)
-    least = least_amplitude(passed)
-    if least is None:
-        raise BenchError(f"the prescaler does not divide by {DIVIDE_BY} at {max(AMPLITUDES_MV)} mV, the largest amplitude")
+    def divides_at(amplitude):
+        ok, measured = division_run(folder, header, netlist_path, amplitude)
+        currents[amplitude] = measured
+        return ok
 
-    nominal = results[NOMINAL_MV][1]
-    print(f"pm_deg = {pm:.2f}")
-    print(f"min_amp_mv = {least}")
+    least, results = least_amplitude(divides_at)
+    for amplitude in sorted(results):
+        print(f"# {amplitude} mV: {'divides by 16' if results[amplitude] else 'fails'}", file=sys.stderr)
+    nominal = currents.get(NOMINAL_MV) or division_run(folder, header, netlist_path, NOMINAL_MV)[1]
+
+    for resistor in LOOPS:
+        print(f"pm_{resistor.lower()}_deg = {margins[resistor]:.2f}")
+    print(f"pm_deg = {min(margins.values()):.2f}")
+    print(f"min_amp_mv = {least:g}")
     print(f"cin_ff = {cin * 1e15:.2f}")
     print(f"buf_dc_ua = {buf_dc:.1f}")
     print(f"buf_idd_ua = {nominal['buf_ua']:.1f}")

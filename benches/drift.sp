@@ -1,7 +1,7 @@
 ILONA-Tank drift: divided frequency at both ends of the temperature range, code 0, sensor at mid range
 
-.param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=0 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u
+.param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
+.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 
@@ -24,11 +24,11 @@ let temp_cold = op1.cold_c
 let temp_hot = op1.hot_c
 reset
 option temp = $&const.temp_cold
-tran 2p 90n 0 5p
+tran 2p 55n 0 5p
 wrdata drift_cold v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 reset
 option temp = $&const.temp_hot
-tran 2p 90n 0 5p
+tran 2p 55n 0 5p
 wrdata drift_hot v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 .endc
 .end

@@ -24,6 +24,20 @@ rb3 b3_drive b3 50
 csens tankp tankn {csens}
 inoise tankp tankn dc 0 ac 1 trrandom(2 10p 0 {inoise_sigma} 0)
 
+* A frequency bench starts with EN high from the operating point and kicks the tank with
+* 0.2 pC (about 90 mV across 2.2 pF), so the oscillation grows from a known size and the
+* record can be short. Start-up benches set ikick=0 and grow from the seeded noise alone.
+ikick tankp tankn pulse(0 {ikick} 0.5n 50p 50p 200p 1)
+
+* DIVIDER STATE
+* At DC the buffer holds the prescaler's clock at its self-biased mid level, where each TSPC
+* stage is a ring of three inverters beside its keeper, and Newton from zero wanders between
+* their states. A consistent divider state is given as the starting guess, and Newton gets
+* 1000 iterations, so no mismatch sample falls back to a transient operating point.
+.nodeset v(xdut.xdiv.q1)=0 v(xdut.xdiv.qb1)=1.2 v(xdut.xdiv.q2)=0 v(xdut.xdiv.qb2)=1.2
+.nodeset v(xdut.xdiv.q3)=0 v(xdut.xdiv.qb3)=1.2 v(xdut.xdiv.q4)=0 v(xdut.xdiv.qb4)=1.2
+.option itl1=1000
+
 * DEVICE AND COUNTER LOAD
 xdut vdd vddd 0 ibias en b0 b1 b2 b3 tankp tankn clkdiv ilona_tank
 cload clkdiv 0 10f

@@ -1,7 +1,7 @@
 ILONA-Tank main: frequency, supply current, amplitude and tail bias at code 0
 
-.param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=0 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u
+.param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
+.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 
@@ -15,13 +15,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 2p 100n 0 5p
+tran 2p 55n 0 5p
 wrdata main.txt v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 
 * tail bias, settled window
-meas tran tail_v avg v(xdut.tail) from=50n to=100n
-meas tran core_supply_a avg i(vdd) from=50n to=100n
-meas tran ibias_v avg v(ibias) from=50n to=100n
+meas tran tail_v avg v(xdut.tail) from=20n to=55n
+meas tran core_supply_a avg i(vdd) from=20n to=55n
+meas tran ibias_v avg v(ibias) from=20n to=55n
 let tail_vsd_mv = 1000*(v(vdd)[0] - tail_v)
 let bias_in = 100u + ibias_v/1meg
 let tail_ratio = (-core_supply_a - bias_in)/(30.25*bias_in)

@@ -3,8 +3,8 @@ ILONA-Tank pushing: divided frequency at the low and high supply, code 0, sensor
 * supply 0 is the corner's own, 1 and 2 the low and high pushing supplies
 .param supply=1
 .param vsup={supply == 1 ? vpush_lo : (supply == 2 ? vpush_hi : vdd)}
-.param csens={csens_lo} b0=0 b1=0 b2=0 b3=0 en0=0 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u
+.param csens={csens_lo} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
+.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 
@@ -18,7 +18,7 @@ option method=gear reltol=1e-4
 foreach supply 0 1 2
   alterparam supply = $supply
   reset
-  tran 2p 90n 0 5p
+  tran 2p 55n 0 5p
   wrdata pushing_$supply v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 end
 .endc

@@ -1,7 +1,7 @@
 ILONA-Tank tuning: divided frequency over the sensor range at code 0
 
-.param vsup={vdd} csens={csens_lo} b0=0 b1=0 b2=0 b3=0 en0=0 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u
+.param vsup={vdd} csens={csens_lo} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
+.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 
@@ -26,7 +26,7 @@ foreach point 0 1 2 3 4
   let sensor = sensor_first + $point*sensor_step
   alterparam csens = $&sensor
   reset
-  tran 2p 90n 0 5p
+  tran 2p 55n 0 5p
   wrdata tuning_$point v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 end
 .endc

@@ -9,8 +9,9 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
 # Magic leaves EXTBlock out of its rppd. The kit's own PCell draws it 0.2 um beyond the
-# body on the sides (as far as the salicide block) and 0.61 um beyond it at the contact heads,
-# which the poly with its heads, sized by 0.2 um, matches within 20 nm.
+# body on the sides (as far as the salicide block) and 0.61 um beyond it at the contact heads.
+# Magic draws GatPoly only at the heads, so the body and its heads together, sized by 0.2 um,
+# match that within 20 nm.
 MARGIN_UM = 0.2
 
 
@@ -29,7 +30,7 @@ def add_extblock(path):
         if bodies.is_empty():
             continue
         heads = db.Region(cell.shapes(gatpoly)).interacting(bodies)
-        block = (heads.sized(margin) - db.Region(cell.shapes(extblock))).merged()
+        block = ((heads + bodies).merged().sized(margin) - db.Region(cell.shapes(extblock))).merged()
         cell.shapes(extblock).insert(block)
         count += bodies.count()
     layout.write(path)

@@ -145,10 +145,48 @@ def test_crossings_of_a_square_wave():
     assert np.allclose(np.diff(edges), 2e-9, rtol=1e-3)
 
 
-def test_least_amplitude():
-    assert bufloop.least_amplitude({40: False, 60: True, 80: True}) == 60
-    assert bufloop.least_amplitude({40: True, 60: False, 80: True}) == 80
-    assert bufloop.least_amplitude({40: True, 60: True, 80: False}) is None
-    assert bufloop.least_amplitude({40: False, 60: False}) is None
-    assert bufloop.least_amplitude({80: True, 60: True, 40: False}) == 60
-    assert bufloop.least_amplitude({80: True, 60: False, 40: True}) == 80
+def threshold(least):
+    calls = []
+
+    def divides_at(amplitude):
+        calls.append(amplitude)
+        return amplitude >= least
+
+    return divides_at, calls
+
+
+@pytest.mark.parametrize("least", [41.0, 137.0, 300.0, 599.0])
+def test_bisection_lands_just_above_the_threshold(least):
+    divides_at, calls = threshold(least)
+    found, results = bufloop.least_amplitude(divides_at)
+    step = (bufloop.HIGHEST_MV - bufloop.LOWEST_MV) / 2 ** bufloop.BISECTIONS
+    assert least <= found <= least + step
+    assert results[found]
+    assert len(calls) == bufloop.BISECTIONS + 2
+
+
+def test_bisection_is_not_a_grid_edge():
+    first, _ = bufloop.least_amplitude(threshold(137.0)[0])
+    second, _ = bufloop.least_amplitude(threshold(151.0)[0])
+    assert first != second
+
+
+def test_dividing_at_the_lowest_amplitude_reports_it():
+    found, results = bufloop.least_amplitude(threshold(10.0)[0])
+    assert found == bufloop.LOWEST_MV
+    assert len(results) == 2
+
+
+def test_no_division_at_the_highest_amplitude_fails():
+    with pytest.raises(bufloop.BenchError, match="largest amplitude"):
+        bufloop.least_amplitude(threshold(700.0)[0])
+
+
+def test_second_loop_is_broken_at_its_own_resistor():
+    netlist = NETLIST.replace("**.ends", "XCC2 O1 IN2 cap_cmim w=8e-6 l=8e-6 m=1\n"
+                              "XRFB2 O2 IN2 VSS rppd w=0.5e-6 l=24e-6 m=1 b=7\n"
+                              "XMP2 O2 IN2 VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 m=1\n**.ends")
+    text, driver = bufloop.loop_copy(netlist, "XRFB2")
+    assert driver == "o2"
+    assert "XRFB2 loop_break IN2 VSS rppd" in text
+    assert "XRFB O1 IN1 VSS rppd" in text

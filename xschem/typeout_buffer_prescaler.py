@@ -22,33 +22,52 @@ def buffer():
     # coupling
     s.device("cmim", -200, 0, "name=CC model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X",
              {"c0": "IN", "c1": "IN1"})
-    note(s, -200, 0, "150 fF: about 7x the gate node, so 87% of the swing reaches IN1")
+    note(s, -200, 0, "150 fF: about 8x the gate node, so most of the swing reaches IN1")
     s.text(-240, 60, "bottom plate on IN1 keeps its substrate cap off the tank", 0.15)
 
-    # self-biased first stage
+    # resistor-loaded preamplifier
     s.device("rppd", 100, -320, "name=RFB w=0.5e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=7 m=1",
              {"P": "O1", "M": "IN1"})
-    note(s, 100, -320, "100 kOhm, 8 x 24 um: with CC a 10 MHz coupling corner")
-    s.mos("pmos", 100, -100, "MP1", "8u", "0.2u", 4, "O1", "IN1", "VDD", "VDD")
-    note(s, 100, -100, "L=0.2u: pocket implant lowers Vt, most gain at 2.4 GHz at ss -40 C")
-    s.mos("nmos", 100, 120, "MN1", "4u", "0.2u", 2, "O1", "IN1", "VSS", "VSS")
-    note(s, 100, 120, "4u: gain near 4 at 2.4 GHz (tt) for about 0.1 mA class A")
+    note(s, 100, -320, "100 kOhm: IN1 sits at O1, a 10 MHz coupling corner with CC")
+    s.device("rppd", 300, -320, "name=RL1 w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1",
+             {"P": "VDD", "M": "O1"})
+    note(s, 300, -320, "1 kOhm: sets the current from VDD - V_GS, never starved at ss -40 C")
+    s.mos("nmos", 100, 120, "MN0", "12u", "0.13u", 6, "O1", "IN1", "VSS", "VSS")
+    note(s, 100, 120, "one V_GS in the stack: 0.3 to 0.5 mA, gain near 2.5 at 2.7 GHz (ss)")
+    s.device("rppd", 500, -320, "name=RL2 w=1e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1",
+             {"P": "VDD", "M": "OA"})
+    note(s, 500, -320, "twice RL1 for half the device: same V_GS, so OA sits at O1's level")
+    s.mos("nmos", 500, 120, "MNA", "6u", "0.13u", 3, "OA", "O1", "VSS", "VSS")
+    note(s, 500, 120, "half of MN0, biased by O1 directly")
 
-    # taper
-    s.mos("pmos", 500, -100, "MP2", "2u", "0.2u", 1, "O2", "O1", "VDD", "VDD")
-    note(s, 500, -100, "1/4 copy of the first stage: its trip point tracks O1's bias")
-    s.mos("nmos", 500, 120, "MN2", "1u", "0.2u", 1, "O2", "O1", "VSS", "VSS")
-    note(s, 500, 120, "same L and P/N ratio as MN1, light load on O1")
-    s.mos("pmos", 900, -100, "MP3", "4u", "0.13u", 2, "OUT", "O2", "VDD", "VDD")
-    note(s, 900, -100, "taper 2x, drives the prescaler CLK (about 6 fF)")
-    s.mos("nmos", 900, 120, "MN3", "2u", "0.13u", 1, "OUT", "O2", "VSS", "VSS")
-    note(s, 900, 120, "edges below 40 ps at the prescaler input")
+    # self-biased inverters
+    s.device("cmim", 700, 0, "name=CC2 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X",
+             {"c0": "OA", "c1": "IN2"})
+    note(s, 700, 0, "96 fF: moves the level from V_GS to the inverter trip point")
+    s.device("rppd", 900, -320, "name=RFB2 w=0.5e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=7 m=1",
+             {"P": "O2", "M": "IN2"})
+    note(s, 900, -320, "100 kOhm: self-bias at the trip point")
+    s.mos("pmos", 900, -100, "MP1", "4u", "0.2u", 2, "O2", "IN2", "VDD", "VDD")
+    note(s, 900, -100, "L=0.2u: pocket implant lowers Vt at ss -40 C")
+    s.mos("nmos", 900, 120, "MN1", "2u", "0.2u", 1, "O2", "IN2", "VSS", "VSS")
+    note(s, 900, 120, "P/N 2:1, trip point near VDD/2")
+    s.mos("pmos", 1200, -100, "MP2", "4u", "0.2u", 2, "O3", "O2", "VDD", "VDD")
+    note(s, 1200, -100, "copy of the first inverter: its trip point tracks O2's bias")
+    s.mos("nmos", 1200, 120, "MN2", "2u", "0.2u", 1, "O3", "O2", "VSS", "VSS")
+    note(s, 1200, 120, "same L and P/N ratio as MN1")
+    s.mos("pmos", 1500, -100, "MP3", "4u", "0.13u", 2, "OUT", "O3", "VDD", "VDD")
+    note(s, 1500, -100, "drives the prescaler CLK (about 6 fF)")
+    s.mos("nmos", 1500, 120, "MN3", "2u", "0.13u", 1, "OUT", "O3", "VSS", "VSS")
+    note(s, 1500, 120, "edges below 40 ps at the prescaler input")
 
     # wiring estimates
     for i, (x, net, c, why) in enumerate([
-            (-50, "IN1", "3f", "IN1: CC plate to gates and RFB, about 20 um"),
-            (300, "O1", "2f", "O1: to RFB and second stage, about 15 um"),
-            (700, "O2", "1.5f", "O2: between stages, about 10 um")]):
+            (-50, "IN1", "3f", "IN1: CC plate to the gate and RFB, about 20 um"),
+            (250, "O1", "2f", "O1: RL1, RFB and MNA, about 15 um"),
+            (550, "OA", "2f", "OA: RL2 to CC2, about 15 um"),
+            (850, "IN2", "2f", "IN2: CC2 plate to gates and RFB2, about 15 um"),
+            (1150, "O2", "1.5f", "O2: between inverters, about 10 um"),
+            (1450, "O3", "1.5f", "O3: between inverters, about 10 um")]):
         s.device("cpara", x, 350, f"name=CW{i + 1} model=cparasitic C={c} spiceprefix=X",
                  {"c0": net, "c1": "VSS"})
         s.text(x - 40, 400, why, 0.15)
