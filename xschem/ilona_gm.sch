@@ -6,7 +6,6 @@ S {}
 E {}
 T {PMOS PAIR} -40 -320 0 0 0.4 0.4 {}
 T {NMOS PAIR} -40 -10 0 0 0.4 0.4 {}
-T {WIRE LOADS} 660 -320 0 0 0.4 0.4 {}
 T {80u/0.13u, 16 fingers: gm near 11 mS at 1.5 mA
 own n-well on TAIL, no body effect} 40 -280 0 0 0.2 0.2 {}
 T {0.4p: coupling near 0.8 into the PMOS gate} -200 -300 0 0 0.2 0.2 {}
@@ -15,7 +14,6 @@ so TAIL is one V_SG above it} -330 -140 0 0 0.2 0.2 {}
 T {120u/0.3u, 24 fingers: pocket implant and width keep
 V_GS near 0.39 V at 1.5 mA, so the PMOS pair keeps its V_SD
 DC cross-coupled: sets the tank common mode} 40 170 0 0 0.2 0.2 {}
-T {tank routing, about 60 um of Metal5 each side} 660 -140 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=TAIL}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=FOOT}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=VB}
@@ -54,22 +52,3 @@ C {lab_pin.sym} 320 70 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 280 100 0 0 {name=l22 lab=OUTP}
 C {lab_pin.sym} 320 130 0 0 {name=l23 lab=FOOT}
 C {lab_pin.sym} 320 100 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 -200 0 0 {name=CW1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 700 -230 0 0 {name=l25 lab=OUTP}
-C {lab_pin.sym} 700 -170 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 -200 0 0 {name=CW2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 800 -230 0 0 {name=l27 lab=OUTN}
-C {lab_pin.sym} 800 -170 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l29 lab=TAIL}
-C {lab_pin.sym} 700 30 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l31 lab=GP1}
-C {lab_pin.sym} 800 30 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l33 lab=GP2}
-C {lab_pin.sym} 900 30 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 150 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 700 120 0 0 {name=l35 lab=FOOT}
-C {lab_pin.sym} 700 180 0 0 {name=l36 lab=VSS}
-T {short straps, about 20 um each} 760 80 0 0 0.2 0.2 {}

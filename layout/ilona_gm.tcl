@@ -1,0 +1,341 @@
+drc off
+snap internal
+
+# GEOMETRY
+# Both pairs are drawn in two rows about the horizontal axis y = 0, which lies between
+# OUTP and OUTN: row 1 at +row_y is A B B A, row 2 at -row_y is its mirror image B A A B.
+# A is MP1 or MN1 (drain OUTP), B is MP2 or MN2 (drain OUTN). Every S/D contact k sits at
+# x0 + k * pitch, sources on odd k and at both row ends.
+
+set row_y 3.6
+set finger_w 5.0
+set strap_y 2.72                                ;# gate contact centre from the row centre
+set gen_offset 0.095                            ;# generator shifts one-sided units by this
+
+set p_l 0.13
+set p_pitch [expr {$p_l + 0.38}]
+set p_x0 28.7
+set p_contacts 18
+
+set n_l 0.3
+set n_pitch [expr {$n_l + 0.38}]
+set n_x0 41.68
+set n_contacts 26
+
+set cap_right 17.5                              ;# right edge of the MIM bottom plates
+set vb_x [expr {$cap_right + 0.9}]
+set res_l 15.52                                 ;# five segments in series make 77.6 um
+set res_pitch 1.0
+set res_x0 [expr {$cap_right + 6.0}]            ;# segment 0, nearest the pairs
+set res_bottom 1.9
+set gp1_x [expr {$cap_right + 7.5}]
+set gp2_x [expr {$cap_right + 8.7}]
+
+set well_left [expr {$p_x0 - 1.2}]
+set well_right [expr {$p_x0 + $p_contacts * $p_pitch + 1.2}]
+set outn_x [expr {$well_right + 0.3}]
+set outp_x [expr {$well_right + 1.8}]
+set tank_y 10.0                                 ;# Metal5 tank straps at +-tank_y
+set cell_top 18.3
+
+# HELPERS
+
+proc fmt {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
+        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A via of the given type centred at x y, with both metals 0.05 um beyond it
+proc via {type x y {w 0.3} {h 0.3}} {
+    set layers [dict get {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}} $type]
+    set hw [expr {$w / 2.0}]
+    set hh [expr {$h / 2.0}]
+    foreach layer $layers {
+        rect $layer [expr {$x - $hw - 0.05}] [expr {$y - $hh - 0.05}] \
+            [expr {$x + $hw + 0.05}] [expr {$y + $hh + 0.05}]
+    }
+    rect $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+proc stack {from to x y {w 0.3} {h 0.3}} {
+    for {set level $from} {$level < $to} {incr level} {
+        via via$level $x $y $w $h
+    }
+}
+
+proc label_on {name layer x y {port_index 0}} {
+    box values [fmt [expr {$x - 0.05}]] [fmt [expr {$y - 0.05}]] \
+        [fmt [expr {$x + 0.05}]] [fmt [expr {$y + 0.05}]]
+    label $name c $layer
+    if {$port_index > 0} {
+        select area label
+        port make $port_index
+        port class inout
+        select clear
+    }
+}
+
+# Each distinct device is drawn once into a cell of its own and placed by its origin
+proc device {name kind parameters} {
+    load $name -silent
+    set defaults [sg13g2::${kind}_defaults]
+    sg13g2::${kind}_draw [dict merge $defaults $parameters]
+    load gm_build -silent
+}
+
+# DEVICE CELLS
+
+load gm_build -silent
+foreach {type l} [list pmos $p_l nmos $n_l] {
+    foreach nf {1 4 6 8 12} {
+        foreach side {top bottom} {
+            set top [expr {$side eq "top"}]
+            device gm_${type}_${nf}_${side} sg13_lv_${type} [list w $finger_w l $l nf $nf \
+                topc $top botc [expr {1 - $top}] conn_gates 1 viagate 0 viasrc 0 viadrn 0 \
+                guard 0 doports 0]
+        }
+    }
+}
+device gm_res rppd [list w 0.5 l $res_l nx 1 guard 0 bar 0 vias 0 doports 0]
+device gm_cap cap_cmim [list w 16.3 l 16.3 doports 0]
+
+# PLACEMENT
+# Units are listed as {centre in contact pitches, fingers, role}. Outer units take their
+# gate contacts on the far side of the row, inner units and dummies on the axis side.
+
+set p_units {{0.5 1 dummy} {3 4 outer} {9 8 inner} {15 4 outer} {17.5 1 dummy}}
+set n_units {{0.5 1 dummy} {4 6 outer} {13 12 inner} {22 6 outer} {25.5 1 dummy}}
+
+proc place_row {type x0 pitch units yc s} {
+    global gen_offset
+    foreach unit $units {
+        lassign $unit centre nf role
+        set gate_side [expr {$role eq "outer" ? $s : -$s}]
+        set side [expr {$gate_side > 0 ? "top" : "bottom"}]
+        set x [expr {$x0 + $centre * $pitch}]
+        set y [expr {$yc + $gate_side * $gen_offset}]
+        box values 0 0 0 0
+        getcell gm_${type}_${nf}_${side} child 0 0 parent [fmt $x] [fmt $y]
+    }
+}
+
+load gm_build -silent
+foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
+    place_row pmos $p_x0 $p_pitch $p_units $yc $s
+    place_row nmos $n_x0 $n_pitch $n_units $yc $s
+}
+
+for {set i 0} {$i < 5} {incr i} {
+    set x [expr {$res_x0 - $i * $res_pitch}]
+    set y [expr {$res_bottom + $res_l / 2.0}]
+    box values 0 0 0 0
+    getcell gm_res child 0 0 parent [fmt $x] [fmt $y]
+    getcell gm_res child 0 0 parent [fmt $x] [fmt [expr {-$y}]]
+}
+
+set cap_y [expr {0.8 + 8.75}]
+foreach y [list $cap_y [expr {-$cap_y}]] {
+    box values 0 0 0 0
+    getcell gm_cap child 0 0 parent [fmt [expr {$cap_right - 8.75}]] [fmt $y]
+}
+
+flatten ilona_gm
+load ilona_gm
+select clear
+
+# ROW WIRING
+# Three Metal2 tracks run over each row: OUTN on top, the sources in the middle, OUTP at
+# the bottom. Inner drains go to the track on the far side, outer drains to the axis side.
+
+proc row_wiring {x0 pitch contacts inner_first inner_last yc s} {
+    set top [expr {$yc + 1.7}]
+    set bottom [expr {$yc - 1.7}]
+    set far [expr {$s > 0 ? $top : $bottom}]
+    set near [expr {$s > 0 ? $bottom : $top}]
+    set x_end [expr {$x0 + $contacts * $pitch}]
+
+    rect m2 [expr {$x0 - 0.2}] [expr {$yc - 0.8}] [expr {$x_end + 0.2}] [expr {$yc + 0.8}]
+    for {set k 0} {$k <= $contacts} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 1 || $k == 0 || $k == $contacts} {
+            via via1 $x $yc 0.2 1.4
+        } elseif {$k > $inner_first && $k < $inner_last} {
+            via via1 $x $far 0.2 0.8
+        } else {
+            via via1 $x $near 0.2 0.8
+        }
+    }
+
+    # gate straps widened away from the diffusion
+    rect m1 [expr {$x0 + $pitch}] [expr {$yc + $s * 2.64}] \
+        [expr {$x_end - $pitch}] [expr {$yc + $s * 3.30}]
+    rect m1 [expr {$x0 + $inner_first * $pitch}] [expr {$yc - $s * 2.64}] \
+        [expr {$x0 + $inner_last * $pitch}] [expr {$yc - $s * 3.30}]
+
+    # dummies: gate, drain and source on the source net
+    foreach k [list 0 [expr {$contacts - 1}]] {
+        rect m1 [expr {$x0 + $k * $pitch - 0.15}] [expr {$yc - $s * 2.30}] \
+            [expr {$x0 + ($k + 1) * $pitch + 0.15}] [expr {$yc - $s * 2.84}]
+    }
+}
+
+set p_end [expr {$p_x0 + $p_contacts * $p_pitch}]
+set n_end [expr {$n_x0 + $n_contacts * $n_pitch}]
+foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
+    row_wiring $p_x0 $p_pitch $p_contacts 5 13 $yc $s
+    row_wiring $n_x0 $n_pitch $n_contacts 7 19 $yc $s
+    foreach y [list [expr {$yc + 1.7}] [expr {$yc - 1.7}]] {
+        rect m2 [expr {$p_x0 - 0.2}] [expr {$y - 0.5}] [expr {$n_end + 0.2}] [expr {$y + 0.5}]
+    }
+}
+
+# NMOS gates: each strap steps up to the track of its own net
+foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
+    foreach {k side} {2.5 1 13 1 23.5 1 10 -1 13 -1 16 -1} {
+        set x [expr {$n_x0 + $k * $n_pitch}]
+        set strap [expr {$yc + $side * $s * 2.95}]
+        via via1 $x $strap
+        rect m2 [expr {$x - 0.2}] $strap [expr {$x + 0.2}] [expr {$yc + $side * $s * 2.15}]
+    }
+}
+
+# PMOS gates: GP1 is the outer strap of row 1 and the inner strap of row 2, GP2 the mirror
+foreach {yc s outer_x inner_x} [list $row_y 1 $gp1_x $gp2_x [expr {-$row_y}] -1 $gp2_x $gp1_x] {
+    set outer_y [expr {$yc + $s * 2.97}]
+    rect m1 [expr {$outer_x - 0.2}] [expr {$yc + $s * 2.64}] [expr {$p_x0 + $p_pitch}] \
+        [expr {$yc + $s * 3.30}]
+    stack 1 3 $outer_x $outer_y
+    set inner_y [expr {$yc - $s * 2.95}]
+    foreach k {6 9 12} {
+        via via1 [expr {$p_x0 + $k * $p_pitch}] $inner_y
+    }
+    rect m2 [expr {$inner_x - 0.2}] [expr {$inner_y - 0.2}] [expr {$p_x0 + 13 * $p_pitch}] \
+        [expr {$inner_y + 0.2}]
+    via via2 $inner_x $inner_y
+}
+
+# GATE RESISTORS
+# Segment 0 lies nearest the pairs; its axis-side head is GP1 (GP2 below the axis), and
+# the far head of segment 4 is VB.
+
+set head [expr {$res_l / 2.0 + 0.28}]
+foreach {s gp_x} [list 1 $gp1_x -1 $gp2_x] {
+    set yc [expr {$s * ($res_bottom + $res_l / 2.0)}]
+    set near [expr {$yc - $s * $head}]
+    set far [expr {$yc + $s * $head}]
+    for {set i 0} {$i < 4} {incr i} {
+        set x [expr {$res_x0 - $i * $res_pitch}]
+        set y [expr {$i % 2 == 0 ? $far : $near}]
+        rect m1 [expr {$x + 0.23}] [expr {$y - 0.13}] [expr {$x - $res_pitch - 0.23}] [expr {$y + 0.13}]
+    }
+    rect m1 [expr {$res_x0 - 0.23}] [expr {$near - 0.13}] $gp_x [expr {$near + 0.13}]
+    stack 1 3 $gp_x $near
+    set x [expr {$res_x0 - 4 * $res_pitch}]
+    rect m1 [expr {$x + 0.23}] [expr {$far - 0.13}] $vb_x [expr {$far + 0.13}]
+    via via1 $vb_x $far
+}
+# Magic writes no EXTBlock over rppd, and layout/extblock.py covers only the heads it finds on
+# GatPoly, so each resistor gets one EXTBlock mask hint over its bodies and heads.
+set hints {}
+foreach s {1 -1} {
+    set y1 [expr {$s * ($res_bottom - 0.63)}]
+    set y2 [expr {$s * ($res_bottom + $res_l + 0.63)}]
+    lappend hints [format %.3f [expr {$res_x0 - 4 * $res_pitch - 0.45}]] \
+        [format %.3f [expr {min($y1, $y2)}]] [format %.3f [expr {$res_x0 + 0.45}]] \
+        [format %.3f [expr {max($y1, $y2)}]]
+}
+units microns
+property MASKHINTS_EXTBLOCK [join $hints]
+
+rect m2 [expr {$vb_x - 0.3}] [expr {-$cell_top + 0.4}] [expr {$vb_x + 0.3}] [expr {$cell_top - 0.4}]
+
+# GP verticals, and the Metal5 tabs of the MIM bottom plates
+foreach {s gp_x} [list 1 $gp1_x -1 $gp2_x] {
+    rect m3 [expr {$gp_x - 0.3}] [expr {-$s * 0.9}] [expr {$gp_x + 0.3}] [expr {$s * 7.0}]
+    rect m5 [expr {$cap_right - 0.2}] [expr {$s * 2.75}] [expr {$gp_x + 0.2}] [expr {$s * 3.25}]
+    stack 3 5 $gp_x [expr {$s * 3.0}]
+}
+
+# TANK NODES
+# The MIM top plates (TopMetal1) drop to Metal5 beside the capacitors and run to the
+# OUTN and OUTP verticals between the pairs.
+
+foreach {s net_x} [list 1 $outn_x -1 $outp_x] {
+    set y [expr {$s * $tank_y}]
+    rect m6 [expr {$cap_right - 1.5}] [expr {$y - 0.82}] [expr {$cap_right + 2.2}] [expr {$y + 0.82}]
+    rect via5 [expr {$cap_right + 1.1}] [expr {$y - 0.31}] [expr {$cap_right + 1.72}] [expr {$y + 0.31}]
+    rect m5 [expr {$cap_right + 1.1}] [expr {$y - 0.25}] [expr {$net_x + 0.5}] [expr {$y + 0.25}]
+    stack 3 5 $net_x $y 0.6 0.3
+    rect m3 [expr {$net_x - 0.5}] [expr {$y + $s * 0.3}] [expr {$net_x + 0.5}] \
+        [expr {-$s * ($row_y - 1.7 + 0.55)}]
+    foreach yc [list $row_y [expr {-$row_y}]] {
+        via via2 $net_x [expr {$yc + $s * 1.7}] 0.8 0.8
+    }
+}
+
+# TAIL AND FOOT
+# Both straps are 3 um of Metal3, 1 mA/um at 3 mA.
+
+set tail_x [expr {$p_x0 + 9 * $p_pitch}]
+set foot_x [expr {$n_x0 + 13 * $n_pitch}]
+rect m3 [expr {$tail_x - 1.5}] -8.0 [expr {$tail_x + 1.5}] $cell_top
+rect m3 [expr {$foot_x - 1.5}] [expr {-$cell_top}] [expr {$foot_x + 1.5}] [expr {$row_y + 0.8}]
+foreach yc [list $row_y [expr {-$row_y}]] {
+    via via2 $tail_x $yc 2.8 1.4
+    via via2 $foot_x $yc 2.8 1.4
+}
+
+# PMOS well and its TAIL taps
+rect nwell $well_left -8.5 $well_right 8.5
+foreach s {1 -1} {
+    set x1 [expr {$p_x0 - 0.5}]
+    set x2 [expr {$p_end + 0.5}]
+    rect nsd $x1 [expr {$s * 7.35}] $x2 [expr {$s * 7.95}]
+    rect nsc [expr {$x1 + 0.2}] [expr {$s * 7.57}] [expr {$x2 - 0.2}] [expr {$s * 7.73}]
+    rect m1 $x1 [expr {$s * 7.35}] $x2 [expr {$s * 7.95}]
+    stack 1 3 $tail_x [expr {$s * 7.65}] 2.8 0.3
+}
+
+# SUBSTRATE TIES
+# Rows of p+ to VSS around the NMOS pair: above, below, between the well and the pair,
+# and at the far end.
+
+set tie_rows [list \
+    [list [expr {$well_right + 0.8}] 7.35 [expr {$n_end + 1.6}] 7.95] \
+    [list [expr {$well_right + 0.8}] -7.95 [expr {$n_end + 1.6}] -7.35] \
+    [list [expr {$well_right + 0.8}] -7.95 [expr {$well_right + 1.4}] 7.95] \
+    [list [expr {$n_end + 1.0}] -7.95 [expr {$n_end + 1.6}] 7.95]]
+foreach row $tie_rows {
+    lassign $row x1 y1 x2 y2
+    rect psd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect psc [expr {$x1 + 0.2}] [expr {$y1 + 0.22}] [expr {$x2 - 0.2}] [expr {$y2 - 0.22}]
+    } else {
+        rect psc [expr {$x1 + 0.22}] [expr {$y1 + 0.2}] [expr {$x2 - 0.22}] [expr {$y2 - 0.2}]
+    }
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# LABELS
+
+label_on TAIL m3 $tail_x [expr {$cell_top - 0.5}] 1
+label_on FOOT m3 $foot_x [expr {0.5 - $cell_top}] 2
+label_on VB m2 $vb_x 0 3
+label_on OUTP m5 $outp_x [expr {-$tank_y}] 4
+label_on OUTN m5 $outn_x $tank_y 5
+set port_index 6
+foreach row $tie_rows {
+    lassign $row x1 y1 x2 y2
+    label_on VSS m1 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $port_index
+    set port_index 0
+}
+label_on GP1 m3 $gp1_x 4.5
+label_on GP2 m3 $gp2_x -4.5
+
+gds write build/layout/ilona_gm.gds
+quit -noprompt
