@@ -11,6 +11,8 @@ set row_y 3.6
 set finger_w 5.0
 set strap_y 2.72                                ;# gate contact centre from the row centre
 set gen_offset 0.095                            ;# generator shifts one-sided units by this
+set track_off 2.05                              ;# drain tracks from the row centre
+set track_w 0.6
 
 set p_l 0.13
 set p_pitch [expr {$p_l + 0.38}]
@@ -151,31 +153,56 @@ select clear
 # ROW WIRING
 # Three Metal2 tracks run over each row: OUTN on top, the sources in the middle, OUTP at
 # the bottom. Inner drains go to the track on the far side, outer drains to the axis side.
+# Each contact is cut back to the part under its own track. At 0.51 um pitch the full-height
+# Metal1 of drains and sources faced each other over 5 um and put about 30 fF on each tank
+# node, while the salicided diffusion carries the finger current to the shorter contact.
 
-proc row_wiring {x0 pitch contacts inner_first inner_last yc s} {
-    set top [expr {$yc + 1.7}]
-    set bottom [expr {$yc - 1.7}]
+proc trim {diffusion contact x y1 y2} {
+    set x1 [expr {$x - 0.13}]
+    set x2 [expr {$x + 0.13}]
+    box values [fmt $x1] [fmt [expr {min($y1, $y2)}]] [fmt $x2] [fmt [expr {max($y1, $y2)}]]
+    erase $contact
+    erase m1
+    rect $diffusion [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2
+}
+
+proc row_wiring {type x0 pitch contacts inner_first inner_last yc s strap_edge} {
+    global track_off track_w
+    set diffusion [expr {$type eq "pmos" ? "pdiff" : "ndiff"}]
+    set contact [expr {$type eq "pmos" ? "pdc" : "ndc"}]
+    set top [expr {$yc + $track_off}]
+    set bottom [expr {$yc - $track_off}]
     set far [expr {$s > 0 ? $top : $bottom}]
     set near [expr {$s > 0 ? $bottom : $top}]
     set x_end [expr {$x0 + $contacts * $pitch}]
+    set reach [expr {$track_w / 2.0 + 0.1}]
 
     rect m2 [expr {$x0 - 0.2}] [expr {$yc - 0.8}] [expr {$x_end + 0.2}] [expr {$yc + 0.8}]
     for {set k 0} {$k <= $contacts} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
+        set dummy [expr {$k <= 1 || $k >= $contacts - 1}]
         if {$k % 2 == 1 || $k == 0 || $k == $contacts} {
+            if {!$dummy} {
+                trim $diffusion $contact $x [expr {$yc - 2.5}] [expr {$yc - 0.9}]
+                trim $diffusion $contact $x [expr {$yc + 0.9}] [expr {$yc + 2.5}]
+            }
             via via1 $x $yc 0.2 1.4
-        } elseif {$k > $inner_first && $k < $inner_last} {
-            via via1 $x $far 0.2 0.8
-        } else {
-            via via1 $x $near 0.2 0.8
+            continue
         }
+        set track [expr {$k > $inner_first && $k < $inner_last ? $far : $near}]
+        if {$track > $yc} {
+            trim $diffusion $contact $x [expr {$yc - 2.5}] [expr {$track - $reach}]
+        } else {
+            trim $diffusion $contact $x [expr {$track + $reach}] [expr {$yc + 2.5}]
+        }
+        via via1 $x $track 0.2 [expr {$track_w - 0.2}]
     }
 
-    # gate straps widened away from the diffusion
+    # gate straps, joined across the row and widened away from the diffusion
     rect m1 [expr {$x0 + $pitch}] [expr {$yc + $s * 2.64}] \
-        [expr {$x_end - $pitch}] [expr {$yc + $s * 3.30}]
+        [expr {$x_end - $pitch}] [expr {$yc + $s * $strap_edge}]
     rect m1 [expr {$x0 + $inner_first * $pitch}] [expr {$yc - $s * 2.64}] \
-        [expr {$x0 + $inner_last * $pitch}] [expr {$yc - $s * 3.30}]
+        [expr {$x0 + $inner_last * $pitch}] [expr {$yc - $s * $strap_edge}]
 
     # dummies: gate, drain and source on the source net
     foreach k [list 0 [expr {$contacts - 1}]] {
@@ -187,10 +214,11 @@ proc row_wiring {x0 pitch contacts inner_first inner_last yc s} {
 set p_end [expr {$p_x0 + $p_contacts * $p_pitch}]
 set n_end [expr {$n_x0 + $n_contacts * $n_pitch}]
 foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
-    row_wiring $p_x0 $p_pitch $p_contacts 5 13 $yc $s
-    row_wiring $n_x0 $n_pitch $n_contacts 7 19 $yc $s
-    foreach y [list [expr {$yc + 1.7}] [expr {$yc - 1.7}]] {
-        rect m2 [expr {$p_x0 - 0.2}] [expr {$y - 0.5}] [expr {$n_end + 0.2}] [expr {$y + 0.5}]
+    row_wiring pmos $p_x0 $p_pitch $p_contacts 5 13 $yc $s 3.30
+    row_wiring nmos $n_x0 $n_pitch $n_contacts 7 19 $yc $s 2.80
+    foreach y [list [expr {$yc + $track_off}] [expr {$yc - $track_off}]] {
+        rect m2 [expr {$p_x0 - 0.2}] [expr {$y - $track_w / 2.0}] [expr {$n_end + 0.2}] \
+            [expr {$y + $track_w / 2.0}]
     }
 }
 
@@ -240,17 +268,10 @@ foreach {s gp_x} [list 1 $gp1_x -1 $gp2_x] {
     via via1 $vb_x $far
 }
 # Magic writes no EXTBlock over rppd, and layout/extblock.py covers only the heads it finds on
-# GatPoly, so each resistor gets one EXTBlock mask hint over its bodies and heads.
-set hints {}
-foreach s {1 -1} {
-    set y1 [expr {$s * ($res_bottom - 0.63)}]
-    set y2 [expr {$s * ($res_bottom + $res_l + 0.63)}]
-    lappend hints [format %.3f [expr {$res_x0 - 4 * $res_pitch - 0.45}]] \
-        [format %.3f [expr {min($y1, $y2)}]] [format %.3f [expr {$res_x0 + 0.45}]] \
-        [format %.3f [expr {max($y1, $y2)}]]
-}
-units microns
-property MASKHINTS_EXTBLOCK [join $hints]
+# GatPoly, so both resistors get one EXTBlock mask hint over their bodies and heads. Magic
+# keeps only the first rectangle of a mask hint, hence a single one across the axis.
+set extblock [list [expr {$res_x0 - 4 * $res_pitch - 0.45}] [expr {-$res_bottom - $res_l - 0.63}] \
+    [expr {$res_x0 + 0.45}] [expr {$res_bottom + $res_l + 0.63}]]
 
 rect m2 [expr {$vb_x - 0.3}] [expr {-$cell_top + 0.4}] [expr {$vb_x + 0.3}] [expr {$cell_top - 0.4}]
 
@@ -272,9 +293,9 @@ foreach {s net_x} [list 1 $outn_x -1 $outp_x] {
     rect m5 [expr {$cap_right + 1.1}] [expr {$y - 0.25}] [expr {$net_x + 0.5}] [expr {$y + 0.25}]
     stack 3 5 $net_x $y 0.6 0.3
     rect m3 [expr {$net_x - 0.5}] [expr {$y + $s * 0.3}] [expr {$net_x + 0.5}] \
-        [expr {-$s * ($row_y - 1.7 + 0.55)}]
+        [expr {-$s * ($row_y - $track_off + 0.55)}]
     foreach yc [list $row_y [expr {-$row_y}]] {
-        via via2 $net_x [expr {$yc + $s * 1.7}] 0.8 0.8
+        via via2 $net_x [expr {$yc + $s * $track_off}] 0.8 [expr {$track_w - 0.2}]
     }
 }
 
@@ -337,5 +358,7 @@ foreach row $tie_rows {
 label_on GP1 m3 $gp1_x 4.5
 label_on GP2 m3 $gp2_x -4.5
 
+units microns
+property MASKHINTS_EXTBLOCK [join $extblock]
 gds write build/layout/ilona_gm.gds
 quit -noprompt
