@@ -10,8 +10,8 @@ rfoot foot 0 7
 vvb vbsrc 0 {vbias}
 rvb vbsrc vb 3.2k
 
-* The coil's DC path: the NMOS pair sets the common mode, the bench inductor only ties
-* OUTP to OUTN at DC and is an open circuit at 2.4 GHz.
+* The bench inductor ties OUTP to OUTN at DC as the coil does, so the NMOS pair sets the
+* common mode. It adds no conductance at 2.4 GHz, and its susceptance is taken out of b_diff.
 lbias outp outn 1u
 
 * 1 A of differential test current, into OUTP and out of OUTN

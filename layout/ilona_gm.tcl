@@ -2,14 +2,16 @@ drc off
 snap internal
 
 # GEOMETRY
-# Both pairs are drawn in two rows about the horizontal axis y = 0, which lies between
-# OUTP and OUTN: row 1 at +row_y is A B B A, row 2 at -row_y is its mirror image B A A B.
-# A is MP1 or MN1 (drain OUTP), B is MP2 or MN2 (drain OUTN). Every S/D contact k sits at
-# x0 + k * pitch, sources on odd k and at both row ends.
+# Both pairs are drawn in two rows, mirrored about the axis y = 0 between OUTP and OUTN.
+# Row 1 (+row_y) is A B B A and row 2 (-row_y) is B A A B. A is MP1 or MN1 with its drain
+# on OUTP, and B is MP2 or MN2 with its drain on OUTN. S/D contact k sits at x0 + k * pitch,
+# with sources on odd k and at both row ends.
 
 set row_y 3.6
 set finger_w 5.0
-set strap_y 2.72                                ;# gate contact centre from the row centre
+set strap_in 2.64                               ;# generator's gate strap, from the row centre
+set strap_out 3.30                              ;# strap widened for its vias
+set strap_via 2.97
 set gen_offset 0.095                            ;# generator shifts one-sided units by this
 set track_off 2.05                              ;# drain tracks from the row centre
 set track_w 0.6
@@ -153,9 +155,9 @@ select clear
 # ROW WIRING
 # Three Metal2 tracks run over each row: OUTN on top, the sources in the middle, OUTP at
 # the bottom. Inner drains go to the track on the far side, outer drains to the axis side.
-# Each contact is cut back to the part under its own track. At 0.51 um pitch the full-height
-# Metal1 of drains and sources faced each other over 5 um and put about 30 fF on each tank
-# node, while the salicided diffusion carries the finger current to the shorter contact.
+# Each contact is cut back to the part under its own track, because full-height drain and
+# source Metal1 facing each other at the 0.51 um pitch adds about 30 fF to each tank node.
+# The salicided diffusion carries the finger current to the shorter contacts.
 
 proc trim {diffusion contact x y1 y2} {
     set x1 [expr {$x - 0.13}]
@@ -167,7 +169,7 @@ proc trim {diffusion contact x y1 y2} {
 }
 
 proc row_wiring {type x0 pitch contacts inner_first inner_last yc s strap_edge} {
-    global track_off track_w
+    global track_off track_w strap_in
     set diffusion [expr {$type eq "pmos" ? "pdiff" : "ndiff"}]
     set contact [expr {$type eq "pmos" ? "pdc" : "ndc"}]
     set top [expr {$yc + $track_off}]
@@ -199,9 +201,9 @@ proc row_wiring {type x0 pitch contacts inner_first inner_last yc s strap_edge} 
     }
 
     # gate straps, joined across the row and widened away from the diffusion
-    rect m1 [expr {$x0 + $pitch}] [expr {$yc + $s * 2.64}] \
+    rect m1 [expr {$x0 + $pitch}] [expr {$yc + $s * $strap_in}] \
         [expr {$x_end - $pitch}] [expr {$yc + $s * $strap_edge}]
-    rect m1 [expr {$x0 + $inner_first * $pitch}] [expr {$yc - $s * 2.64}] \
+    rect m1 [expr {$x0 + $inner_first * $pitch}] [expr {$yc - $s * $strap_in}] \
         [expr {$x0 + $inner_last * $pitch}] [expr {$yc - $s * $strap_edge}]
 
     # dummies: gate, drain and source on the source net
@@ -214,8 +216,8 @@ proc row_wiring {type x0 pitch contacts inner_first inner_last yc s strap_edge} 
 set p_end [expr {$p_x0 + $p_contacts * $p_pitch}]
 set n_end [expr {$n_x0 + $n_contacts * $n_pitch}]
 foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
-    row_wiring pmos $p_x0 $p_pitch $p_contacts 5 13 $yc $s 3.30
-    row_wiring nmos $n_x0 $n_pitch $n_contacts 7 19 $yc $s 2.80
+    row_wiring pmos $p_x0 $p_pitch $p_contacts 5 13 $yc $s $strap_out
+    row_wiring nmos $n_x0 $n_pitch $n_contacts 7 19 $yc $s [expr {$strap_in + 0.16}]
     foreach y [list [expr {$yc + $track_off}] [expr {$yc - $track_off}]] {
         rect m2 [expr {$p_x0 - 0.2}] [expr {$y - $track_w / 2.0}] [expr {$n_end + 0.2}] \
             [expr {$y + $track_w / 2.0}]
@@ -226,7 +228,7 @@ foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
 foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
     foreach {k side} {2.5 1 13 1 23.5 1 10 -1 13 -1 16 -1} {
         set x [expr {$n_x0 + $k * $n_pitch}]
-        set strap [expr {$yc + $side * $s * 2.95}]
+        set strap [expr {$yc + $side * $s * $strap_via}]
         via via1 $x $strap
         rect m2 [expr {$x - 0.2}] $strap [expr {$x + 0.2}] [expr {$yc + $side * $s * 2.15}]
     }
@@ -234,11 +236,11 @@ foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
 
 # PMOS gates: GP1 is the outer strap of row 1 and the inner strap of row 2, GP2 the mirror
 foreach {yc s outer_x inner_x} [list $row_y 1 $gp1_x $gp2_x [expr {-$row_y}] -1 $gp2_x $gp1_x] {
-    set outer_y [expr {$yc + $s * 2.97}]
-    rect m1 [expr {$outer_x - 0.2}] [expr {$yc + $s * 2.64}] [expr {$p_x0 + $p_pitch}] \
-        [expr {$yc + $s * 3.30}]
+    set outer_y [expr {$yc + $s * $strap_via}]
+    rect m1 [expr {$outer_x - 0.2}] [expr {$yc + $s * $strap_in}] [expr {$p_x0 + $p_pitch}] \
+        [expr {$yc + $s * $strap_out}]
     stack 1 3 $outer_x $outer_y
-    set inner_y [expr {$yc - $s * 2.95}]
+    set inner_y [expr {$yc - $s * $strap_via}]
     foreach k {6 9 12} {
         via via1 [expr {$p_x0 + $k * $p_pitch}] $inner_y
     }
@@ -248,8 +250,8 @@ foreach {yc s outer_x inner_x} [list $row_y 1 $gp1_x $gp2_x [expr {-$row_y}] -1 
 }
 
 # GATE RESISTORS
-# Segment 0 lies nearest the pairs; its axis-side head is GP1 (GP2 below the axis), and
-# the far head of segment 4 is VB.
+# Five segments in series. The axis-side head of segment 0, nearest the pairs, is GP1 (GP2
+# below the axis), and the far head of segment 4 is VB.
 
 set head [expr {$res_l / 2.0 + 0.28}]
 foreach {s gp_x} [list 1 $gp1_x -1 $gp2_x] {
@@ -267,12 +269,6 @@ foreach {s gp_x} [list 1 $gp1_x -1 $gp2_x] {
     rect m1 [expr {$x + 0.23}] [expr {$far - 0.13}] $vb_x [expr {$far + 0.13}]
     via via1 $vb_x $far
 }
-# Magic writes no EXTBlock over rppd, and layout/extblock.py covers only the heads it finds on
-# GatPoly, so both resistors get one EXTBlock mask hint over their bodies and heads. Magic
-# keeps only the first rectangle of a mask hint, hence a single one across the axis.
-set extblock [list [expr {$res_x0 - 4 * $res_pitch - 0.45}] [expr {-$res_bottom - $res_l - 0.63}] \
-    [expr {$res_x0 + 0.45}] [expr {$res_bottom + $res_l + 0.63}]]
-
 rect m2 [expr {$vb_x - 0.3}] [expr {-$cell_top + 0.4}] [expr {$vb_x + 0.3}] [expr {$cell_top - 0.4}]
 
 # GP verticals, and the Metal5 tabs of the MIM bottom plates
@@ -349,16 +345,23 @@ label_on FOOT m3 $foot_x [expr {0.5 - $cell_top}] 2
 label_on VB m2 $vb_x 0 3
 label_on OUTP m5 $outp_x [expr {-$tank_y}] 4
 label_on OUTN m5 $outn_x $tank_y 5
-set port_index 6
 foreach row $tie_rows {
     lassign $row x1 y1 x2 y2
-    label_on VSS m1 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $port_index
-    set port_index 0
+    label_on VSS m1 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] 6
 }
 label_on GP1 m3 $gp1_x 4.5
 label_on GP2 m3 $gp2_x -4.5
 
+# RESISTOR IMPLANT BLOCK
+# Magic writes no EXTBlock over rppd, and layout/extblock.py covers only the heads it finds
+# on GatPoly, so the resistors are covered by an EXTBlock mask hint over bodies and heads. In
+# this cell Magic wrote only the first rectangle of a longer hint, so one rectangle spans
+# both resistors across the axis.
+
+set extblock [list [expr {$res_x0 - 4 * $res_pitch - 0.45}] [expr {-$res_bottom - $res_l - 0.63}] \
+    [expr {$res_x0 + 0.45}] [expr {$res_bottom + $res_l + 0.63}]]
 units microns
 property MASKHINTS_EXTBLOCK [join $extblock]
+
 gds write build/layout/ilona_gm.gds
 quit -noprompt
