@@ -115,17 +115,3 @@ C {lab_pin.sym} 220 370 0 0 {name=l43 lab=ENI}
 C {lab_pin.sym} 180 400 0 0 {name=l44 lab=ENB}
 C {lab_pin.sym} 220 430 0 0 {name=l45 lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 750 -200 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 -230 0 0 {name=l47 lab=TAIL}
-C {lab_pin.sym} 750 -170 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 -200 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 850 -230 0 0 {name=l49 lab=FOOT}
-C {lab_pin.sym} 850 -170 0 0 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 950 -200 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 950 -230 0 0 {name=l51 lab=ENB}
-C {lab_pin.sym} 950 -170 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1050 -200 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1050 -230 0 0 {name=l53 lab=ENI}
-C {lab_pin.sym} 1050 -170 0 0 {name=l54 lab=VSS}
-T {TAIL to the core, about 100 um of Metal4
-FOOT and enable lines about 30 um each} 750 -120 0 0 0.2 0.2 {}
