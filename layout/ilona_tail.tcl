@@ -74,10 +74,10 @@ load $top -quiet
 set pitch 0.88
 set xc 22.0
 set rows [list \
-    [list r1 -10.0 $xc [string repeat X 1][string repeat T 42][string repeat X 1]] \
+    [list r1 -10.0 $xc X[string repeat T 42]X] \
     [list r2a -19.0 [expr {$xc - 0.44 - 11 * $pitch}] X[string repeat T 18]DDB] \
     [list r2b -19.0 [expr {$xc + 0.44 + 11 * $pitch}] XDD[string repeat T 18]X] \
-    [list r3 -28.0 $xc [string repeat X 1][string repeat T 42][string repeat X 1]]]
+    [list r3 -28.0 $xc X[string repeat T 42]X]]
 set net_of {X VDD T TAIL D IBIAS B VB}
 set tg_left -7.2
 set vdd_left -5.5
@@ -298,7 +298,7 @@ set eni_y [list -37.4 -37.0]
 foreach {x0 track} [list $xsc $eni_y $xsr $enb_y] {
     foreach x [list [expr {$x0 - 4.08}] [expr {$x0 + 4.08}]] {
         rect m1 [expr {$x - 0.3}] [expr {$yn + 2.545}] [expr {$x + 0.3}] [expr {[lindex $track 1] + 0.05}]
-        via via1 [expr {$x - 0.2}] [expr {[lindex $track 0] + 0.0}] [expr {$x + 0.2}] [lindex $track 1]
+        via via1 [expr {$x - 0.2}] [lindex $track 0] [expr {$x + 0.2}] [lindex $track 1]
     }
 }
 
@@ -442,7 +442,7 @@ device rvb rppd {w 1 l 12.3 bar 0 vias 0 guard 0} $rvb_x $rvb_y
 set pad [expr {$rvb_y - 6.15 - 0.2}]
 rect m1 [expr {$rvb_x - 0.48}] [expr {$pad - 0.5}] [expr {$rvb_x + 0.48}] [expr {$pad - 0.04}]
 via via1 [expr {$rvb_x - 0.3}] [expr {$pad - 0.45}] [expr {$rvb_x + 0.3}] [expr {$pad - 0.05}]
-rect m2 [expr {$rvb_x - 0.4}] $vb_y1 [expr {$rvb_x + 0.4}] [expr {$pad - 0.0}]
+rect m2 [expr {$rvb_x - 0.4}] $vb_y1 [expr {$rvb_x + 0.4}] $pad
 set pad [expr {$rvb_y + 6.15 + 0.2}]
 rect m1 [expr {$rvb_x - 0.48}] [expr {$pad + 0.04}] [expr {$rvb_x + 0.48}] [expr {$pad + 0.6}]
 stack 1 5 [expr {$rvb_x - 0.3}] [expr {$pad + 0.2}] [expr {$rvb_x + 0.3}] [expr {$pad + 0.55}]
