@@ -36,10 +36,6 @@ def rppd(name, x, y, p, m, l):
     lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w=0.5e-6 l={l}e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}}')
     lab(x, y - 30, p); lab(x, y + 30, m)
 
-def cpara(name, x, y, net, c):
-    lines.append(f'C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={c}f spiceprefix=X}}')
-    lab(x, y - 30, net); lab(x, y + 30, 'VSS')
-
 # ports
 text('Typed out by xschem/typeout_array.py: change the script, then run it again.', -900, -700, 0.3)
 for i, p in enumerate(['TANKP', 'TANKN', 'B0', 'B1', 'B2', 'B3', 'VDD', 'VSS']):
@@ -50,15 +46,9 @@ text('FIXED PAIR', -700, -520, 0.4)
 cmim('C1', -600, -400, 'TANKP', 'TANKN', CFIX)
 cmim('C2', -600, -200, 'TANKN', 'TANKP', CFIX)
 text('0.375 pF each, anti-parallel\\nso both tank nodes carry\\none bottom plate', -560, -330)
-text('TANK WIRING', -700, 40, 0.4)
-cpara('C3', -600, 150, 'TANKP', 14)
-cpara('C4', -450, 150, 'TANKN', 14)
-text('60 um tank bus on Metal5 at 0.1 fF/um,\\nplus 780 um2 of MIM bottom plate\\nat 0.01 fF/um2 per side', -640, 200)
+text('Wire loads come from the extracted layout.', -700, 40, 0.25)
 
-wire = [1, 1, 1.5, 2]
-wire_note = ['8 um Metal2 from the top plate\\nto the drain, 0.12 fF/um',
-             'as bit 0', '1.5 um wide strap', '2 um wide strap']
-cid, mid = 5, 1
+cid, mid = 3, 1
 def m():
     global mid
     mid += 1
@@ -77,15 +67,12 @@ for k in range(4):
     text('bias switch, minimum', X + 500, -470)
     nmos(m(), X + 380, -240, sp, f'B{k}', 'VSS', 0.3, 1)
     text('pull-down, minimum:\\nholds DC only', X + 500, -290)
-    cpara(f'C{cid}', X + 200, -240, sp, wire[k]); cid += 1
-    text(wire_note[k], X + 120, -190)
     # series switch
     nmos(m(), X, 0, sp, f'B{k}', sn, w, ng)
     text('Q about 50 at 2.4 GHz,\\n3.5 um fingers for least\\nRon x Coff' if k == 0 else f'{2 ** k} x bit 0 switch', X - 220, 50)
     # N side
     nmos(m(), X + 380, 240, sn, f'B{k}', 'VSS', 0.3, 1)
     text('as P side', X + 500, 210)
-    cpara(f'C{cid}', X + 200, 240, sn, wire[k]); cid += 1
     cmim(f'C{cid}', X, 420, sn, 'TANKN', CBIT[k]); cid += 1
     rppd(f'R{2 * k + 2}', X + 200, 470, 'TANKN', bn, 10)
     nmos(m(), X + 380, 420, bn, nb, sn, 0.3, 1)
