@@ -1,7 +1,6 @@
-# PLACEMENT RULES
-# The axis between TANKP and TANKN is x = 0, with TANKP on the left. Every paired part
-# is drawn on the left and mirrored; rows of bits stack upwards from bit 0, and the fixed
-# pair sits on top. All lengths are in um.
+# PLACEMENT
+# The axis between TANKP and TANKN is x = 0, with TANKP on the left. Paired parts are
+# drawn once and mirrored about it. Lengths are in um.
 
 set bus_inner 30.5   ;# inner edge of each tank bus
 set bus_width 3.5
@@ -92,6 +91,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 device ilona_array_cap_fixed sg13g2::cap_cmim_draw sg13g2::cap_cmim_defaults \
     [list w $fixed_side l $fixed_side upcontact 1 doports 0]
+
 # Magic writes its rppd without EXTBlock, which the extractor needs over the whole body,
 # so the bias resistor is the kit's KLayout PCell, read back as a fixed cell.
 set pcell_script build/layout/ilona_array_rbias.py
@@ -144,9 +144,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
     pair psc 0 [expr {$tie_y - 0.08}] [expr {$column + 0.6}] [expr {$tie_y + 0.08}]
     pair m1 0 [expr {$tie_y - 0.15}] [expr {$column + 0.65}] [expr {$tie_y + 0.15}]
 
-    # series switch on the axis
-    # Drains are strapped at the top of the fingers and sources at the bottom, so the two
-    # nets run side by side only in Metal1, which keeps the off capacitance low.
+    # Series switch on the axis. Drains are strapped at the top of the fingers and sources
+    # at the bottom, so the two nets face each other only in Metal1 and Coff stays low.
     place ilona_array_switch$bit 0 $switch_y
     for {set strip 0} {$strip <= $fingers} {incr strip} {
         set x [expr {($strip - $fingers / 2) * 0.51}]
@@ -180,7 +179,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     pair m2 [expr {$column + 0.155}] [expr {$row_a - 0.6}] [expr {$column + 0.355}] $row_a
 
     # sources to the ties
-    pair m1 [expr {$column + 0.105}] [expr {$tie_y}] [expr {$column + 0.405}] [expr {$row_a}]
+    pair m1 [expr {$column + 0.105}] $tie_y [expr {$column + 0.405}] $row_a
     rect m1 -1.405 $tie_y -1.105 $row_a
 
     # B line on the gates, up to the switch
