@@ -6,18 +6,20 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := ilona_gm ilona_tail ilona_array ilona_buffer ilona_prescaler
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typ_1p20V_27C
-PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ilona_gm ilona_tail ilona_array
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all netlist layout test sweep signoff clean
+.PHONY: all netlist layout extract plots test sweep signoff crossings clean
 
-all: netlist layout
+all: netlist layout extract
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
+
+extract: $(EXTRACTED)
 
 # xschem exits 1 with no netlist when HOME has no .xschem, and runs started together
 # can cut a netlist short, so each one runs alone with its undo buffer in memory
@@ -32,7 +34,17 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/$*.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	python3 layout/extblock.py $@
+
+# Magic's extraction, one instance a finger, after signoff's LVS match; the whole-circuit benches
+# simulate it with each device's fingers merged into one instance, which is several times faster
+build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
+	signoff extract signoff/extract/ilona_drawn.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
+# Pictures of the drawn cells, committed for the datasheet
+plots: $(LAYOUTS)
+	@for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; done
 
 test:
 	python3 -m pytest -q tests
@@ -40,8 +52,22 @@ test:
 sweep: netlist
 	signoff sim signoff/ilona.toml tuning --corner $(CORNER)
 
-signoff: netlist layout
+signoff: netlist layout extract
 	signoff run signoff/ilona.toml
+
+# Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
+CROSSING_CONFIG := signoff/crossings/ilona_crossings.toml
+CROSSING_CORNERS := ss_1p08V_85C ff_1p08V_85C ff_1p32V_m40C ss_1p32V_m40C ss_bcs_1p08V_m40C ff_wcs_1p32V_85C
+CROSSING_BENCHES := gm_cell tail_cell array prescaler bufloop main
+JOBS ?= 4
+
+crossings: netlist layout extract
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	@cat build/crossings/*.log > build/crossings/record.txt
+	@echo "build/crossings/record.txt"
 
 clean:
 	rm -rf build

@@ -20,13 +20,13 @@ CLOCK_LOAD = "10f"         # counter clock input
 TEST_GHZ = 2.7
 LOWEST_MV = 40             # differential peak
 HIGHEST_MV = 600
-BISECTIONS = 5             # (600 - 40) / 32: the figure lies within 18 mV above the true least
+BISECTIONS = 4             # (600 - 40) / 16: the figure lies within 35 mV above the true least
 NOMINAL_MV = 400           # supply currents are reported at this amplitude
 DIVIDE_BY = 16
 TOLERANCE = 0.01
-MIN_PERIODS = 6
+MIN_PERIODS = 5
 SETTLE_NS = 8.0
-STOP_NS = 52.0
+STOP_NS = 44.0
 CIN_GHZ = 2.4
 
 

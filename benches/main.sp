@@ -15,13 +15,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 2p 55n 0 5p
+tran 2p 35n 0 5p
 wrdata main.txt v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 
 * tail bias, settled window
-meas tran tail_v avg v(xdut.tail) from=20n to=55n
-meas tran core_supply_a avg i(vdd) from=20n to=55n
-meas tran ibias_v avg v(ibias) from=20n to=55n
+meas tran tail_v avg v(xdut.tail) from=15n to=35n
+meas tran core_supply_a avg i(vdd) from=15n to=35n
+meas tran ibias_v avg v(ibias) from=15n to=35n
 let tail_vsd_mv = 1000*(v(vdd)[0] - tail_v)
 let bias_in = 100u + ibias_v/1meg
 let tail_ratio = (-core_supply_a - bias_in)/(30.25*bias_in)

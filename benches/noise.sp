@@ -1,7 +1,7 @@
 ILONA-Tank noise: Leeson estimate of phase noise at 1 MHz offset, from .noise and the stated Q
 
 .param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u ikick=0
+.param ibias=100u inoise_sigma=1.7u ikick=1m
 .param coil_q=10 coil_l=1.8n offset=1meg
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
@@ -16,11 +16,11 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * amplitude and frequency of the running oscillator
-tran 2p 90n 0 5p
+tran 2p 45n 0 5p
 let tank = v(tankp) - v(tankn)
-meas tran amp_v max tank from=60n to=90n
-meas tran edge_first when tank=0 rise=1 td=60n
-meas tran edge_last when tank=0 rise=21 td=60n
+meas tran amp_v max tank from=25n to=45n
+meas tran edge_first when tank=0 rise=1 td=25n
+meas tran edge_last when tank=0 rise=21 td=25n
 let kelvin = v(kelvin)[0]
 let quality = v(quality)[0]
 let henry = v(henry)[0]

@@ -65,6 +65,70 @@ slow corner. We switch the feet instead. The core's NMOS sources meet at FOOT, a
 own foot switch, on while EN is low. The replica is twice the core's PMOS and NMOS, so it runs at the
 core's current density, and TAIL holds the same voltage in both states.
 
+Buffer preamplifier
+-------------------
+
+At ss, 1.08 V and -40 C the self-biased inverter sits at its trip point with both devices near
+threshold, so it runs at 23 uA in weak inversion and has a gain near 1 at 2.7 GHz. Widening it
+keeps gm/C where it is, and a current source in series has no headroom left. The chain then
+divided only from 600 mV of differential tank amplitude (``bufloop`` at the slow corner).
+
+The first stage is now an NMOS common-source stage with an rppd load, self-biased through 100 kohm
+from drain to gate. It has one V_GS in its stack, and its current is (VDDD - V_GS) / R_L, so it is
+never starved: 0.3 to 0.5 mA over the corners. A second stage of half the width with twice the load
+sits at the same level and is DC-coupled. A 96 fF capacitor then moves the level to the trip point
+of the self-biased inverters, which now see several hundred millivolts and switch fully.
+
+We made three attempts, each run at ss, 1.08 V, -40 C with a 2.7 GHz sine through 125 ohm into one
+buffer and the prescaler (a scratch deck outside the project, then ``bufloop``):
+
+========================================================  =====================================
+First stage                                               Result
+========================================================  =====================================
+one NMOS stage, 4 um, 1.5 kohm, then the old 8/4 um       divides from 300 mV; 1.4 of gain at
+inverter chain                                            2.7 GHz, since the large inverter
+                                                          loads the stage
+one NMOS stage, 12 um, 1 kohm, then 2/1 um inverters      does not divide at 300 mV: the small
+                                                          inverters are too weak to drive the
+                                                          output inverter
+two NMOS stages (12 um with 1 kohm, 6 um with 2 kohm),    divides from 180 mV (``bufloop``, five
+then 4/2 um inverters                                     bisection steps), kept
+========================================================  =====================================
+
+The stage does not take both tank nodes, as the plan had suggested. Each side still sees its own
+node, because a pseudo-differential pair of these stages gives the same single-ended gain, and a true
+pair needs a tail device that 1.08 V does not leave room for. The cost is current. Each buffer draws
+1.0 mA at typical (0.08 mA before), and the whole circuit 5.1 mA against the specification's 7 mA.
+
+Drawn cells and their extraction
+--------------------------------
+
+The gm cell, the tail and the array are drawn by ``layout/*.tcl`` from the kit's Magic device
+generators. Magic extracts every finger as a transistor of its own, so the three cells came to 454
+MOS instances and a 55 ns whole-circuit transient took about 8 minutes instead of 2. Worse, the kit's
+PSP model charges each one-finger instance with its own edge terms. A 120 um NMOS of 24 fingers, as
+Magic extracts it, shows 81.5 fF at its drain at 2.4 GHz. The same device as one instance with
+``ng=24`` and Magic's summed junction areas shows 58.4 fF, exactly what the kit's own multi-finger
+device gives with those areas (73.5 fF with ``pre_layout=1``, which adds the kit's estimate of the
+wiring that extraction now supplies).
+
+``layout/merge_fingers.py`` therefore merges the fingers of each device into one instance (total
+width, finger count, summed areas and perimeters, with flipped fingers' drain and source swapped), and
+every configuration simulates that netlist. It keeps all of Magic's wiring capacitance. The merged
+gm cell reads -9.47 mS at the fast corner against -9.26 mS one instance a finger.
+
+Short frequency benches
+-----------------------
+
+The frequency benches start with EN high from the operating point and a 0.2 pC kick across the
+tank, and judge the divided clock over a short settled window. The PMOS pair's gate bias (40 kohm
+into about 0.5 pF) settles with a time constant near 20 ns, which sets how short a record can be. At
+typical, on the schematics, the divided frequency was 2.5077 GHz between 8 and 20 ns, 2.5071 GHz
+between 20 and 35 ns and 2.5067 GHz between 35 and 55 ns, against 2.5077 GHz from the earlier 100 ns
+record started by EN. The amplitude grew from 747 to 757 mV over the same span. A window from 15 to
+40 ns is therefore within about 1 MHz (0.04%) of the settled frequency. ``pushing`` keeps its
+window from 20 to 55 ns, since its figure is a difference of a few megahertz.
+
 Failures met
 ------------
 
@@ -85,12 +149,10 @@ Failures met
   a 50 mV offset between the two trip points. The second inverter is now a quarter copy of the
   first (L = 0.2 um), and ``bufloop`` gives 80 mV at typical.
 - In one of the eight mismatch samples at typical (sample 2 of ``main``), Newton, gmin and source
-  stepping all failed and the operating point came from ngspice's transient fallback. The figures
-  of that sample agree with the others, but a divider node may start unsettled. This stays open:
-  the prescaler's stacked nodes are the first suspects, as at -40 C.
-- At the slow corner the buffer's first stage runs at about 23 uA and the chain divides only from
-  600 mV of tank amplitude (``bufloop``). The tank swings well above that there, but the margin is
-  thin, and a current-biased first stage is the next step.
+  stepping all failed and the operating point came from ngspice's transient fallback. The cause and
+  fix are in the entry on the divider's state below.
+- At the slow corner the buffer's first stage ran at about 23 uA and the chain divided only from
+  600 mV of tank amplitude (``bufloop``). The resistor-loaded preamplifier (see above) fixed it.
 - Array bits had a Q of 43 at typical and 31.5 at the slow corner with 12 um switches. They are now
   14 um per LSB (Q 51 and 36.5 in the ``array`` bench), and the off-state capacitance rose from
   53 to 59 fF.
@@ -100,3 +162,20 @@ Failures met
 - A shared common-mode node for the off switches drooped as bits turned on. Each switch node is now
   biased from its own tank node through 5 kohm and a small NMOS that conducts only while the bit
   is off.
+- ``bufloop`` with a 45 ns division run reported that the chain does not divide even at 600 mV. The
+  run held six divided edges after the 8 ns settling time, one short of the six periods that the
+  check needs. The record is now long enough for the periods that it judges (44 ns for five).
+- LVS found none of the rppd resistors. ``layout/extblock.py`` put EXTBlock over the resistor heads
+  only, because Magic draws GatPoly just at the heads. It now covers body and heads. The gm cell's
+  segmented gate resistors then left EXTBlock pieces 0.2 um apart (EXTB.b asks 0.31 um), so the
+  script closes such gaps.
+- With EN high from the operating point, mismatch sample 5 of ``main`` at typical fell back to
+  ngspice's transient operating point (sample 2 did so before with EN low). With the prescaler
+  replaced by a capacitor, plain gmin stepping converged at once. At DC the buffer holds the
+  prescaler's clock at its self-biased mid level, where each TSPC stage is a ring of three
+  inverters beside its keeper. The decks now give the divider's state as a starting guess and allow
+  Newton 1000 iterations, and every sample of the eight converged without the fallback.
+- A planted loss of substrate ties in the gm cell could not trip LU.b: its four tie rows keep every
+  N+ area within 6.3 um of a tie, and within 10 um with any one row gone. The layout fault is
+  therefore planted in the tail, whose single tie strip serves a 96 um row.
+

@@ -116,7 +116,9 @@ Second review
        that holds it, and fails when the layout or extraction is missing. Until then the rows
        stand on schematics with the kit's estimated wire loads, and signoff's report says so
        for each row.
-     - Layout is not built yet. Listed in ``signoff/pending``.
+     - The gm cell, the tail and the array are drawn and carry their layout keys, so every
+       whole-circuit bench simulates their extracted netlists. The buffer and prescaler stay
+       schematics, and signoff's report says so.
 
 Review of the changed core and enable
 -------------------------------------
@@ -156,9 +158,72 @@ coil with R(T) and the array's capacitance as plain cap_cmim.
      - Each drawn cell gets its layout key and a configuration of kind analog of its own. Until
        then every row that the specification requires on extracted transistors stands in
        ``signoff/pending``.
-     - Layout is not built yet. Listed in ``signoff/pending``.
+     - ``signoff/ilona_gm.toml``, ``ilona_tail.toml`` and ``ilona_array.toml``, and the layout
+       keys in ``signoff/ilona.toml``.
 
 The reviewer also found these parts sound: tail headroom at the slow corner, the replica's match
 to the core (3 mV), the EN-low state, gate stress, the coupling ratio (0.87), freedom from
 latching and squegging, start-up from a symmetric state, pushing of the core alone, the gm cell's
 share of the fixed capacitance (0.28 pF) and the separate digital supply.
+
+Review of the first circuit and of the plan for the drawn core
+--------------------------------------------------------------
+
+The first circuit was read netlist by netlist and its benches were rerun from a clean clone, the
+buffer bench and the whole-circuit benches also at three crossings of the ranges. The revised plan
+then went to one fresh reviewer with the specification, who worked by reading and hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - At the slow corner the buffer chain divides a 2.7 GHz tank only from 600 mV differential
+       peak, twice the specification's least tank amplitude. Its first inverter runs at 23 uA in
+       weak inversion, and neither a series current source nor wider devices help.
+     - high
+     - A resistor-loaded NMOS preamplifier of two stages ahead of the inverters, with one V_GS in
+       its stack (design notes, buffer preamplifier). It does not take both tank nodes, as the
+       plan suggested. Three attempts are recorded in the design notes.
+     - ``bufloop`` (bisection): the project's rows buffer_sensitivity at every corner and
+       buffer_sensitivity_mismatch in 8 samples at the slow corner. ``make crossings``.
+   * - D2
+     - A drawn cell loses its estimated wire loads, and the gm cell's loads stood for the tank
+       routing between cells, which would then vanish from every simulation.
+     - medium
+     - The routes between cells are the kit's ``cparasitic`` in ``spice/ilona_tank.spice``, with
+       the length that each stands for (tank nodes, TAIL, FOOT and VB).
+     - Row fixed_capacitance on the extracted cells at every corner.
+   * - D3
+     - The model as planned misses about 0.39 pF of core and wiring capacitance.
+     - high
+     - Taken into the model's plan: the core's capacitance from the out-of-phase current of a
+       floating sine drive, the top level's wiring added to C_fixed.
+     - Not built yet: the model and row model stand in ``signoff/pending``.
+   * - D4
+     - CI time: the planned additions would bring CI near 26 minutes before extraction slows it.
+     - high
+     - Frequency benches start kicked with EN high and judge short settled windows, start-up
+       alone grows from noise, the buffer bench bisects, faults aim at short benches, and the
+       whole-circuit benches simulate the drawn cells with each device's fingers merged (design
+       notes, drawn cells and their extraction).
+     - The wall time of ``.ci/run``, stated in each closing note.
+   * - D5
+     - Under a layout fault only nets labelled in the top cell can be probed, so a bench that
+       probes an unlabelled inner net breaks instead of failing its row.
+     - medium
+     - Every probed inner net is labelled in the drawn cells (GP1, GP2, TG, swp, swn, bitn, biasp,
+       biasn). The layout fault is aimed at the tail's own LU.b row, whose bench reads the GDS.
+     - ``main`` and ``startup`` on the extracted cells. The fault tail_ties_half in
+       ``signoff/ilona_tail.toml``.
+   * - D6
+     - The reviewer held that a configuration of kind analog fails the lock check without a
+       locked limits file of its own.
+     - none
+     - Wrong: each drawn cell's configuration of kind analog passes signoff's lock check.
+     - ``signoff run`` of ``signoff/ilona_gm.toml``, ``ilona_tail.toml`` and ``ilona_array.toml``.

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -28,11 +29,12 @@ class SpaceRule:
 
 
 # SG13G2 layout rules, sections 5.16 to 5.24 (Metal1 to TopMetal2)
+METALS = [(2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))]
 SPACE_RULES = [
     SpaceRule("M1.e", (8, 0), 0.3, 0.22, 1.0),
     SpaceRule("M1.f", (8, 0), 10.0, 0.60, 10.0),
-    *(SpaceRule(f"M{n}.e", layer, 0.39, 0.24, 1.0) for n, layer in [(2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))]),
-    *(SpaceRule(f"M{n}.f", layer, 10.0, 0.60, 10.0) for n, layer in [(2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))]),
+    *(rule for n, layer in METALS for rule in (SpaceRule(f"M{n}.e", layer, 0.39, 0.24, 1.0),
+                                               SpaceRule(f"M{n}.f", layer, 10.0, 0.60, 10.0))),
     SpaceRule("TM2.bR", (134, 0), 5.0, 5.0, 50.0),
 ]
 
@@ -144,8 +146,19 @@ def space_violations(layout, cell, rule):
 
 # FIGURES
 
-def measure(path):
+def netlist_has(netlist, name):
+    path = Path(netlist)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such netlist")
+    pattern = re.compile(rf"^\**\.subckt\s+{re.escape(name)}\b", re.IGNORECASE | re.MULTILINE)
+    if not pattern.search(path.read_text(errors="replace")):
+        raise RuleError(f"{path}: no subcircuit {name}, the layout's top cell")
+
+
+def measure(path, netlist=None):
     layout, cell = read_top(path)
+    if netlist is not None:
+        netlist_has(netlist, cell.name)
     nplus = nplus_outside_wells(layout, cell)
     ties = substrate_ties(layout, cell)
     by_rule = {rule.name: space_violations(layout, cell, rule) for rule in SPACE_RULES}
@@ -160,9 +173,10 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ilona.rules", description=__doc__)
     parser.add_argument("layout", help="GDS file of one drawn cell")
+    parser.add_argument("--netlist", help="netlist that must hold the layout's top cell as a subcircuit")
     arguments = parser.parse_args(argv)
     try:
-        figures = measure(arguments.layout)
+        figures = measure(arguments.layout, arguments.netlist)
     except RuleError as error:
         print(f"ilona.rules: {error}", file=sys.stderr)
         return 2

@@ -14,6 +14,9 @@ EXTBLOCK = (111, 0)
 # match that within 20 nm.
 MARGIN_UM = 0.2
 
+# EXTB.b: blocks closer than 0.31 um are merged, as for resistor segments side by side
+SPACE_UM = 0.31
+
 
 def add_extblock(path):
     layout = db.Layout()
@@ -24,13 +27,16 @@ def add_extblock(path):
         return 0
     extblock = layout.layer(*EXTBLOCK)
     margin = int(round(MARGIN_UM / layout.dbu))
+    closing = int(round(SPACE_UM / 2 / layout.dbu)) + 1
     count = 0
     for cell in layout.each_cell():
         bodies = db.Region(cell.shapes(polyres))
         if bodies.is_empty():
             continue
         heads = db.Region(cell.shapes(gatpoly)).interacting(bodies)
-        block = ((heads + bodies).merged().sized(margin) - db.Region(cell.shapes(extblock))).merged()
+        block = (heads + bodies).merged().sized(margin)
+        block = block.sized(closing).sized(-closing)
+        block = (block - db.Region(cell.shapes(extblock))).merged()
         cell.shapes(extblock).insert(block)
         count += bodies.count()
     layout.write(path)

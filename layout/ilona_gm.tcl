@@ -352,16 +352,5 @@ foreach row $tie_rows {
 label_on GP1 m3 $gp1_x 4.5
 label_on GP2 m3 $gp2_x -4.5
 
-# RESISTOR IMPLANT BLOCK
-# Magic writes no EXTBlock over rppd, and layout/extblock.py covers only the heads it finds
-# on GatPoly, so the resistors are covered by an EXTBlock mask hint over bodies and heads. In
-# this cell Magic wrote only the first rectangle of a longer hint, so one rectangle spans
-# both resistors across the axis.
-
-set extblock [list [expr {$res_x0 - 4 * $res_pitch - 0.45}] [expr {-$res_bottom - $res_l - 0.63}] \
-    [expr {$res_x0 + 0.45}] [expr {$res_bottom + $res_l + 0.63}]]
-units microns
-property MASKHINTS_EXTBLOCK [join $extblock]
-
 gds write build/layout/ilona_gm.gds
 quit -noprompt
