@@ -11,7 +11,7 @@ DRAWN := ilona_gm ilona_tail ilona_array
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all netlist layout extract plots test sweep signoff crossings clean
+.PHONY: all setup netlist layout extract plots test sweep signoff crossings clean
 
 all: netlist layout extract
 
@@ -45,6 +45,9 @@ build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/m
 # Pictures of the drawn cells, committed for the datasheet
 plots: $(LAYOUTS)
 	@for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; done
+
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
 test:
 	python3 -m pytest -q tests

@@ -1,10 +1,13 @@
 * ILONA-Tank testbench fixture: supplies, bias, enable, offset code, sensor and load
+.param ibias=120u inoise_sigma=1.7u ikick=1m
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vsup}
 vddd vddd 0 {vsup}
 ibias ibias 0 {ibias}
 rbias ibias 0 1meg
+vbias_value bias_value 0 {ibias}
+rbias_value bias_value 0 1meg
 
 * ENABLE AND CODE, 50 ohm drivers with 100 ps edges
 ven en_drive 0 pulse({en0*vsup} {vsup} {t_enable} 100p 100p 1 2)

@@ -1,11 +1,10 @@
 ILONA-Tank main: frequency, supply current, amplitude and tail bias at code 0
 
 .param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 
-.save v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd) v(ibias) v(vdd)
+.save v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd) v(ibias) v(vdd) v(bias_value)
 .save v(xdut.tail) v(xdut.foot) v(xdut.xgm.gp1) v(xdut.xgm.gp2) v(xdut.xtail.tg) v(b0) v(b3)
 .save v(xdut.xarray.swp0) v(xdut.xarray.swn0) v(xdut.xarray.swp3) v(xdut.xarray.swn3)
 .save v(xdut.xarray.bitn0) v(xdut.xarray.bitn3)
@@ -23,7 +22,7 @@ meas tran tail_v avg v(xdut.tail) from=15n to=35n
 meas tran core_supply_a avg i(vdd) from=15n to=35n
 meas tran ibias_v avg v(ibias) from=15n to=35n
 let tail_vsd_mv = 1000*(v(vdd)[0] - tail_v)
-let bias_in = 100u + ibias_v/1meg
+let bias_in = v(bias_value)[0] + ibias_v/1meg
 let tail_ratio = (-core_supply_a - bias_in)/(30.25*bias_in)
 print tail_vsd_mv tail_ratio
 

@@ -1,7 +1,6 @@
 ILONA-Tank noise: Leeson estimate of phase noise at 1 MHz offset, from .noise and the stated Q
 
 .param vsup={vdd} csens={csens_mid} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u ikick=1m
 .param coil_q=10 coil_l=1.8n offset=1meg
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice

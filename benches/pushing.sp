@@ -4,7 +4,6 @@ ILONA-Tank pushing: divided frequency at the low and high supply, code 0, sensor
 .param supply=1
 .param vsup={supply == 1 ? vpush_lo : (supply == 2 ? vpush_hi : vdd)}
 .param csens={csens_lo} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 

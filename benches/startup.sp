@@ -1,7 +1,6 @@
 ILONA-Tank startup: enable to 90% of final amplitude, sensor at the top of its range, full code
 
 .param vsup={vdd} csens={csens_hi} b0=1 b1=1 b2=1 b3=1 en0=1 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 

@@ -12,7 +12,6 @@ from ilona import waves  # noqa: E402
 TARGET_GHZ = 2.43
 BAND_GHZ = (2.33, 2.53)
 BITS = 4
-KICK = "1m"
 
 # A search run only has to rank codes a whole LSB (about 12 MHz) apart, so it reads the tank's
 # zero crossings over a short window; the chosen code runs again at full length.
@@ -33,7 +32,6 @@ def deck(root, header, netlist, code, stop_ns, record):
         f".include {header}",
         f".include {netlist}",
         f".param vsup={{vdd}} csens={{csens_mid}} {bits} en0=1 t_enable=5n",
-        f".param ibias=100u inoise_sigma=1.7u ikick={KICK}",
         f".include {root}/benches/ilona_bench.spice",
         f".include {root}/spice/ilona_tank.spice",
         ".save v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)",

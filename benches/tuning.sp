@@ -1,7 +1,6 @@
 ILONA-Tank tuning: divided frequency over the sensor range at code 0
 
 .param vsup={vdd} csens={csens_lo} b0=0 b1=0 b2=0 b3=0 en0=1 t_enable=5n
-.param ibias=100u inoise_sigma=1.7u ikick=1m
 .include ilona_bench.spice
 .include ../spice/ilona_tank.spice
 

@@ -105,17 +105,44 @@ Drawn cells and their extraction
 
 The gm cell, the tail and the array are drawn by ``layout/*.tcl`` from the kit's Magic device
 generators. Magic extracts every finger as a transistor of its own, so the three cells came to 454
-MOS instances and a 55 ns whole-circuit transient took about 8 minutes instead of 2. Worse, the kit's
-PSP model charges each one-finger instance with its own edge terms. A 120 um NMOS of 24 fingers, as
-Magic extracts it, shows 81.5 fF at its drain at 2.4 GHz. The same device as one instance with
-``ng=24`` and Magic's summed junction areas shows 58.4 fF, exactly what the kit's own multi-finger
-device gives with those areas (73.5 fF with ``pre_layout=1``, which adds the kit's estimate of the
-wiring that extraction now supplies).
-
+MOS instances and a 55 ns whole-circuit transient took about 8 minutes instead of 2.
 ``layout/merge_fingers.py`` therefore merges the fingers of each device into one instance (total
-width, finger count, summed areas and perimeters, with flipped fingers' drain and source swapped), and
-every configuration simulates that netlist. It keeps all of Magic's wiring capacitance. The merged
-gm cell reads -9.47 mS at the fast corner against -9.26 mS one instance a finger.
+width, finger count, summed junction areas and perimeters, with flipped fingers' drain and source
+swapped), and every configuration simulates that netlist. It keeps all of Magic's wiring
+capacitance.
+
+The first merge kept Magic's ``pre_layout=0`` and came out light. The kit's PSP model charges each
+one-finger instance with edge terms that a multi-finger instance without the pre-layout terms does
+not have. A 120 um NMOS of 24 fingers shows 81.5 fF at its drain at 2.4 GHz as Magic extracts it,
+58.4 fF merged with ``pre_layout=0`` and 73.5 fF as the kit's own ``ng=24`` device. On the gm cell
+at the slow corner, against Magic's per-finger netlist (``gm_cell`` bench, 3 mA):
+
+===============================================  ===============  ===============
+Netlist                                          g_diff (mS)      b_diff (mS)
+===============================================  ===============  ===============
+Magic, one instance a finger                     -12.40           5.63
+merged, ``pre_layout=0``                         -12.61           4.54
+merged, kit areas, ``pre_layout=0``              -12.61           4.56
+merged, kit areas, ``pre_layout=1``              -12.14           5.75
+merged, summed areas, ``pre_layout=1`` (kept)    -12.14           5.73
+===============================================  ===============  ===============
+
+The merged instances now carry ``pre_layout=1``. They read the gm cell's susceptance 2% above and
+its conductance 2% weaker than the per-finger netlist, at the slow and the fast corner alike, so the
+merge errs to the pessimistic side. The design review of this change found the light merge first.
+
+Core current
+------------
+
+The gm cell's own row holds its small-signal differential conductance at 2.4 GHz to twice the
+tank's parallel loss at 1.2 pF and full code at the fast corner. The design review of the drawn
+core measured that loss at 4.91 mS (coil at 3.31 ohm, the drawn array, both buffers and the wiring),
+so the limit is -9.82 mS. With 3 mA the cell gave -8.98 mS at the fast corner on the pessimistic
+merge, a start-up loop gain of 1.83. Raising VB by 40 mV gained only 0.35 mS. IBIAS is now 120 uA,
+so the core runs at 3.6 mA and VB at 92 to 108 mV over the corners, and the cell gives -10.03 mS
+at the fast corner. The whole circuit draws about 0.6 mA more. These figures come from
+``signoff sim signoff/ilona_gm.toml gm_cell --corner fast_1p32V_85C`` on the merged extraction,
+the 3 mA figure with the bench's ``itail`` and ``vbias`` set back to 3 mA and 80 mV in a copy.
 
 Short frequency benches
 -----------------------
@@ -125,9 +152,27 @@ tank, and judge the divided clock over a short settled window. The PMOS pair's g
 into about 0.5 pF) settles with a time constant near 20 ns, which sets how short a record can be. At
 typical, on the schematics, the divided frequency was 2.5077 GHz between 8 and 20 ns, 2.5071 GHz
 between 20 and 35 ns and 2.5067 GHz between 35 and 55 ns, against 2.5077 GHz from the earlier 100 ns
-record started by EN. The amplitude grew from 747 to 757 mV over the same span. A window from 15 to
-40 ns is therefore within about 1 MHz (0.04%) of the settled frequency. ``pushing`` keeps its
-window from 20 to 55 ns, since its figure is a difference of a few megahertz.
+record started by EN. The amplitude grew from 747 to 757 mV over the same span. A window that
+starts at 15 ns is therefore within about 1 MHz (0.04%) of the settled frequency. The records are:
+
+=============================  ===============================================================
+Bench                          Record
+=============================  ===============================================================
+``main``, ``tuning``,          35 ns, judged from 15 ns
+``drift``, ``division``
+``pushing``                    45 ns, judged from 20 ns, since its figure is a difference of a
+                               few megahertz
+``trim``                       search runs of 20 ns, ranked by the tank's zero crossings from
+                               12 ns, then the chosen code for 35 ns
+``startup``                    a kicked reference of 70 ns (final amplitude from 40 ns), then
+                               110 ns from EN low with the tank growing from noise alone
+=============================  ===============================================================
+
+A whole-circuit run costs about 2.2 CPU-seconds per nanosecond at typical on the merged netlists.
+The seeded noise source steps every 10 ps and so holds the time step down. Without it a 40 ns run
+took 46 s instead of 85 s, but its frequency read 4.3 MHz low, and with a 2 ps step limit it was
+back to the noisy run's figure and its time. A looser ``reltol`` of 1e-3 in place of 1e-4 changed
+neither the time nor the figures.
 
 Failures met
 ------------

@@ -227,3 +227,45 @@ then went to one fresh reviewer with the specification, who worked by reading an
      - none
      - Wrong: each drawn cell's configuration of kind analog passes signoff's lock check.
      - ``signoff run`` of ``signoff/ilona_gm.toml``, ``ilona_tail.toml`` and ``ilona_array.toml``.
+
+Review of the drawn core and the raised bias
+--------------------------------------------
+
+The drawn cells, their merged extraction, the new buffer and the shortened benches went to one
+fresh reviewer with the specification. The reviewer reran the gm and tail cell benches on the
+merged extraction at the three corners and worked the rest by reading and hand arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - At the fast corner the extracted gm cell gave -9.26 mS at 3 mA (each finger its own
+       instance, -8.98 mS with the fingers merged) against twice the tank's
+       parallel loss at 1.2 pF and full code (2 x 4.91 mS), so the start-up margin of two was lost
+       exactly where the tank is most lossy.
+     - high
+     - IBIAS raised from 100 to 120 uA, which puts 3.6 mA into the core (-10.03 mS at the fast
+       corner). The supply current stays under its limit (design notes, core current).
+     - The project's row gm_negative_conductance in ``signoff/ilona_gm.toml`` at every corner,
+       and the locked rows startup and supply_current on the whole circuit.
+   * - E2
+     - Merging each device's fingers into one instance with ``pre_layout=0`` let the kit's model
+       replace the extracted junction areas by its own estimate, which dropped about 70 fF from
+       the gm cell and 13 fF from the array, so fixed_capacitance read low.
+     - high
+     - Merged instances carry ``pre_layout=1`` and keep the summed extracted areas. The gm cell's
+       differential susceptance then lies 0.10 mS (about 7 fF) from the unmerged extraction,
+       against 1.09 mS before (design notes, drawn cells and their extraction).
+     - ``tests/test_merge_fingers.py`` and the row fixed_capacitance on the extracted cells.
+
+The reviewer also found these parts sound: the buffer's load resistors and its divide at the slow
+corner (180 mV), the six mismatch seeds that divided at 300 mV, the buffer bench as a stand-in for
+the whole chain, the buffer's added input capacitance (7 fF), the supply current, settling of the
+bias to within 1 MHz inside the shortened windows, start-up, device stress and headroom, and the
+estimate of CI's CPU time (140 to 155 CPU-minutes, 18 to 20 minutes on 8 cores).

@@ -75,7 +75,7 @@ def merge(lines):
         sums = group["sums"]
         merged.append(f"XM{len(written)} {' '.join(group['nets'])} {group['model']} "
                       f"w={sums['w']:.6g} l={group['l']} ng={group['ng']} "
-                      f"ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g} pre_layout=0")
+                      f"ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g} pre_layout=1")
     return merged
 
 

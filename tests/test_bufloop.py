@@ -119,7 +119,7 @@ INPUT_PERIOD = 1 / 2.7e9
 
 
 def test_exact_periods_divide():
-    assert bufloop.divides([16 * INPUT_PERIOD] * 6, INPUT_PERIOD)
+    assert bufloop.divides([16 * INPUT_PERIOD] * bufloop.MIN_PERIODS, INPUT_PERIOD)
 
 
 def test_one_period_off_by_two_percent_fails():
@@ -131,7 +131,7 @@ def test_one_period_off_by_two_percent_fails():
 
 
 def test_too_few_periods_fail():
-    assert not bufloop.divides([16 * INPUT_PERIOD] * 5, INPUT_PERIOD)
+    assert not bufloop.divides([16 * INPUT_PERIOD] * (bufloop.MIN_PERIODS - 1), INPUT_PERIOD)
 
 
 def test_divide_by_eight_fails():

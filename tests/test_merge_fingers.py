@@ -40,6 +40,13 @@ def test_fingers_on_the_same_nets_merge_with_swapped_drain_and_source():
     assert float(pair["ps"]) == pytest.approx(6e-6 + 7e-6)
 
 
+def test_merged_instances_take_the_summed_areas():
+    # with pre_layout=0 the kit's model replaces the given areas by its own estimate from w and ng,
+    # which dropped about 70 fF from the gm cell
+    for fields in instances(merge_fingers.merge(EXTRACTED.splitlines())).values():
+        assert fields["pre_layout"] == "1"
+
+
 def test_other_nets_or_lengths_stay_apart():
     merged = instances(merge_fingers.merge(EXTRACTED.splitlines()))
     assert len(merged) == 3

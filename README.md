@@ -35,7 +35,7 @@ resolved.
 | VDD | supply | 1.2 V (1.08 to 1.32 V) for the tail, the core's bias and the array |
 | VDDD | supply | 1.2 V for the buffers and the prescaler |
 | VSS | ground | |
-| IBIAS | current | 100 uA sunk from the pin, mirrored 1:30 into the core |
+| IBIAS | current | 120 uA sunk from the pin, mirrored 1:30 into the core (3.6 mA) |
 | EN | input | high: core running; low: tail current parked in a replica stack |
 | B0 to B3 | input | binary offset code, LSB about 22 fF differential |
 | TANKP, TANKN | analog | tank nodes, sensor between them |
@@ -83,25 +83,29 @@ in `signoff/pending`, which CI prints.
 
 ## Use
 
-The whole-circuit tuning bench at typical, which prints the divided frequency over the sensor
-range (0.8 to 1.2 pF in 0.1 pF steps) together with the span, the least step and the fixed tank
-capacitance:
+The tools below must be on the machine. The Python packages that the tests and the layout
+scripts import are installed once with
 
-    make sweep
+    make setup
 
-The tests, which `.ci/run` calls:
+(`python3 -m pip install pytest numpy klayout`). Then
 
-    make test
+    make            # schematic netlists, drawn cells, their extraction
+    make test       # the tests, which .ci/run calls
+    make sweep      # tuning bench at typical: frequency over 0.8 to 1.2 pF, span, fixed capacitance
+    make signoff    # the whole sign-off of the oscillator
+    make plots      # pictures of the drawn cells in doc/plots/
+    make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
 
-`make signoff` runs the whole sign-off. `signoff sim signoff/ilona.toml BENCH --corner CORNER`
-runs one bench at one corner.
+`signoff sim signoff/ilona.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Tools
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges every
 bench against the specification's limits, and only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The flow also uses
-xschem, ngspice, Python 3.11 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+xschem, ngspice, Magic, KLayout, Python 3.11 with pytest, numpy and the klayout module, and the
+IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -109,11 +113,12 @@ xschem, ngspice, Python 3.11 with pytest, and the IHP SG13G2 PDK under `$PDK_ROO
 |---|---|
 | `xschem/` | leaf cells (`ilona_gm`, `ilona_tail`, `ilona_array`, `ilona_buffer`, `ilona_prescaler`) |
 | `spice/` | top level `ilona_tank` and the coil model |
-| `benches/` | ngspice testbenches |
-| `ilona/` | coil calculator (`spiral.py`) and waveform measurements (`waves.py`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and design review |
-| `tests/` | pytest tests, with `cases/` made here and `fixtures/` taken from published work |
+| `layout/` | Magic scripts of the drawn cells, the EXTBlock and finger-merging steps, the picture script |
+| `benches/` | ngspice testbenches and command benches |
+| `ilona/` | coil calculator (`spiral.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`) |
+| `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` and `extract/` hold configurations that CI does not run |
+| `doc/` | design notes, design review, crossings record and plots |
+| `tests/` | pytest tests, with `cases/` made here, `fixtures/` taken from published work and `faults/` planted by signoff |
 
 The coil calculator sizes the tank coil as an octagonal TopMetal2 spiral:
 `python3 -m ilona.spiral size --target-nh 1.8`.
