@@ -98,7 +98,9 @@ then 4/2 um inverters                                     bisection steps), kept
 The stage does not take both tank nodes, as the plan had suggested. Each side still sees its own
 node, because a pseudo-differential pair of these stages gives the same single-ended gain, and a true
 pair needs a tail device that 1.08 V does not leave room for. The cost is current. Each buffer draws
-1.0 mA at typical (0.08 mA before), and the whole circuit 5.1 mA against the specification's 7 mA.
+1.0 mA at typical (0.08 mA before). With the core at 3.6 mA the whole circuit draws 5.68 mA at
+typical against the specification's 7 mA (``signoff sim signoff/ilona.toml main --corner
+typ_1p20V_27C`` on the extracted cells).
 
 Drawn cells and their extraction
 --------------------------------
