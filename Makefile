@@ -68,9 +68,9 @@ crossings: netlist layout extract
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 \
-	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
-	@cat build/crossings/*.log > build/crossings/record.txt
-	@echo "build/crossings/record.txt"
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
+	    status=$$?; echo "exit $$status" >> build/crossings/$$0.$$1.log; echo "$$0 $$1: exit $$status"'
+	python3 benches/crossings_table.py build/crossings > build/crossings/table.rst
 
 clean:
 	rm -rf build
