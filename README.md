@@ -118,7 +118,7 @@ IHP SG13G2 PDK under `$PDK_ROOT`.
 | `ilona/` | coil calculator (`spiral.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` and `extract/` hold configurations that CI does not run |
 | `doc/` | design notes, design review, crossings record and plots |
-| `tests/` | pytest tests, with `cases/` made here, `fixtures/` taken from published work and `faults/` planted by signoff |
+| `tests/` | pytest tests, with `cases/` written by a script here, `fixtures/` typed in from published work and `faults/`, the deliberate bugs that signoff applies to a copy |
 
 The coil calculator sizes the tank coil as an octagonal TopMetal2 spiral:
 `python3 -m ilona.spiral size --target-nh 1.8`.
