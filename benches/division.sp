@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 2p 35n 0 5p
+tran 2p 40n 0 5p
 wrdata division.txt v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 .endc
 .end

@@ -23,11 +23,11 @@ let temp_cold = op1.cold_c
 let temp_hot = op1.hot_c
 reset
 option temp = $&const.temp_cold
-tran 2p 35n 0 5p
+tran 2p 40n 0 5p
 wrdata drift_cold v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 reset
 option temp = $&const.temp_hot
-tran 2p 35n 0 5p
+tran 2p 40n 0 5p
 wrdata drift_hot v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 .endc
 .end

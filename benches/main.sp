@@ -14,13 +14,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-tran 2p 35n 0 5p
+tran 2p 40n 0 5p
 wrdata main.txt v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 
 * tail bias, settled window
-meas tran tail_v avg v(xdut.tail) from=15n to=35n
-meas tran core_supply_a avg i(vdd) from=15n to=35n
-meas tran ibias_v avg v(ibias) from=15n to=35n
+meas tran tail_v avg v(xdut.tail) from=15n to=40n
+meas tran core_supply_a avg i(vdd) from=15n to=40n
+meas tran ibias_v avg v(ibias) from=15n to=40n
 let tail_vsd_mv = 1000*(v(vdd)[0] - tail_v)
 let bias_in = v(bias_value)[0] + ibias_v/1meg
 let tail_ratio = (-core_supply_a - bias_in)/(30.25*bias_in)

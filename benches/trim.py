@@ -16,7 +16,7 @@ BITS = 4
 # A search run only has to rank codes a whole LSB (about 12 MHz) apart, so it reads the tank's
 # zero crossings over a short window; the chosen code runs again at full length.
 SEARCH_NS = (12.0, 20.0)
-FINAL_NS = (15.0, 35.0)
+FINAL_NS = (15.0, 40.0)
 
 
 class BenchError(Exception):

@@ -25,7 +25,7 @@ foreach point 0 1 2 3 4
   let sensor = sensor_first + $point*sensor_step
   alterparam csens = $&sensor
   reset
-  tran 2p 35n 0 5p
+  tran 2p 40n 0 5p
   wrdata tuning_$point v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 end
 .endc

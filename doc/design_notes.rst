@@ -160,12 +160,12 @@ starts at 15 ns is therefore within about 1 MHz (0.04%) of the settled frequency
 =============================  ===============================================================
 Bench                          Record
 =============================  ===============================================================
-``main``, ``tuning``,          35 ns, judged from 15 ns
-``drift``, ``division``
+``main``, ``tuning``,          40 ns, judged from 15 ns, so that at least three divided edges
+``drift``, ``division``        fall in the window down to 2.0 GHz
 ``pushing``                    45 ns, judged from 20 ns, since its figure is a difference of a
                                few megahertz
 ``trim``                       search runs of 20 ns, ranked by the tank's zero crossings from
-                               12 ns, then the chosen code for 35 ns
+                               12 ns, then the chosen code for 40 ns
 ``startup``                    a kicked reference of 70 ns (final amplitude from 40 ns), then
                                110 ns from EN low with the tank growing from noise alone
 =============================  ===============================================================
@@ -226,3 +226,20 @@ Failures met
   N+ area within 6.3 um of a tie, and within 10 um with any one row gone. The layout fault is
   therefore planted in the tail, whose single tie strip serves a 96 um row.
 
+- CI of commit cc73370 found that the prescaler stopped dividing in two of eight mismatch samples
+  at the slow corner, in ``bufloop`` (even at 600 mV) and in ``division``. The first stage's output
+  Q1 was high for 70 to 77% of its period, because QB1 rises one gate later than it falls and the
+  output inverter was ratioed 2:1. Q1's short low phase is the time in which stage 2 precharges,
+  and where mismatch made it shorter, stage 2's internal nodes drifted until it missed edges. In a
+  copy of ``bufloop``'s division deck run for 60 ns at the slow corner with the kit's mismatch
+  models, seeds 1 to 16 failed in 2 cases at 300 mV and in 5 at 600 mV. The first stage now has
+  a 2 um QB pull-up and a 1:1 output inverter, which puts Q1's high time at 52 to 57%. The same
+  deck then divided in all 16 seeds at 300 and at 600 mV, and in seeds 17 to 48 at 300 mV. A 1 um
+  output NMOS alone gave 62 to 68%, also without a failure in seeds 1 to 16.
+- The same CI run lost two of the eight slow samples of ``division`` with the message that the
+  divider is not running. The divider ran. At 1.2 pF and full code the slow corner's tank runs at
+  2.19 GHz, so the divided period is 7.3 ns, and the 20 ns window after settling held three rising
+  edges or two, as the phase fell. The waveform check needs three. The records of ``main``,
+  ``tuning``, ``drift``, ``division`` and ``trim``'s final run now end at 40 ns, which leaves three
+  whole divided periods in the window down to 2.0 GHz. Run again with the internal nodes saved,
+  sample 1 divided by exactly 16 at every stage.

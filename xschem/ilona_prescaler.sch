@@ -47,12 +47,12 @@ C {lab_pin.sym} 330 240 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 370 270 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 370 240 0 1 {name=l24 lab=VSS}
 T {clocked at up to 2.8 GHz: 1u for ss -40 C} 310 285 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MP4_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=MP4_1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -170 0 1 {name=l25 lab=QB1}
 C {lab_pin.sym} 680 -200 0 0 {name=l26 lab=B1}
 C {lab_pin.sym} 720 -230 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 720 -200 0 1 {name=l28 lab=VDD}
-T {raises QB when B falls} 660 -155 0 0 0.15 0.15 {}
+T {raises QB when B falls: 2u, as QB1 rises a gate later than it falls} 660 -155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 20 0 0 {name=MN4_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 1 {name=l29 lab=QB1}
 C {lab_pin.sym} 680 20 0 0 {name=l30 lab=CLK}
@@ -71,12 +71,12 @@ C {lab_pin.sym} 1030 -200 0 0 {name=l38 lab=QB1}
 C {lab_pin.sym} 1070 -230 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1070 -200 0 1 {name=l40 lab=VDD}
 T {buffers QB onto the next clock} 1010 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 20 0 0 {name=MNI_1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 20 0 0 {name=MNI_1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -10 0 1 {name=l41 lab=Q1}
 C {lab_pin.sym} 1030 20 0 0 {name=l42 lab=QB1}
 C {lab_pin.sym} 1070 50 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1070 20 0 1 {name=l44 lab=VSS}
-T {P/N 2:1} 1010 65 0 0 0.15 0.15 {}
+T {P/N 1:1, so Q1's low phase, which precharges stage 2, stays near half} 1010 65 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1050 240 0 0 {name=MPK_1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 270 0 1 {name=l45 lab=QB1}
 C {lab_pin.sym} 1030 240 0 0 {name=l46 lab=Q1}

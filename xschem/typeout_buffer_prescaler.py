@@ -76,7 +76,7 @@ def buffer():
 
 # per-stage widths: first stage carries the full clock rate
 STAGE_SIZES = {
-    1: dict(mp1="1u", mp2="1u", mn1="0.5u", mp3="1u", mn2="1u", mn3="1u", mp4="1u", mn4="1u", mn5="1u", mpi="1u", mni="0.5u"),
+    1: dict(mp1="1u", mp2="1u", mn1="0.5u", mp3="1u", mn2="1u", mn3="1u", mp4="2u", mn4="1u", mn5="1u", mpi="1u", mni="1u"),
     2: dict(mp1="0.5u", mp2="0.5u", mn1="0.3u", mp3="0.5u", mn2="0.5u", mn3="0.5u", mp4="0.5u", mn4="0.5u", mn5="0.5u", mpi="0.5u", mni="0.3u"),
 }
 
@@ -115,7 +115,7 @@ def prescaler():
         # output stage
         x = x0 + 700
         s.mos("pmos", x, -200, f"MP4_{k}", sz["mp4"], "0.13u", 1, qb, b, "VDD", "VDD")
-        note(s, x, -200, "raises QB when B falls")
+        note(s, x, -200, "raises QB when B falls" if not first else "raises QB when B falls: 2u, as QB1 rises a gate later than it falls")
         s.mos("nmos", x, 20, f"MN4_{k}", sz["mn4"], "0.13u", 1, qb, c, n3, "VSS")
         note(s, x, 20, why_clk)
         s.mos("nmos", x, 240, f"MN5_{k}", sz["mn5"], "0.13u", 1, n3, b, "VSS", "VSS")
@@ -125,7 +125,7 @@ def prescaler():
         s.mos("pmos", x, -200, f"MPI_{k}", sz["mpi"], "0.13u", 1, q, qb, "VDD", "VDD")
         note(s, x, -200, "buffers QB onto the next clock" if k < 4 else "buffers QB to the output inverter")
         s.mos("nmos", x, 20, f"MNI_{k}", sz["mni"], "0.13u", 1, q, qb, "VSS", "VSS")
-        note(s, x, 20, "P/N 2:1")
+        note(s, x, 20, "P/N 2:1" if not first else "P/N 1:1, so Q1's low phase, which precharges stage 2, stays near half")
         s.mos("pmos", x, 240, f"MPK_{k}", "0.15u", "1u", 1, qb, q, "VDD", "VDD")
         note(s, x, 240, "weak keeper on QB: minimum W, long L")
         s.mos("nmos", x, 460, f"MNK_{k}", "0.15u", "1u", 1, qb, q, "VSS", "VSS")
