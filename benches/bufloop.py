@@ -163,6 +163,8 @@ def ngspice(deck_path):
     trouble = re.findall(r"(?im)^.*(?:error|timestep too small|simulation\(s\) aborted).*$", text)
     if done.returncode or trouble:
         raise BenchError(f"ngspice failed on {deck_path.name}: {(trouble or ['exit %d' % done.returncode])[0].strip()}")
+    if "Transient op started" in text:
+        print(f"# {deck_path.name}: the operating point came from ngspice's transient fallback", file=sys.stderr)
     return text
 
 

@@ -52,10 +52,12 @@ def simulate(folder, name, text):
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|simulation\(s\) aborted).*$",
-                         log.read_text(errors="replace"))
+    text = log.read_text(errors="replace")
+    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|simulation\(s\) aborted).*$", text)
     if done.returncode or trouble:
         raise BenchError(f"ngspice failed on {path.name}: {(trouble or ['exit %d' % done.returncode])[0].strip()}")
+    if "Transient op started" in text:
+        print(f"# {path.name}: the operating point came from ngspice's transient fallback", file=sys.stderr)
     return waves.read_table(folder / f"{name}.txt")
 
 

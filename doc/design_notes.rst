@@ -222,6 +222,13 @@ Failures met
   prescaler's clock at its self-biased mid level, where each TSPC stage is a ring of three
   inverters beside its keeper. The decks now give the divider's state as a starting guess and allow
   Newton 1000 iterations, and every sample of the eight converged without the fallback.
+- CI of commit 4833867, with the prescaler's first stage changed, fell back to the transient
+  operating point again in ``main``'s typical sample 3, and in ``bufloop``'s small-signal decks in
+  slow samples 2 and 8, where signoff does not see it. In each of them the buffer held the clock
+  near a rail, and with the clock high or low some of the divider's dynamic nodes sit behind off
+  devices, tied to ground only by ngspice's ``rshunt`` of 1 Tohm. With ``rshunt`` at 1 Gohm the
+  typical sample 3 converged by plain Newton from the starting guess and the small-signal deck of
+  slow sample 8 by gmin stepping, and the whole circuit's benches now use that value.
 - A planted loss of substrate ties in the gm cell could not trip LU.b: its four tie rows keep every
   N+ area within 6.3 um of a tie, and within 10 um with any one row gone. The layout fault is
   therefore planted in the tail, whose single tie strip serves a 96 um row.
