@@ -6,10 +6,11 @@ devices with high supply and heat. We also ran each block's shortest bench once 
 crossings of process, supply and temperature, and with the passives against the transistors, to
 find a case that the three corners hide. These runs are outside CI.
 
-The record below comes from ``make crossings JOBS=6`` at commit eef9bf1, with the drawn cells
+The record below comes from ``make crossings JOBS=7`` at commit 8a99c5c, with the drawn cells
 extracted and merged as in CI. Each run is ``signoff sim signoff/crossings/ilona_crossings.toml
-BENCH --corner CORNER --samples 0``. The six runs of each bench took 4.5 minutes together on
-8 cores.
+BENCH --corner CORNER --samples 0``, so no mismatch was drawn. The 36 runs took 3.8 minutes
+together on 8 cores. An earlier run at commit eef9bf1, before the prescaler's first stage and the
+simulator's shunt resistance changed, met every row at every crossing too.
 
 =====================  =======  ====  =====  =========  ==========
 Corner                 MOS      VDD   Temp   R and C    HBT
@@ -29,19 +30,19 @@ Every run finished, and every row that its bench carries was met at every crossi
 failed, so no row gained a corner and nothing was added to the pending list. The closest cases
 are these:
 
-* The array's LSB step is 18.20 fF at ``ss_bcs_1p08V_m40C``, against the project's floor of 18 fF.
+* The array's LSB step is 18.18 fF at ``ss_bcs_1p08V_m40C``, against the project's floor of 18 fF.
   It follows the MIM capacitance, so it is least wherever the capacitors are at their best case.
 * The whole circuit's frequency at 1.0 pF and code 0 is 2.519 GHz at ``ss_bcs_1p08V_m40C``, 11 MHz
   below the specification's 2.53 GHz. The trim bench was not run at the crossings.
-* The tail headroom is 169 mV at ``ss_bcs_1p08V_m40C``, against 100 mV.
+* The tail headroom is 168 mV at ``ss_bcs_1p08V_m40C``, against 100 mV.
 * The buffer divides from 180 mV at ``ss_bcs_1p08V_m40C`` and from 110 mV at ``ss_1p08V_85C``,
   against 300 mV.
 * The gm cell gives -10.03 mS at ``ff_1p08V_85C``, against -9.82 mS. Its bench drives TAIL from an
   ideal current source, so the supply does not enter it and the figure equals the fast corner's.
 
-The supply current peaks at 6.31 mA at ``ff_1p32V_m40C`` (limit 7 mA), the largest gate voltage
-is 1.29 V at ``ss_1p32V_m40C`` (limit 1.65 V) and the buffer's least phase margin is 65.3 degrees
-at ``ff_1p32V_m40C``. The prescaler carries no row of its own. It divides by exactly 16 at 2.0,
+The supply current peaks at 6.33 mA at ``ff_1p32V_m40C`` (limit 7 mA), the largest gate voltage
+is 1.29 V at ``ss_1p32V_m40C`` (limit 1.65 V) and the buffer's least phase margin is 64.5 degrees
+at ``ss_1p32V_m40C``. The prescaler carries no row of its own. It divides by exactly 16 at 2.0,
 2.5 and 2.8 GHz at every crossing. Start-up, tuning, pushing and drift were not run at the
 crossings.
 
@@ -62,23 +63,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - lsb met (18.36398), q_full_code met (116.7588)
-     - c_code0_ff 785.84, lsb_ff 18.364, c_code15_ff 1063.5, step_min_ff 18.362, step_max_ff 19.068, q_code0 498.6, q_code15 116.76, rp_code0_ohm 42075, rp_code15_ohm 7280.5, q_bit0 34.674, q_bit1 35.489, q_bit2 36.623, q_bit3 37.54
+     - lsb met (18.34416), q_full_code met (116.7207)
+     - c_code0_ff 786.31, lsb_ff 18.344, c_code15_ff 1063.5, step_min_ff 18.344, step_max_ff 18.999, q_code0 491.03, q_code15 116.72, rp_code0_ohm 41412, rp_code15_ohm 7278.1, q_bit0 35.844, q_bit1 35.613, q_bit2 36.551, q_bit3 37.493
    * - ff_1p32V_m40C
-     - lsb met (18.50548), q_full_code met (166.1084)
-     - c_code0_ff 784.93, lsb_ff 18.505, c_code15_ff 1063.2, step_min_ff 18.402, step_max_ff 18.931, q_code0 481.74, q_code15 166.11, rp_code0_ohm 40700, rp_code15_ohm 10361, q_bit0 64.175, q_bit1 56.45, q_bit2 56.945, q_bit3 58.605
+     - lsb met (18.4674), q_full_code met (166.0342)
+     - c_code0_ff 785.45, lsb_ff 18.467, c_code15_ff 1063.2, step_min_ff 18.32, step_max_ff 18.877, q_code0 467.71, q_code15 166.03, rp_code0_ohm 39488, rp_code15_ohm 10356, q_bit0 70.125, q_bit1 57.511, q_bit2 57.173, q_bit3 58.695
    * - ff_wcs_1p32V_85C
-     - lsb met (23.42063), q_full_code met (117.6058)
-     - c_code0_ff 937.98, lsb_ff 23.421, c_code15_ff 1290.5, step_min_ff 23.418, step_max_ff 24.01, q_code0 621.82, q_code15 117.61, rp_code0_ohm 43963, rp_code15_ohm 6043.2, q_bit0 31.966, q_bit1 34.698, q_bit2 37.079, q_bit3 38.757
+     - lsb met (23.35645), q_full_code met (117.57)
+     - c_code0_ff 938.6, lsb_ff 23.356, c_code15_ff 1290.5, step_min_ff 23.356, step_max_ff 23.976, q_code0 628.34, q_code15 117.57, rp_code0_ohm 44393, rp_code15_ohm 6041.4, q_bit0 31.854, q_bit1 34.455, q_bit2 36.875, q_bit3 38.628
    * - ss_1p08V_85C
-     - lsb met (23.15762), q_full_code met (91.02632)
-     - c_code0_ff 939.2, lsb_ff 23.158, c_code15_ff 1290.3, step_min_ff 23.154, step_max_ff 24.203, q_code0 515.89, q_code15 91.026, rp_code0_ohm 36426, rp_code15_ohm 4678.1, q_bit0 25.427, q_bit1 27.386, q_bit2 28.453, q_bit3 29.049
+     - lsb met (23.11701), q_full_code met (91.00373)
+     - c_code0_ff 939.78, lsb_ff 23.117, c_code15_ff 1290.4, step_min_ff 23.117, step_max_ff 24.145, q_code0 545.41, q_code15 91.004, rp_code0_ohm 38487, rp_code15_ohm 4676.9, q_bit0 24.662, q_bit1 26.8, q_bit2 28.093, q_bit3 28.864
    * - ss_1p32V_m40C
-     - lsb met (23.31216), q_full_code met (141.4416)
-     - c_code0_ff 938.24, lsb_ff 23.312, c_code15_ff 1290.1, step_min_ff 23.309, step_max_ff 24.068, q_code0 589.51, q_code15 141.44, rp_code0_ohm 41666, rp_code15_ohm 7270.6, q_bit0 39.731, q_bit1 43.574, q_bit2 46.619, q_bit3 48.614
+     - lsb met (23.28402), q_full_code met (141.3918)
+     - c_code0_ff 938.75, lsb_ff 23.284, c_code15_ff 1290.1, step_min_ff 23.284, step_max_ff 24.001, q_code0 610.16, q_code15 141.39, rp_code0_ohm 43102, rp_code15_ohm 7268, q_bit0 39.126, q_bit1 42.758, q_bit2 46.023, q_bit3 48.308
    * - ss_bcs_1p08V_m40C
-     - lsb met (18.19609), q_full_code met (124.6999)
-     - c_code0_ff 786.33, lsb_ff 18.196, c_code15_ff 1063.1, step_min_ff 18.193, step_max_ff 19.193, q_code0 500.68, q_code15 124.7, rp_code0_ohm 42224, rp_code15_ohm 7778.7, q_bit0 35.921, q_bit1 38.44, q_bit2 39.825, q_bit3 40.585
+     - lsb met (18.17598), q_full_code met (124.6581)
+     - c_code0_ff 786.81, lsb_ff 18.176, c_code15_ff 1063.1, step_min_ff 18.173, step_max_ff 19.127, q_code0 498.75, q_code15 124.66, rp_code0_ohm 42036, rp_code15_ohm 7776, q_bit0 36.529, q_bit1 38.333, q_bit2 39.642, q_bit3 40.499
 
 ``bufloop``
 ~~~~~~~~~~~
@@ -91,23 +92,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - buffer_stability met (65.71), buffer_sensitivity met (40)
-     - pm_xrfb_deg 109.36, pm_xrfb2_deg 65.71, pm_deg 65.71, min_amp_mv 40, cin_ff 31.57, buf_dc_ua 894.5, buf_idd_ua 967.1, div_idd_ua 88.9
+     - buffer_stability met (65.5), buffer_sensitivity met (40)
+     - pm_xrfb_deg 109.37, pm_xrfb2_deg 65.5, pm_deg 65.5, min_amp_mv 40, cin_ff 31.57, buf_dc_ua 893.2, buf_idd_ua 967, div_idd_ua 95
    * - ff_1p32V_m40C
-     - buffer_stability met (65.27), buffer_sensitivity met (40)
-     - pm_xrfb_deg 104.13, pm_xrfb2_deg 65.27, pm_deg 65.27, min_amp_mv 40, cin_ff 34.72, buf_dc_ua 1264.1, buf_idd_ua 1275.4, div_idd_ua 110.7
+     - buffer_stability met (64.98), buffer_sensitivity met (40)
+     - pm_xrfb_deg 104.13, pm_xrfb2_deg 64.98, pm_deg 64.98, min_amp_mv 40, cin_ff 34.72, buf_dc_ua 1261, buf_idd_ua 1275.4, div_idd_ua 117.6
    * - ff_wcs_1p32V_85C
-     - buffer_stability met (71.68), buffer_sensitivity met (40)
-     - pm_xrfb_deg 105.1, pm_xrfb2_deg 71.68, pm_deg 71.68, min_amp_mv 40, cin_ff 35.08, buf_dc_ua 1234.3, buf_idd_ua 1158.8, div_idd_ua 113.8
+     - buffer_stability met (71.55), buffer_sensitivity met (40)
+     - pm_xrfb_deg 105.1, pm_xrfb2_deg 71.55, pm_deg 71.55, min_amp_mv 40, cin_ff 35.08, buf_dc_ua 1230.9, buf_idd_ua 1158.7, div_idd_ua 121.2
    * - ss_1p08V_85C
-     - buffer_stability met (67.23), buffer_sensitivity met (110)
-     - pm_xrfb_deg 109.67, pm_xrfb2_deg 67.23, pm_deg 67.23, min_amp_mv 110, cin_ff 31.37, buf_dc_ua 576.4, buf_idd_ua 740.7, div_idd_ua 85
+     - buffer_stability met (65.79), buffer_sensitivity met (110)
+     - pm_xrfb_deg 109.69, pm_xrfb2_deg 65.79, pm_deg 65.79, min_amp_mv 110, cin_ff 31.37, buf_dc_ua 575.8, buf_idd_ua 740.5, div_idd_ua 92.6
    * - ss_1p32V_m40C
-     - buffer_stability met (67.16), buffer_sensitivity met (40)
-     - pm_xrfb_deg 103.97, pm_xrfb2_deg 67.16, pm_deg 67.16, min_amp_mv 40, cin_ff 34.72, buf_dc_ua 838.8, buf_idd_ua 1034.7, div_idd_ua 109.4
+     - buffer_stability met (64.54), buffer_sensitivity met (40)
+     - pm_xrfb_deg 103.98, pm_xrfb2_deg 64.54, pm_deg 64.54, min_amp_mv 40, cin_ff 34.71, buf_dc_ua 836.8, buf_idd_ua 1034.5, div_idd_ua 116.6
    * - ss_bcs_1p08V_m40C
-     - buffer_stability met (68.77), buffer_sensitivity met (180)
-     - pm_xrfb_deg 109.2, pm_xrfb2_deg 68.77, pm_deg 68.77, min_amp_mv 180, cin_ff 30.82, buf_dc_ua 571.8, buf_idd_ua 808.9, div_idd_ua 83.3
+     - buffer_stability met (70.3), buffer_sensitivity met (180)
+     - pm_xrfb_deg 109.21, pm_xrfb2_deg 70.3, pm_deg 70.3, min_amp_mv 180, cin_ff 30.82, buf_dc_ua 571.6, buf_idd_ua 808.8, div_idd_ua 91.3
 
 ``gm_cell``
 ~~~~~~~~~~~
@@ -120,23 +121,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - gm_negative_conductance met (-10.0329)
-     - vtail_mv 698.25, vcm_mv 435.91, g_diff_ms -10.033, b_diff_ms 5.8849
+     - gm_negative_conductance met (-10.0324)
+     - vtail_mv 698.22, vcm_mv 435.91, g_diff_ms -10.032, b_diff_ms 5.8849
    * - ff_1p32V_m40C
-     - gm_negative_conductance met (-13.3707)
-     - vtail_mv 746.57, vcm_mv 477.04, g_diff_ms -13.371, b_diff_ms 6.004
+     - gm_negative_conductance met (-13.3703)
+     - vtail_mv 746.53, vcm_mv 477.04, g_diff_ms -13.37, b_diff_ms 6.004
    * - ff_wcs_1p32V_85C
-     - gm_negative_conductance met (-10.2915)
-     - vtail_mv 698.26, vcm_mv 435.91, g_diff_ms -10.291, b_diff_ms 5.9482
+     - gm_negative_conductance met (-10.2909)
+     - vtail_mv 698.22, vcm_mv 435.91, g_diff_ms -10.291, b_diff_ms 5.9482
    * - ss_1p08V_85C
-     - gm_negative_conductance met (-10.2723)
-     - vtail_mv 845.09, vcm_mv 537.21, g_diff_ms -10.272, b_diff_ms 5.652
+     - gm_negative_conductance met (-10.2719)
+     - vtail_mv 845.05, vcm_mv 537.21, g_diff_ms -10.272, b_diff_ms 5.652
    * - ss_1p32V_m40C
-     - gm_negative_conductance met (-13.4752)
-     - vtail_mv 880.5, vcm_mv 576.36, g_diff_ms -13.475, b_diff_ms 5.7897
+     - gm_negative_conductance met (-13.4748)
+     - vtail_mv 880.45, vcm_mv 576.36, g_diff_ms -13.475, b_diff_ms 5.7897
    * - ss_bcs_1p08V_m40C
-     - gm_negative_conductance met (-13.1906)
-     - vtail_mv 880.5, vcm_mv 576.36, g_diff_ms -13.191, b_diff_ms 5.7297
+     - gm_negative_conductance met (-13.1902)
+     - vtail_mv 880.46, vcm_mv 576.36, g_diff_ms -13.19, b_diff_ms 5.7297
 
 ``main``
 ~~~~~~~~
@@ -149,23 +150,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - function_typ met (2.50019), supply_current met (5.60103), device_stress met (0.9776274), tail_headroom met (345.2933)
-     - tail_v 0.73471, core_supply_a -0.0035885, ibias_v 0.47624, tail_vsd_mv 345.29, tail_ratio 0.95162, vstress_max_v 0.97763, f_ghz 2.5002, f_tank_ghz 2.5002, div_err_pct 0.0020371, amp_mv 634.37, idd_ma 5.601
+     - function_typ met (2.50012), supply_current met (5.60964), device_stress met (0.9778879), tail_headroom met (344.8211)
+     - tail_v 0.73518, core_supply_a -0.0035915, ibias_v 0.47623, tail_vsd_mv 344.82, tail_ratio 0.95242, vstress_max_v 0.97789, f_ghz 2.5001, f_tank_ghz 2.5001, div_err_pct 0.0046486, amp_mv 634.92, idd_ma 5.6096
    * - ff_1p32V_m40C
-     - function_typ met (2.47729), supply_current met (6.31305), device_stress met (1.272504), tail_headroom met (488.9438)
-     - tail_v 0.83106, core_supply_a -0.003686, ibias_v 0.70428, tail_vsd_mv 488.94, tail_ratio 0.97643, vstress_max_v 1.2725, f_ghz 2.4773, f_tank_ghz 2.4774, div_err_pct 0.0063505, amp_mv 867.16, idd_ma 6.313
+     - function_typ met (2.47718), supply_current met (6.32576), device_stress met (1.272561), tail_headroom met (488.6446)
+     - tail_v 0.83136, core_supply_a -0.003692, ibias_v 0.70427, tail_vsd_mv 488.64, tail_ratio 0.97809, vstress_max_v 1.2726, f_ghz 2.4772, f_tank_ghz 2.4773, div_err_pct 0.0081623, amp_mv 867.6, idd_ma 6.3258
    * - ff_wcs_1p32V_85C
-     - function_typ met (2.41158), supply_current met (6.09078), device_stress met (1.214418), tail_headroom met (562.5172)
-     - tail_v 0.75748, core_supply_a -0.0037452, ibias_v 0.71589, tail_vsd_mv 562.52, tail_ratio 0.99257, vstress_max_v 1.2144, f_ghz 2.4116, f_tank_ghz 2.4116, div_err_pct 0.0037525, amp_mv 658.7, idd_ma 6.0908
+     - function_typ met (2.41149), supply_current met (6.10406), device_stress met (1.21457), tail_headroom met (561.7187)
+     - tail_v 0.75828, core_supply_a -0.0037516, ibias_v 0.71588, tail_vsd_mv 561.72, tail_ratio 0.99432, vstress_max_v 1.2146, f_ghz 2.4115, f_tank_ghz 2.4115, div_err_pct 0.0016893, amp_mv 659.71, idd_ma 6.1041
    * - ss_1p08V_85C
-     - function_typ met (2.44163), supply_current met (4.88295), device_stress met (1.051832), tail_headroom met (230.2318)
-     - tail_v 0.84977, core_supply_a -0.0032746, ibias_v 0.37214, tail_vsd_mv 230.23, tail_ratio 0.86624, vstress_max_v 1.0518, f_ghz 2.4416, f_tank_ghz 2.4417, div_err_pct 0.012173, amp_mv 705.48, idd_ma 4.883
+     - function_typ met (2.44156), supply_current met (4.88576), device_stress met (1.052069), tail_headroom met (229.2087)
+     - tail_v 0.85079, core_supply_a -0.0032721, ibias_v 0.37213, tail_vsd_mv 229.21, tail_ratio 0.86556, vstress_max_v 1.0521, f_ghz 2.4416, f_tank_ghz 2.4417, div_err_pct 0.016158, amp_mv 706.58, idd_ma 4.8858
    * - ss_1p32V_m40C
-     - function_typ met (2.42055), supply_current met (5.76296), device_stress met (1.289866), tail_headroom met (358.1242)
-     - tail_v 0.96188, core_supply_a -0.0035615, ibias_v 0.60841, tail_vsd_mv 358.12, tail_ratio 0.94312, vstress_max_v 1.2899, f_ghz 2.4205, f_tank_ghz 2.4209, div_err_pct 0.022567, amp_mv 993.87, idd_ma 5.763
+     - function_typ met (2.42042), supply_current met (5.77373), device_stress met (1.290709), tail_headroom met (356.8397)
+     - tail_v 0.96316, core_supply_a -0.0035669, ibias_v 0.6084, tail_vsd_mv 356.84, tail_ratio 0.9446, vstress_max_v 1.2907, f_ghz 2.4204, f_tank_ghz 2.4207, div_err_pct 0.022586, amp_mv 995.47, idd_ma 5.7737
    * - ss_bcs_1p08V_m40C
-     - function_typ met (2.51885), supply_current met (4.88147), device_stress met (1.184485), tail_headroom met (169.1242)
-     - tail_v 0.91088, core_supply_a -0.0030513, ibias_v 0.36871, tail_vsd_mv 169.12, tail_ratio 0.80495, vstress_max_v 1.1845, f_ghz 2.5189, f_tank_ghz 2.5189, div_err_pct 0.0012546, amp_mv 932.23, idd_ma 4.8815
+     - function_typ met (2.51878), supply_current met (4.88834), device_stress met (1.184688), tail_headroom met (168.3093)
+     - tail_v 0.91169, core_supply_a -0.0030486, ibias_v 0.3687, tail_vsd_mv 168.31, tail_ratio 0.80421, vstress_max_v 1.1847, f_ghz 2.5188, f_tank_ghz 2.5189, div_err_pct 0.003747, amp_mv 933.12, idd_ma 4.8883
 
 ``prescaler``
 ~~~~~~~~~~~~~
@@ -179,22 +180,22 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Figures
    * - ff_1p08V_85C
      - none
-     - ta20 1.2288e-08, tb20 4.4288e-08, ta25 9.9877e-09, tb25 3.5588e-08, ta28 9.0005e-09, tb28 3.1858e-08, idd25 -8.1342e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 81.342
+     - ta20 9.3037e-09, tb20 4.1304e-08, ta25 7.604e-09, tb25 3.3204e-08, ta28 6.8752e-09, tb28 2.9732e-08, idd25 -8.7211e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 87.211
    * - ff_1p32V_m40C
      - none
-     - ta20 1.2044e-08, tb20 4.4044e-08, ta25 9.7442e-09, tb25 3.5344e-08, ta28 8.7586e-09, tb28 3.1616e-08, idd25 -0.00010083, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 100.83
+     - ta20 1.5054e-08, tb20 4.7054e-08, ta25 1.2154e-08, tb25 3.7754e-08, ta28 1.0911e-08, tb28 3.3768e-08, idd25 -0.00010773, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 107.73
    * - ff_wcs_1p32V_85C
      - none
-     - ta20 1.209e-08, tb20 4.409e-08, ta25 9.79e-09, tb25 3.539e-08, ta28 8.8043e-09, tb28 3.1661e-08, idd25 -0.00010417, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 104.17
+     - ta20 1.36e-08, tb20 4.56e-08, ta25 1.1001e-08, tb25 3.6601e-08, ta28 9.8865e-09, tb28 3.2744e-08, idd25 -0.00011128, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 111.28
    * - ss_1p08V_85C
      - none
-     - ta20 1.2744e-08, tb20 4.4744e-08, ta25 1.0434e-08, tb25 3.6034e-08, ta28 1.0155e-08, tb28 3.3013e-08, idd25 -7.7965e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 77.965
+     - ta20 1.5774e-08, tb20 4.7774e-08, ta25 1.2869e-08, tb25 3.8469e-08, ta28 1.1622e-08, tb28 3.4479e-08, idd25 -8.4805e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 84.805
    * - ss_1p32V_m40C
      - none
-     - ta20 1.527e-08, tb20 4.727e-08, ta25 1.237e-08, tb25 3.797e-08, ta28 1.1127e-08, tb28 3.3984e-08, idd25 -9.9821e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 99.821
+     - ta20 1.5284e-08, tb20 4.7284e-08, ta25 1.2384e-08, tb25 3.7984e-08, ta28 1.1141e-08, tb28 3.3998e-08, idd25 -0.00010634, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 106.34
    * - ss_bcs_1p08V_m40C
      - none
-     - ta20 1.5718e-08, tb20 4.7718e-08, ta25 1.2809e-08, tb25 3.8409e-08, ta28 1.2273e-08, tb28 3.5131e-08, idd25 -7.6476e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 76.476
+     - ta20 1.5747e-08, tb20 4.7747e-08, ta25 1.2845e-08, tb25 3.8445e-08, ta28 1.1601e-08, tb28 3.4458e-08, idd25 -8.3178e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 83.178
 
 ``tail_cell``
 ~~~~~~~~~~~~~
@@ -207,21 +208,21 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - tail_current met (3.03042)
-     - itail 0.0030304, vbias 0.091059, tail_ma 3.0304, vb_mv 91.059
+     - tail_current met (3.03309)
+     - itail 0.0030331, vbias 0.091151, tail_ma 3.0331, vb_mv 91.151
    * - ff_1p32V_m40C
-     - tail_current met (3.154777)
-     - itail 0.0031548, vbias 0.091291, tail_ma 3.1548, vb_mv 91.291
+     - tail_current met (3.160075)
+     - itail 0.0031601, vbias 0.091455, tail_ma 3.1601, vb_mv 91.455
    * - ff_wcs_1p32V_85C
-     - tail_current met (3.034793)
-     - itail 0.0030348, vbias 0.1123, tail_ma 3.0348, vb_mv 112.3
+     - tail_current met (3.039662)
+     - itail 0.0030397, vbias 0.11251, tail_ma 3.0397, vb_mv 112.51
    * - ss_1p08V_85C
-     - tail_current met (2.968784)
-     - itail 0.0029688, vbias 0.10971, tail_ma 2.9688, vb_mv 109.71
+     - tail_current met (2.971167)
+     - itail 0.0029712, vbias 0.10981, tail_ma 2.9712, vb_mv 109.81
    * - ss_1p32V_m40C
-     - tail_current met (3.11421)
-     - itail 0.0031142, vbias 0.10983, tail_ma 3.1142, vb_mv 109.83
+     - tail_current met (3.119619)
+     - itail 0.0031196, vbias 0.11004, tail_ma 3.1196, vb_mv 110.04
    * - ss_bcs_1p08V_m40C
-     - tail_current met (3.108676)
-     - itail 0.0031087, vbias 0.088919, tail_ma 3.1087, vb_mv 88.919
+     - tail_current met (3.111374)
+     - itail 0.0031114, vbias 0.089001, tail_ma 3.1114, vb_mv 89.001
 
