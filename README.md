@@ -44,39 +44,49 @@ resolved.
 ## Results
 
 Every figure below comes from one run: `.ci/run` (`signoff run signoff/ilona.toml`) in a fresh
-clone of commit d56c94b, and the table is that run's `spec/table.md`. The figures come from the
-schematics with the kit's estimated wire loads, since no cell is drawn yet. Each row gives its
-worst figure over the three corners (typ 1.20 V 27 C, slow ss 1.08 V -40 C, fast ff 1.32 V 85 C)
-and the corner or sample where it lies. Rows marked "not measured" have no bench yet.
+clone of commit 086234d, which took 12.5 minutes on 8 cores, and the table is that run's
+`spec/table.md`. The gm cell, the tail and the array are simulated from their drawn layout,
+extracted by Magic (capacitance only) with each device's fingers merged. The buffer and prescaler
+are schematics with the kit's estimated wire loads, and the wiring between cells is estimated
+from its length. Each row gives its worst figure over the three corners (typ 1.20 V 27 C, slow
+ss 1.08 V -40 C, fast ff 1.32 V 85 C) and the corner or sample where it lies. signoff marks every
+status "on the schematic", since the buffer and prescaler are not drawn. Rows marked "not measured" have no bench yet. The drawn cells' own
+rows (gm cell conductance, tail current, array LSB and Q, LU.b and wide-metal spacing) are met in
+`signoff/ilona_gm.toml`, `ilona_tail.toml` and `ilona_array.toml`, each signed off SIGNOFF PASS by
+the same run, and every block's shortest bench at six crossings of the ranges is recorded in the
+crossings record.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency at the divided output times 16, sensor 1.0 pF, offset code 0, whole circuit | at least 2.33, at most 2.53 | 2.5077 | GHz | typ_1p20V_27C | 2.5077 | 2.5077 | met on the schematic |
-| Frequency at the divided output times 16, sensor 1.0 pF, at the offset code that the trim search picks | at least 2.33, at most 2.53 |  | GHz |  |  |  | not measured |
-| As function_typ, in each of 8 fixed-seed mismatch samples: the buffer and prescaler still divide by 16 | at least 2.33, at most 2.53 | 2.5086 | GHz | typ_1p20V_27C sample 8 | 2.5063 | 2.5086 | met on the schematic |
+| Frequency at the divided output times 16, sensor 1.0 pF, offset code 0, whole circuit | at least 2.33, at most 2.53 | 2.4645 | GHz | typ_1p20V_27C | 2.4645 | 2.4645 | met on the schematic |
+| Frequency at the divided output times 16, sensor 1.0 pF, at the offset code that the trim search picks | at least 2.33, at most 2.53 | 2.4333 | GHz | slow_1p08V_m40C | 2.4289 | 2.4333 | met on the schematic |
+| As function_typ, in each of 8 fixed-seed mismatch samples: the buffer and prescaler still divide by 16 | at least 2.33, at most 2.53 | 2.4654 | GHz | typ_1p20V_27C sample 7 | 2.4638 | 2.4654 | met on the schematic |
 | The counter, co-simulated with the transistor circuit, against the divided edges of the same run | at most 1 |  | counts |  |  |  | not measured |
-| Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code | at most 150 | 33.955 | ns | fast_1p32V_85C | 30.2 | 33.955 | met on the schematic |
-| Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting) | at least 300 | 522.02 | mV | fast_1p32V_85C | 522.02 | 835.67 | met on the schematic |
-| Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two | at least 8 | 8.554 | % | slow_1p08V_m40C | 8.554 | 9.1525 | met on the schematic |
-| Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic) | at least 0 | 48.061 | MHz | slow_1p08V_m40C | 48.061 | 52.723 | met on the schematic |
-| Fixed differential tank capacitance at code 0, devices and wiring, from the two-point fit of f(0.8p) and f(1.2p) | at most 1.4 | 1.2965 | pF | slow_1p08V_m40C | 1.1577 | 1.2965 | met on the schematic |
-| Supply pushing, \|f(1.26 V) - f(1.14 V)\| / 0.12 V, sensor 0.8 pF, code 0 | at most 80 | 34.909 | MHz/V | slow_1p08V_m40C | 15.326 | 34.909 | met on the schematic |
-| Mean supply current of the whole circuit while oscillating | at most 7 | 3.4983 | mA | typ_1p20V_27C | 3.4983 | 3.4983 | met on the schematic |
+| Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code | at most 150 | 31.521 | ns | fast_1p32V_85C | 26.653 | 31.521 | met on the schematic |
+| Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting) | at least 300 | 582.46 | mV | fast_1p32V_85C | 582.46 | 876.24 | met on the schematic |
+| Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two | at least 8 | 8.329 | % | slow_1p08V_m40C | 8.329 | 8.8477 | met on the schematic |
+| Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic) | at least 0 | 46.189 | MHz | slow_1p08V_m40C | 46.189 | 50.189 | met on the schematic |
+| Fixed differential tank capacitance at code 0, devices and wiring: the largest of 1/(L(w^2 + (R/L)^2)) - C_sensor over the sensor points, with the coil's L and R at the corner's temperature | at most 1.4 | 1.3684 | pF | slow_1p08V_m40C | 1.232 | 1.3684 | met on the schematic |
+| Supply pushing, \|f(1.26 V) - f(1.14 V)\| / 0.12 V, sensor 0.8 pF, code 0 | at most 80 | 61.178 | MHz/V | slow_1p08V_m40C | 13.306 | 61.178 | met on the schematic |
+| Mean supply current of the whole circuit while oscillating | at most 7 | 5.6936 | mA | typ_1p20V_27C | 5.6936 | 5.6936 | met on the schematic |
 | Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0 | at most 1.5 |  | % |  |  |  | not measured |
-| Phase margin of the self-biased buffer's resistive feedback loop | at least 45 | 73.91 | deg | slow_1p08V_m40C | 73.91 | 85.91 | met on the schematic |
-| Core enable to a steady divided clock: every later period within 1% of 16 tank periods | at most 150 | 22.368 | ns | fast_1p32V_85C | 17.139 | 22.368 | met on the schematic |
-| Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis | at most -110 | -119.15 | dBc/Hz | fast_1p32V_85C | -123.14 | -119.15 | met on the schematic (stretch) |
-| Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF | at most 100 | 55.399 | ppm/C | fast_1p32V_85C | 31.393 | 55.399 | met on the schematic (stretch) |
+| Phase margin of the self-biased buffer's resistive feedback loop | at least 45 | 64.24 | deg | typ_1p20V_27C | 64.24 | 69.62 | met on the schematic |
+| Core enable to a steady divided clock: every later period within 1% of 16 tank periods | at most 150 | 23.855 | ns | fast_1p32V_85C | 16.882 | 23.855 | met on the schematic |
+| Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis | at most -110 | -119.86 | dBc/Hz | fast_1p32V_85C | -123.42 | -119.86 | met on the schematic (stretch) |
+| Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF | at most 100 | 64.549 | ppm/C | fast_1p32V_85C | 27.254 | 64.549 | met on the schematic (stretch) |
 | Self-checking bench of the counter around the model of the divided clock (Icarus) | at most 0 |  | failures |  |  |  | not measured |
 | Outputs still unknown after reset, in the reset test (Icarus) | at most 0 |  | outputs |  |  |  | not measured |
 | Worst setup slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed counter, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations left in the routed counter | at most 0 |  | violations |  |  |  | not measured |
-| Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit) | at most 1.65 | 1.2245 | V | fast_1p32V_85C | 1.1544 | 1.2245 | met on the schematic |
-| Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode | at least 100 | 200.5 | mV | slow_1p08V_m40C | 200.5 | 625.95 | met on the schematic |
-| Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF | at most 1 | 0.016953 | % | slow_1p08V_m40C | 0.0091686 | 0.016953 | met on the schematic |
-| Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply | at most 1 | 0.016953 | % | slow_1p08V_m40C | 0.0095674 | 0.016953 | met on the schematic |
-| As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner | at least 100 | 198.5 | mV | slow_1p08V_m40C sample 5 | 198.5 | 203.72 | met on the schematic |
+| Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit) | at most 1.65 | 1.2055 | V | fast_1p32V_85C | 1.1392 | 1.2055 | met on the schematic |
+| Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode | at least 100 | 164.93 | mV | slow_1p08V_m40C | 164.93 | 573.16 | met on the schematic |
+| Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF | at most 1 | 0.013588 | % | slow_1p08V_m40C | 0.0031187 | 0.013588 | met on the schematic |
+| Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply | at most 1 | 0.014681 | % | slow_1p08V_m40C | 0.0016447 | 0.014681 | met on the schematic |
+| As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner | at least 100 | 164.22 | mV | slow_1p08V_m40C sample 3 | 164.22 | 166.32 | met on the schematic |
+| Least differential tank amplitude, peak, from which the buffer and prescaler divide a 2.7 GHz tank by 16 (bisection) | at most 300 | 180 | mV | slow_1p08V_m40C | 40 | 180 | met on the schematic |
+| As buffer_sensitivity, in each of 8 fixed-seed mismatch samples at the slow corner | at most 300 | 215 | mV | slow_1p08V_m40C sample 4 | 145 | 215 | met on the schematic |
+| Worst settled divided period against 16 tank periods at 1.2 pF and full code (the least amplitude), in each of 8 fixed-seed mismatch samples | at most 1 | 0.045484 | % | slow_1p08V_m40C sample 5 | 0.0028641 | 0.045484 | met on the schematic |
 
 Rows not yet met, benches not yet built and parts not yet drawn are listed, each with its reason,
 in `signoff/pending`, which CI prints.
