@@ -2,11 +2,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilona.bench import BenchError, run_ngspice  # noqa: E402
 
 BUFFER = "ilona_buffer"
 PRESCALER = "ilona_prescaler"
@@ -28,10 +31,6 @@ MIN_PERIODS = 5
 SETTLE_NS = 8.0
 STOP_NS = 44.0
 CIN_GHZ = 2.4
-
-
-class BenchError(Exception):
-    pass
 
 
 # NETLIST EDIT
@@ -154,20 +153,6 @@ def least_amplitude(divides_at, lowest=LOWEST_MV, highest=HIGHEST_MV, steps=BISE
 
 # SIMULATION
 
-def ngspice(deck_path):
-    log = deck_path.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=handle, stderr=subprocess.STDOUT,
-                              cwd=deck_path.parent)
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|simulation\(s\) aborted).*$", text)
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice failed on {deck_path.name}: {(trouble or ['exit %d' % done.returncode])[0].strip()}")
-    if "Transient op started" in text:
-        print(f"# {deck_path.name}: the operating point came from ngspice's transient fallback", file=sys.stderr)
-    return text
-
-
 def read_columns(path):
     rows = np.loadtxt(path, skiprows=1, ndmin=2)
     return rows
@@ -197,7 +182,7 @@ def loop_deck(folder, header, netlist, copy_text, driver, tag):
         ".endc", ".end"]
     path = folder / f"bufloop_ac_{tag}.sp"
     path.write_text("\n".join(lines) + "\n")
-    text = ngspice(path)
+    text = run_ngspice(path)
     data = read_columns(folder / f"loop_{tag}.txt")
     freqs = data[:, 0]
     voltage_run = (data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4])
@@ -228,7 +213,7 @@ def division_run(folder, header, netlist, amplitude_mv):
         ".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    text = ngspice(path)
+    text = run_ngspice(path)
     data = read_columns(folder / f"{name}.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
     times = data[:, 0]

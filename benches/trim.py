@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilona import waves  # noqa: E402
+from ilona.bench import BenchError, run_ngspice  # noqa: E402
 
 TARGET_GHZ = 2.43
 BAND_GHZ = (2.33, 2.53)
@@ -17,10 +16,6 @@ BITS = 4
 # zero crossings over a short window; the chosen code runs again at full length.
 SEARCH_NS = (12.0, 20.0)
 FINAL_NS = (15.0, 40.0)
-
-
-class BenchError(Exception):
-    pass
 
 
 # DECK
@@ -49,15 +44,7 @@ def deck(root, header, netlist, code, stop_ns, record):
 def simulate(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    trouble = re.findall(r"(?im)^.*(?:error|timestep too small|simulation\(s\) aborted).*$", text)
-    if done.returncode or trouble:
-        raise BenchError(f"ngspice failed on {path.name}: {(trouble or ['exit %d' % done.returncode])[0].strip()}")
-    if "Transient op started" in text:
-        print(f"# {path.name}: the operating point came from ngspice's transient fallback", file=sys.stderr)
+    run_ngspice(path)
     return waves.read_table(folder / f"{name}.txt")
 
 

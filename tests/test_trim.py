@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from ilona import bench
+
 spec = importlib.util.spec_from_file_location("trim", Path(__file__).resolve().parent.parent / "benches" / "trim.py")
 trim = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim)
@@ -51,6 +53,6 @@ def test_simulation_failure_is_an_error(tmp_path, monkeypatch):
         stdout.write("Error: no such model\n")
         return Done()
 
-    monkeypatch.setattr(trim.subprocess, "run", fake_run)
+    monkeypatch.setattr(bench.subprocess, "run", fake_run)
     with pytest.raises(trim.BenchError):
         trim.simulate(tmp_path, "search_0", "* deck\n")

@@ -1,0 +1,24 @@
+import re
+import subprocess
+import sys
+
+TROUBLE = re.compile(r"(?im)^.*(?:error|timestep too small|simulation\(s\) aborted).*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_ngspice(deck_path):
+    """Runs one deck in batch mode beside its log and returns the log's text."""
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], stdout=handle, stderr=subprocess.STDOUT,
+                              cwd=deck_path.parent)
+    text = log.read_text(errors="replace")
+    trouble = TROUBLE.findall(text)
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {(trouble or ['exit %d' % done.returncode])[0].strip()}")
+    if "Transient op started" in text:
+        print(f"# {deck_path.name}: the operating point came from ngspice's transient fallback", file=sys.stderr)
+    return text
