@@ -11,9 +11,9 @@ DRAWN := ilona_gm ilona_tail ilona_array
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all setup netlist layout extract plots test sweep signoff crossings clean
+.PHONY: all setup netlist layout extract model cosim plots datasheet-plots codes test sweep signoff crossings clean
 
-all: netlist layout extract
+all: netlist layout extract model cosim
 
 netlist: $(NETLISTS)
 
@@ -42,12 +42,31 @@ build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/m
 	signoff extract signoff/extract/ilona_drawn.toml $*
 	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
+# The tank model, compiled for ngspice
+model: build/model/ilona_tank.osdi
+
+build/model/ilona_tank.osdi: model/ilona_tank.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# The counter for the count bench, compiled for ngspice's d_cosim
+cosim: build/cosim/ilona_counter_cosim.vvp
+
+build/cosim/ilona_counter_cosim.vvp: rtl/ilona_counter.sv benches/count_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ilona_counter_cosim -o $@ $^
+
 # Pictures of the drawn cells, committed for the datasheet
 plots: $(LAYOUTS)
 	@for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; done
 
+# Datasheet curves from one run of signoff/ilona.toml (RUN is its build/signoff/ilona folder)
+RUN ?= build/signoff/ilona
+datasheet-plots:
+	python3 doc/plots/plot_datasheet.py $(RUN)
+
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout matplotlib
 
 test:
 	python3 -m pytest -q tests
@@ -55,7 +74,7 @@ test:
 sweep: netlist
 	signoff sim signoff/ilona.toml tuning --corner $(CORNER)
 
-signoff: netlist layout extract
+signoff: netlist layout extract model cosim
 	signoff run signoff/ilona.toml
 
 # Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
@@ -71,6 +90,18 @@ crossings: netlist layout extract
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
 	    status=$$?; echo "exit $$status" >> build/crossings/$$0.$$1.log; echo "$$0 $$1: exit $$status"'
 	python3 benches/crossings_table.py build/crossings > build/crossings/table.rst
+
+# Every offset code over the sensor range on the tank model, each corner, outside CI
+RECORD_CONFIG := signoff/records/ilona_records.toml
+CORNERS := typ_1p20V_27C slow_1p08V_m40C fast_1p32V_85C
+
+codes: netlist layout extract model
+	@rm -rf build/records/codes && mkdir -p build/records/codes
+	@for corner in $(CORNERS); do echo $$corner; done | \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim $(RECORD_CONFIG) codes --corner $$0 --samples 0 \
+	    --out build/records/codes/$$0 > build/records/codes/$$0.log 2>&1; \
+	    status=$$?; echo "exit $$status" >> build/records/codes/$$0.log; echo "$$0: exit $$status"'
+	python3 benches/codes_table.py build/records/codes > build/records/codes/table.rst
 
 clean:
 	rm -rf build

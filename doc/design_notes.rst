@@ -146,6 +146,47 @@ at the fast corner. The whole circuit draws about 0.6 mA more. These figures com
 ``signoff sim signoff/ilona_gm.toml gm_cell --corner fast_1p32V_85C`` on the merged extraction,
 the 3 mA figure with the bench's ``itail`` and ``vbias`` set back to 3 mA and 80 mV in a copy.
 
+Start-up margin and the bias current
+------------------------------------
+
+The ``margin`` bench gives the model's small-signal G_neg times the tank's parallel resistance at
+1.2 pF and full code (the project's row startup_margin, at least 2). The tank's resistance is the
+coil's at the start-up frequency and temperature in parallel with the loss of the array at full
+code and of the buffers, from the same sine drive as the model's parameters. With IBIAS at 120 uA
+the fast corner gave 10.15 mS against 197 ohm, a margin of 1.996 (``signoff sim signoff/ilona.toml
+margin --corner fast_1p32V_85C``). The gm cell's own row had been met at the same corner because
+it measures at 2.4 GHz with an ideal current into TAIL and against the loss at 2.4 GHz, while the
+start-up frequency at full code is 2.28 GHz, where the coil's Q is lower.
+
+IBIAS is now 140 uA, so the core runs at 4.2 mA and VB at about 112 mV. In the same bench the
+fast corner's margin became 2.089 at 130 uA and 2.178 at 140 uA. At 140 uA ``main`` gave 6.19 mA
+of supply current and 867 mV of amplitude at typical, and 141 mV across the tail at the slow
+corner (165 mV before), where 72% of the mirrored current reaches the core.
+
+Tank model
+----------
+
+The model (``model/ilona_tank.va``) is i(v) = -I_lim tanh(G_neg v / I_lim) beside C_fixed. Its
+parameters come from the ``model`` bench at its own corner. The top level's instances are split
+into the core (tail, gm cell and the wiring between them) and the tank's load (array at code 0,
+both buffers, the prescaler, the dummy load and the tank wiring). Each is driven across its tank
+nodes by a floating differential sine at 2.45 GHz, so FOOT and TAIL are free to move at twice the
+tank frequency as they do in the oscillator. The in-phase and quadrature fundamentals of the
+current give conductance and capacitance at nine amplitudes from 20 to 1150 mV.
+
+- G_neg is the core's conductance at 20 mV.
+- The amplitude the transistors reach is where the core's conductance falls to the loss of the
+  coil and the load at 1.0 pF (854 mV at typical against 867 mV in ``main``, 955 mV at the slow
+  corner against 960 mV).
+- I_lim gives the tanh's describing function the core's conductance at that amplitude.
+- C_fixed is the core's and the load's capacitance at that amplitude.
+
+The core's capacitance moves with amplitude, from 350 fF near 400 mV to 440 fF at 1 V at typical,
+so it has to be read where the core runs. A tanh with I_lim fitted by least squares over all
+amplitudes missed the measured conductances by 14 to 18% and put the settled amplitude at 952 mV
+at typical. The model then ran 0.57 to 0.75% below the transistors. Taken at the balance point
+instead, it runs within 0.3% of them at typical and at the slow corner.
+
 Short frequency benches
 -----------------------
 

@@ -1,0 +1,7 @@
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+  foreach side {max min} {
+    puts $report "$corner worst slack $side [format %.4f [sta::worst_slack -corner $corner -$side]]"
+  }
+}
+close $report

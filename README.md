@@ -35,7 +35,7 @@ resolved.
 | VDD | supply | 1.2 V (1.08 to 1.32 V) for the tail, the core's bias and the array |
 | VDDD | supply | 1.2 V for the buffers and the prescaler |
 | VSS | ground | |
-| IBIAS | current | 120 uA sunk from the pin, mirrored 1:30 into the core (3.6 mA) |
+| IBIAS | current | 140 uA sunk from the pin, mirrored 1:30 into the core (4.2 mA) |
 | EN | input | high: core running; low: tail current parked in a replica stack |
 | B0 to B3 | input | binary offset code, LSB about 22 fF differential |
 | TANKP, TANKN | analog | tank nodes, sensor between them |
