@@ -1,7 +1,7 @@
 * ILONA-Tank gm cell: small-signal differential conductance at 2.4 GHz
 
-.param itail=4.2m
-.param vbias=0.112
+.param itail=3.6m
+.param vbias=0.096
 
 vdd vdd 0 {vdd}
 itail vdd tail {itail}

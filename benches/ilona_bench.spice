@@ -1,5 +1,5 @@
 * ILONA-Tank testbench fixture: supplies, bias, enable, offset code, sensor and load
-.param ibias=140u inoise_sigma=1.7u ikick=1m
+.param ibias=120u inoise_sigma=1.7u ikick=1m
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vsup}

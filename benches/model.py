@@ -86,7 +86,12 @@ def supplies(code, ibias):
 
 
 def drive_deck(header, netlist, top, amplitude_mv, code):
-    """Core and load, each across its own floating differential sine, so FOOT and TAIL move at 2f."""
+    """Core and load, each across its own floating differential sine, so FOOT and TAIL move at 2f.
+
+    The load has no DC path of its own across the tank, so its midpoint is held at the core's
+    common mode through 1 Mohm. Left floating it sat near ground and the array's off switches
+    conducted on the negative peaks.
+    """
     half = amplitude_mv / 2000
     return "\n".join([
         f"* model: core and tank load driven at {amplitude_mv} mV, code {code}",
@@ -101,6 +106,7 @@ def drive_deck(header, netlist, top, amplitude_mv, code):
         "xload vdd vddd 0 ibias en b0 b1 b2 b3 loadp loadn clkdiv model_load",
         f"vloadp loadp load_mid sin(0 {half} {DRIVE_HZ})",
         f"vloadn load_mid loadn sin(0 {half} {DRIVE_HZ})",
+        "rmid load_mid core_mid 1meg",
         "cload clkdiv 0 10f",
         ".save i(vcorep) i(vloadp)",
         ".control",

@@ -5,7 +5,7 @@ xdut vdd ibias en tail foot vb 0 ilona_tail
 vvdd vdd 0 {vdd}
 
 * BIAS CURRENT
-iibias ibias 0 140u
+iibias ibias 0 120u
 ribias ibias 0 1meg
 
 * ENABLE

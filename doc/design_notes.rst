@@ -146,8 +146,8 @@ at the fast corner. The whole circuit draws about 0.6 mA more. These figures com
 ``signoff sim signoff/ilona_gm.toml gm_cell --corner fast_1p32V_85C`` on the merged extraction,
 the 3 mA figure with the bench's ``itail`` and ``vbias`` set back to 3 mA and 80 mV in a copy.
 
-Start-up margin and the bias current
-------------------------------------
+Start-up margin
+---------------
 
 The ``margin`` bench gives the model's small-signal G_neg times the tank's parallel resistance at
 1.2 pF and full code (the project's row startup_margin, at least 2). The tank's resistance is the
@@ -156,12 +156,37 @@ code and of the buffers, from the same sine drive as the model's parameters. Wit
 the fast corner gave 10.15 mS against 197 ohm, a margin of 1.996 (``signoff sim signoff/ilona.toml
 margin --corner fast_1p32V_85C``). The gm cell's own row had been met at the same corner because
 it measures at 2.4 GHz with an ideal current into TAIL and against the loss at 2.4 GHz, while the
-start-up frequency at full code is 2.28 GHz, where the coil's Q is lower.
+start-up frequency at full code is 2.28 GHz, where the coil's Q is lower. The core's conductance
+itself is the same at 2.27 and at 2.45 GHz (-11.09 mS at the fast corner).
 
-IBIAS is now 140 uA, so the core runs at 4.2 mA and VB at about 112 mV. In the same bench the
-fast corner's margin became 2.089 at 130 uA and 2.178 at 140 uA. At 140 uA ``main`` gave 6.19 mA
-of supply current and 867 mV of amplitude at typical, and 141 mV across the tail at the slow
-corner (165 mV before), where 72% of the mirrored current reaches the core.
+More current is not the way out. IBIAS at 130 and 140 uA gave margins of 2.089 and 2.178, but
+pushing at the slow corner rose from 61.2 to 78.7 and 95.0 MHz/V (limit 80), as the design review
+of the change found. At ss and -40 C the tail is in triode, so the core's current follows VDD, and
+the core's capacitance grows with the amplitude above about 550 mV. With VDDD held and VDD moved,
+pushing read 93.3 MHz/V at 140 uA, and with VDD held and VDDD moved 2.3 MHz/V. A lower VB buys
+tail headroom at about the same cost in margin as less current.
+
+We doubled the PMOS pair's coupling capacitors instead, from 16.3 x 16.3 um to 32.6 x 16.3 um
+(about 0.8 pF). The PMOS gates then take a larger share of the opposite tank node's swing, so the
+pair gives more conductance at the same current. The gm cell alone, in the ``gm_cell`` circuit at
+the fast corner with 3.6 mA, compared these choices:
+
+==========================================  ============  ============
+gm cell at the fast corner, 3.6 mA           g_diff (mS)   b_diff (mS)
+==========================================  ============  ============
+as drawn before, 16.3 um capacitors          -10.13        5.61
+capacitors 23 um square                      -10.88        5.78
+NMOS pair 160 um                             -11.26        6.81
+PMOS pair 120 um                             -9.73         6.16
+4.2 mA and VB 112 mV                         -11.11        5.67
+==========================================  ============  ============
+
+The wider NMOS pair gives as much conductance for seven times the capacitance. The larger
+capacitors added 21 fF to the fixed capacitance at the slow corner (1.3895 pF), so the array's
+fixed pair went from 15.76 to 15.55 um a side to give it back. With IBIAS at 120 uA the fast
+corner's margin is now 2.148, the slow corner's fixed capacitance 1.368 pF and its span 8.34%.
+Start-up at the fast corner takes 50.9 ns instead of 31.5 ns, since the gates' bias now settles
+through 40 kohm into about 0.95 pF.
 
 Tank model
 ----------

@@ -269,3 +269,53 @@ corner (180 mV), the six mismatch seeds that divided at 300 mV, the buffer bench
 the whole chain, the buffer's added input capacitance (7 fF), the supply current, settling of the
 bias to within 1 MHz inside the shortened windows, start-up, device stress and headroom, and the
 estimate of CI's CPU time (140 to 155 CPU-minutes, 18 to 20 minutes on 8 cores).
+
+Review of the model, the counter and the start-up margin
+--------------------------------------------------------
+
+The tank model, its parameter extraction, the start-up margin, the counter with its benches and
+flow, the two planted faults and a bias raised to 140 uA went to one fresh reviewer with the
+specification. The reviewer reran ``pushing``, ``main``, ``model``, ``margin``, ``count``,
+``counter_tb`` and ``counter_flow`` in copies of the project at 120, 130 and 140 uA and with the
+changes below, and worked the RTL's sequences and CI's time by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - With IBIAS at 140 uA, raised for the start-up margin at the fast corner, pushing at the
+       slow corner read 94.95 MHz/V against 80 (61.2 at 120 uA, 78.7 at 130 uA). The tail is in
+       triode there, so the core's current follows VDD and its capacitance follows the amplitude.
+     - high
+     - IBIAS back to 120 uA. The gm cell's coupling capacitors doubled to about 0.8 pF for the
+       margin, and the array's fixed pair trimmed by the 21 fF that they add (design notes,
+       start-up margin).
+     - The locked row pushing and the project's row startup_margin at every corner, the row
+       fixed_capacitance, and ``make crossings``.
+   * - F2
+     - The tank load's floating sine drive had no DC path, so its midpoint sat near ground and
+       the array's off switches conducted on the negative peaks. The load's conductance read up
+       to 0.8 mS high at 1.15 V and its capacitance 4 to 16 fF high, so err_pct read up to 0.1
+       point optimistic.
+     - low
+     - The load's midpoint is held at the core's through 1 Mohm.
+     - Row model at every corner.
+   * - F3
+     - The tail-ratio fault leaves the slow corner's margin at 2.10, since only 72% of the
+       mirrored current reaches the core there at 140 uA. It is caught at typical and fast.
+     - none
+     - The fault is described as caught where it is. One failing item is enough for signoff.
+     - The faults check, item startup_margin at the fast corner.
+
+The reviewer also found these sound: the model row (0.15% at fast and 0.25% at slow), the slow
+corner's span, fixed capacitance, monotonic step and division error at 140 uA, the counter's
+window (E0 - 2 to E0 + n - 2) through n = 0, START while DONE is high, a restart mid-gate, reset
+with clk_div stopped and the 24-bit wrap, the logic fault (28 and 29 failures with two seeds),
+``count`` at typical, the flow's slack and routing, the tail fault's build (2.8 s), and an
+estimate of 17 to 20 minutes for CI on 8 cores.

@@ -27,6 +27,7 @@ set n_x0 41.68
 set n_contacts 26
 
 set cap_right 17.5                              ;# right edge of the MIM bottom plates
+set cap_w 32.6                                  ;# coupling capacitors, 16.3 um high
 set vb_x [expr {$cap_right + 0.9}]
 set res_l 15.52                                 ;# five segments in series make 77.6 um
 set res_pitch 1.0
@@ -106,7 +107,7 @@ foreach {type l} [list pmos $p_l nmos $n_l] {
     }
 }
 device gm_res rppd [list w 0.5 l $res_l nx 1 guard 0 bar 0 vias 0 doports 0]
-device gm_cap cap_cmim [list w 16.3 l 16.3 doports 0]
+device gm_cap cap_cmim [list w $cap_w l 16.3 doports 0]
 
 # PLACEMENT
 # Units are listed as {centre in contact pitches, fingers, role}. Outer units take their
@@ -145,7 +146,7 @@ for {set i 0} {$i < 5} {incr i} {
 set cap_y [expr {0.8 + 8.75}]
 foreach y [list $cap_y [expr {-$cap_y}]] {
     box values 0 0 0 0
-    getcell gm_cap child 0 0 parent [fmt [expr {$cap_right - 8.75}]] [fmt $y]
+    getcell gm_cap child 0 0 parent [fmt [expr {$cap_right - $cap_w / 2.0 - 0.6}]] [fmt $y]
 }
 
 flatten ilona_gm

@@ -108,7 +108,7 @@ def test_split_top_keeps_every_instance_but_the_coil():
 
 
 def test_bias_current_comes_from_the_fixture():
-    assert model.bias_current((ROOT / "benches" / "ilona_bench.spice").read_text()) == "140u"
+    assert model.bias_current((ROOT / "benches" / "ilona_bench.spice").read_text()) == "120u"
     with pytest.raises(bench.BenchError):
         model.bias_current("* no bias here\n")
 

@@ -29,7 +29,7 @@ T {50k: with 20p, tau 1 us, corner 160 kHz} 170 -290 0 0 0.2 0.2 {}
 T {20p to VDD: about 100 x C_gd of the tail (near 0.2 pF),
 so a step on TAIL moves the gate little
 four 5p devices, since MIM.g allows 5625 um2 each} 170 -140 0 0 0.2 0.2 {}
-T {30 units, 120 fingers: 4.2 mA from 140 uA
+T {30 units, 120 fingers: 3.6 mA from 120 uA
 L=0.5u for output resistance, in
 saturation down to V_SD near 0.25 V} 480 -290 0 0 0.2 0.2 {}
 T {2p: shorts the 2f0 ripple on TAIL} 620 -140 0 0 0.2 0.2 {}

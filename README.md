@@ -24,9 +24,14 @@ resolved.
            ▼                                     ▼                │
      ilona_prescaler ÷16 ◄────────────── dummy clock load ◄───────┘
            ▼
-         CLKDIV
+         CLKDIV ──────► ilona_counter ◄── clk_ref, rst_n, start, n_cycles
+                                ▼
+                           count, done
  VSS ─────────────────────────────────────────────────────────────
 ```
+
+The datasheet (`doc/datasheet.rst`) gives the ports, operating conditions, every figure over the
+corners with the run that made it, the curves, the tank model and the counter's use.
 
 ## Ports
 
@@ -35,11 +40,23 @@ resolved.
 | VDD | supply | 1.2 V (1.08 to 1.32 V) for the tail, the core's bias and the array |
 | VDDD | supply | 1.2 V for the buffers and the prescaler |
 | VSS | ground | |
-| IBIAS | current | 140 uA sunk from the pin, mirrored 1:30 into the core (4.2 mA) |
+| IBIAS | current | 120 uA sunk from the pin, mirrored 1:30 into the core (3.6 mA) |
 | EN | input | high: core running; low: tail current parked in a replica stack |
 | B0 to B3 | input | binary offset code, LSB about 22 fF differential |
 | TANKP, TANKN | analog | tank nodes, sensor between them |
 | CLKDIV | output | tank frequency divided by 16 |
+
+The counter (`rtl/ilona_counter.sv`) is synthesised apart from the analog macro.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_div | input | CLKDIV, counted by a free-running 24-bit Gray counter |
+| clk_ref | input | reference clock, 50 MHz |
+| rst_n | input | reset, asserted low at once, released on each clock |
+| start | input | a rising edge, synchronous to clk_ref, starts a gate |
+| n_cycles[15:0] | input | gate length in clk_ref periods |
+| count[23:0] | output | CLKDIV edges counted over the gate, held from DONE |
+| done | output | high once COUNT holds the gate's result |
 
 ## Results
 
@@ -93,19 +110,21 @@ in `signoff/pending`, which CI prints.
 
 ## Use
 
-The tools below must be on the machine. The Python packages that the tests and the layout
-scripts import are installed once with
+The tools below must be on the machine. The Python packages that the tests, the layout and the
+plot scripts import are installed once with
 
     make setup
 
-(`python3 -m pip install pytest numpy klayout`). Then
+(`python3 -m pip install pytest numpy klayout matplotlib`). Then
 
-    make            # schematic netlists, drawn cells, their extraction
+    make            # schematic netlists, drawn cells, their extraction, the tank model, the counter for d_cosim
     make test       # the tests, which .ci/run calls
     make sweep      # tuning bench at typical: frequency over 0.8 to 1.2 pF, span, fixed capacitance
     make signoff    # the whole sign-off of the oscillator
     make plots      # pictures of the drawn cells in doc/plots/
     make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+    make codes      # every offset code over the sensor range on the tank model, each corner
+    make datasheet-plots RUN=build/signoff/ilona   # the datasheet's curves from one sign-off run
 
 `signoff sim signoff/ilona.toml BENCH --corner CORNER` runs one bench at one corner.
 
@@ -114,8 +133,9 @@ scripts import are installed once with
 The project needs the sign-off command `signoff`, installed on the machine. It judges every
 bench against the specification's limits, and only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The flow also uses
-xschem, ngspice, Magic, KLayout, Python 3.11 with pytest, numpy and the klayout module, and the
-IHP SG13G2 PDK under `$PDK_ROOT`.
+xschem, ngspice (with its d_cosim code model for Icarus), Magic, KLayout, OpenVAF, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, Python 3.11 with pytest, numpy,
+matplotlib and the klayout module, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -123,11 +143,14 @@ IHP SG13G2 PDK under `$PDK_ROOT`.
 |---|---|
 | `xschem/` | leaf cells (`ilona_gm`, `ilona_tail`, `ilona_array`, `ilona_buffer`, `ilona_prescaler`) |
 | `spice/` | top level `ilona_tank` and the coil model |
+| `model/` | Verilog-A tank model, compiled by OpenVAF |
+| `rtl/` | the counter in SystemVerilog |
+| `flow/` | the counter's design configuration for the stock OpenROAD flow |
 | `layout/` | Magic scripts of the drawn cells, the EXTBlock and finger-merging steps, the picture script |
 | `benches/` | ngspice testbenches and command benches |
-| `ilona/` | coil calculator (`spiral.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`) |
+| `ilona/` | coil calculator (`spiral.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`), model parameters (`tankfit.py`), counter check (`count.py`), resolution estimate (`resolution.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` and `extract/` hold configurations that CI does not run |
-| `doc/` | design notes, design review, crossings record and plots |
+| `doc/` | datasheet, design notes, design review, crossings record, plots and their scripts |
 | `tests/` | pytest tests, with `cases/` written by a script here, `fixtures/` typed in from published work and `faults/`, the deliberate bugs that signoff applies to a copy |
 
 The coil calculator sizes the tank coil as an octagonal TopMetal2 spiral:
