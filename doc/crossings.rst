@@ -6,11 +6,12 @@ devices with high supply and heat. We also ran each block's shortest bench once 
 crossings of process, supply and temperature, and with the passives against the transistors, to
 find a case that the three corners hide. These runs are outside CI.
 
-The record below comes from ``make crossings JOBS=7`` at commit 8a99c5c, with the drawn cells
-extracted and merged as in CI. Each run is ``signoff sim signoff/crossings/ilona_crossings.toml
-BENCH --corner CORNER --samples 0``, so no mismatch was drawn. The 36 runs took 3.8 minutes
-together on 8 cores. An earlier run at commit eef9bf1, before the prescaler's first stage and the
-simulator's shunt resistance changed, met every row at every crossing too.
+The record below comes from ``make crossings JOBS=4`` on the tree of commit 2ffd545, with the gm
+cell's 0.8 pF coupling capacitors, IBIAS at 120 uA and the drawn cells extracted and merged as in
+CI. Each run is ``signoff sim signoff/crossings/ilona_crossings.toml BENCH --corner CORNER
+--samples 0``, so no mismatch was drawn. The 36 runs took 5.3 minutes together on 8 cores,
+beside other work. Earlier runs at commits eef9bf1, 8a99c5c and bdeb16b (the last with IBIAS at
+140 uA) met every row at every crossing too.
 
 =====================  =======  ====  =====  =========  ==========
 Corner                 MOS      VDD   Temp   R and C    HBT
@@ -32,19 +33,26 @@ are these:
 
 * The array's LSB step is 18.18 fF at ``ss_bcs_1p08V_m40C``, against the project's floor of 18 fF.
   It follows the MIM capacitance, so it is least wherever the capacitors are at their best case.
-* The whole circuit's frequency at 1.0 pF and code 0 is 2.519 GHz at ``ss_bcs_1p08V_m40C``, 11 MHz
+* The whole circuit's frequency at 1.0 pF and code 0 is 2.515 GHz at ``ss_bcs_1p08V_m40C``, 15 MHz
   below the specification's 2.53 GHz. The trim bench was not run at the crossings.
-* The tail headroom is 168 mV at ``ss_bcs_1p08V_m40C``, against 100 mV.
+* The tail headroom is 167 mV at ``ss_bcs_1p08V_m40C``, against 100 mV.
 * The buffer divides from 180 mV at ``ss_bcs_1p08V_m40C`` and from 110 mV at ``ss_1p08V_85C``,
   against 300 mV.
-* The gm cell gives -10.03 mS at ``ff_1p08V_85C``, against -9.82 mS. Its bench drives TAIL from an
-  ideal current source, so the supply does not enter it and the figure equals the fast corner's.
+* The gm cell gives -10.79 mS at ``ff_1p08V_85C``, against -9.82 mS. Its bench drives TAIL from an
+  ideal 3.6 mA source, so the supply does not enter it and the figure is close to the fast
+  corner's.
+* The start-up margin (``margin``, run apart from the table below) is 2.03 at
+  ``ff_wcs_1p32V_85C`` and 2.09 at ``ff_1p08V_85C``, against 2.
+* The fixed capacitance (``tuning``, run apart from the table below) is 1.3925 pF at
+  ``ff_wcs_1p32V_85C`` and 1.3299 pF at ``ss_1p08V_85C``, against 1.4 pF, with spans of 8.24 and
+  8.49%.
 
-The supply current peaks at 6.33 mA at ``ff_1p32V_m40C`` (limit 7 mA), the largest gate voltage
-is 1.29 V at ``ss_1p32V_m40C`` (limit 1.65 V) and the buffer's least phase margin is 64.5 degrees
-at ``ss_1p32V_m40C``. The prescaler carries no row of its own. It divides by exactly 16 at 2.0,
-2.5 and 2.8 GHz at every crossing. Start-up, tuning, pushing and drift were not run at the
-crossings.
+The supply current peaks at 6.31 mA at ``ff_1p32V_m40C`` (limit 7 mA, judged at typical), the
+largest gate voltage is 1.34 V at ``ss_1p32V_m40C`` (limit 1.65 V) and the buffer's least phase
+margin is 64.5 degrees at ``ss_1p32V_m40C``. The prescaler carries no row of its own. It divides
+by exactly 16 at 2.0, 2.5 and 2.8 GHz at every crossing. Tuning and the start-up margin ran at the
+two crossings named above only. Start-up, pushing, drift, the model and the counter were not run
+at the crossings.
 
 Record
 ------
@@ -63,23 +71,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - lsb met (18.34416), q_full_code met (116.7207)
-     - c_code0_ff 786.31, lsb_ff 18.344, c_code15_ff 1063.5, step_min_ff 18.344, step_max_ff 18.999, q_code0 491.03, q_code15 116.72, rp_code0_ohm 41412, rp_code15_ohm 7278.1, q_bit0 35.844, q_bit1 35.613, q_bit2 36.551, q_bit3 37.493
+     - lsb met (18.34416), q_full_code met (114.8721)
+     - c_code0_ff 768.33, lsb_ff 18.344, c_code15_ff 1045.5, step_min_ff 18.344, step_max_ff 18.999, q_code0 482.78, q_code15 114.87, rp_code0_ohm 41669, rp_code15_ohm 7286, q_bit0 35.844, q_bit1 35.613, q_bit2 36.551, q_bit3 37.493
    * - ff_1p32V_m40C
-     - lsb met (18.4674), q_full_code met (166.0342)
-     - c_code0_ff 785.45, lsb_ff 18.467, c_code15_ff 1063.2, step_min_ff 18.32, step_max_ff 18.877, q_code0 467.71, q_code15 166.03, rp_code0_ohm 39488, rp_code15_ohm 10356, q_bit0 70.125, q_bit1 57.511, q_bit2 57.173, q_bit3 58.695
+     - lsb met (18.4674), q_full_code met (163.4796)
+     - c_code0_ff 767.49, lsb_ff 18.467, c_code15_ff 1045.2, step_min_ff 18.32, step_max_ff 18.877, q_code0 459.71, q_code15 163.48, rp_code0_ohm 39721, rp_code15_ohm 10372, q_bit0 70.125, q_bit1 57.511, q_bit2 57.173, q_bit3 58.695
    * - ff_wcs_1p32V_85C
-     - lsb met (23.35645), q_full_code met (117.57)
-     - c_code0_ff 938.6, lsb_ff 23.356, c_code15_ff 1290.5, step_min_ff 23.356, step_max_ff 23.976, q_code0 628.34, q_code15 117.57, rp_code0_ohm 44393, rp_code15_ohm 6041.4, q_bit0 31.854, q_bit1 34.455, q_bit2 36.875, q_bit3 38.628
+     - lsb met (23.35645), q_full_code met (115.7278)
+     - c_code0_ff 916.68, lsb_ff 23.356, c_code15_ff 1268.6, step_min_ff 23.356, step_max_ff 23.976, q_code0 619.76, q_code15 115.73, rp_code0_ohm 44834, rp_code15_ohm 6049.5, q_bit0 31.854, q_bit1 34.455, q_bit2 36.875, q_bit3 38.628
    * - ss_1p08V_85C
-     - lsb met (23.11701), q_full_code met (91.00373)
-     - c_code0_ff 939.78, lsb_ff 23.117, c_code15_ff 1290.4, step_min_ff 23.117, step_max_ff 24.145, q_code0 545.41, q_code15 91.004, rp_code0_ohm 38487, rp_code15_ohm 4676.9, q_bit0 24.662, q_bit1 26.8, q_bit2 28.093, q_bit3 28.864
+     - lsb met (23.11702), q_full_code met (89.55044)
+     - c_code0_ff 917.86, lsb_ff 23.117, c_code15_ff 1268.4, step_min_ff 23.117, step_max_ff 24.145, q_code0 537.27, q_code15 89.55, rp_code0_ohm 38818, rp_code15_ohm 4681.8, q_bit0 24.662, q_bit1 26.8, q_bit2 28.093, q_bit3 28.864
    * - ss_1p32V_m40C
-     - lsb met (23.28402), q_full_code met (141.3918)
-     - c_code0_ff 938.75, lsb_ff 23.284, c_code15_ff 1290.1, step_min_ff 23.284, step_max_ff 24.001, q_code0 610.16, q_code15 141.39, rp_code0_ohm 43102, rp_code15_ohm 7268, q_bit0 39.126, q_bit1 42.758, q_bit2 46.023, q_bit3 48.308
+     - lsb met (23.28402), q_full_code met (139.2142)
+     - c_code0_ff 916.84, lsb_ff 23.284, c_code15_ff 1268.2, step_min_ff 23.284, step_max_ff 24.001, q_code0 601.66, q_code15 139.21, rp_code0_ohm 43518, rp_code15_ohm 7279.7, q_bit0 39.126, q_bit1 42.758, q_bit2 46.023, q_bit3 48.308
    * - ss_bcs_1p08V_m40C
-     - lsb met (18.17598), q_full_code met (124.6581)
-     - c_code0_ff 786.81, lsb_ff 18.176, c_code15_ff 1063.1, step_min_ff 18.173, step_max_ff 19.127, q_code0 498.75, q_code15 124.66, rp_code0_ohm 42036, rp_code15_ohm 7776, q_bit0 36.529, q_bit1 38.333, q_bit2 39.642, q_bit3 40.499
+     - lsb met (18.17598), q_full_code met (122.6929)
+     - c_code0_ff 768.84, lsb_ff 18.176, c_code15_ff 1045.1, step_min_ff 18.173, step_max_ff 19.127, q_code0 490.43, q_code15 122.69, rp_code0_ohm 42300, rp_code15_ohm 7785, q_bit0 36.529, q_bit1 38.333, q_bit2 39.642, q_bit3 40.499
 
 ``bufloop``
 ~~~~~~~~~~~
@@ -121,23 +129,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - gm_negative_conductance met (-10.0324)
-     - vtail_mv 698.22, vcm_mv 435.91, g_diff_ms -10.032, b_diff_ms 5.8849
+     - gm_negative_conductance met (-10.789)
+     - vtail_mv 698.22, vcm_mv 435.91, g_diff_ms -10.789, b_diff_ms 6.1094
    * - ff_1p32V_m40C
-     - gm_negative_conductance met (-13.3703)
-     - vtail_mv 746.53, vcm_mv 477.04, g_diff_ms -13.37, b_diff_ms 6.004
+     - gm_negative_conductance met (-14.2744)
+     - vtail_mv 746.53, vcm_mv 477.04, g_diff_ms -14.274, b_diff_ms 6.235
    * - ff_wcs_1p32V_85C
-     - gm_negative_conductance met (-10.2909)
-     - vtail_mv 698.22, vcm_mv 435.91, g_diff_ms -10.291, b_diff_ms 5.9482
+     - gm_negative_conductance met (-10.9593)
+     - vtail_mv 698.22, vcm_mv 435.91, g_diff_ms -10.959, b_diff_ms 6.1521
    * - ss_1p08V_85C
-     - gm_negative_conductance met (-10.2719)
-     - vtail_mv 845.05, vcm_mv 537.21, g_diff_ms -10.272, b_diff_ms 5.652
+     - gm_negative_conductance met (-10.875)
+     - vtail_mv 845.05, vcm_mv 537.21, g_diff_ms -10.875, b_diff_ms 5.8407
    * - ss_1p32V_m40C
-     - gm_negative_conductance met (-13.4748)
-     - vtail_mv 880.45, vcm_mv 576.36, g_diff_ms -13.475, b_diff_ms 5.7897
+     - gm_negative_conductance met (-14.2065)
+     - vtail_mv 880.45, vcm_mv 576.36, g_diff_ms -14.207, b_diff_ms 5.9837
    * - ss_bcs_1p08V_m40C
-     - gm_negative_conductance met (-13.1902)
-     - vtail_mv 880.46, vcm_mv 576.36, g_diff_ms -13.19, b_diff_ms 5.7297
+     - gm_negative_conductance met (-14.0201)
+     - vtail_mv 880.46, vcm_mv 576.36, g_diff_ms -14.02, b_diff_ms 5.9433
 
 ``main``
 ~~~~~~~~
@@ -150,23 +158,23 @@ the rows that signoff judged on the run and every figure that the bench printed.
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - function_typ met (2.50012), supply_current met (5.60964), device_stress met (0.9778879), tail_headroom met (344.8211)
-     - tail_v 0.73518, core_supply_a -0.0035915, ibias_v 0.47623, tail_vsd_mv 344.82, tail_ratio 0.95242, vstress_max_v 0.97789, f_ghz 2.5001, f_tank_ghz 2.5001, div_err_pct 0.0046486, amp_mv 634.92, idd_ma 5.6096
+     - function_typ met (2.49584), supply_current met (5.59842), device_stress met (0.9896971), tail_headroom met (335.4379)
+     - tail_v 0.74456, core_supply_a -0.0035767, ibias_v 0.47624, tail_vsd_mv 335.44, tail_ratio 0.94836, vstress_max_v 0.9897, f_ghz 2.4958, f_tank_ghz 2.4959, div_err_pct 0.0062972, amp_mv 666.33, idd_ma 5.5984
    * - ff_1p32V_m40C
-     - function_typ met (2.47718), supply_current met (6.32576), device_stress met (1.272561), tail_headroom met (488.6446)
-     - tail_v 0.83136, core_supply_a -0.003692, ibias_v 0.70427, tail_vsd_mv 488.64, tail_ratio 0.97809, vstress_max_v 1.2726, f_ghz 2.4772, f_tank_ghz 2.4773, div_err_pct 0.0081623, amp_mv 867.6, idd_ma 6.3258
+     - function_typ met (2.46631), supply_current met (6.31272), device_stress met (1.281068), tail_headroom met (472.9507)
+     - tail_v 0.84705, core_supply_a -0.0036783, ibias_v 0.70428, tail_vsd_mv 472.95, tail_ratio 0.97433, vstress_max_v 1.2811, f_ghz 2.4663, f_tank_ghz 2.4664, div_err_pct 0.009095, amp_mv 898.23, idd_ma 6.3127
    * - ff_wcs_1p32V_85C
-     - function_typ met (2.41149), supply_current met (6.10406), device_stress met (1.21457), tail_headroom met (561.7187)
-     - tail_v 0.75828, core_supply_a -0.0037516, ibias_v 0.71588, tail_vsd_mv 561.72, tail_ratio 0.99432, vstress_max_v 1.2146, f_ghz 2.4115, f_tank_ghz 2.4115, div_err_pct 0.0016893, amp_mv 659.71, idd_ma 6.1041
+     - function_typ met (2.4109), supply_current met (6.0998), device_stress met (1.223289), tail_headroom met (553.8953)
+     - tail_v 0.7661, core_supply_a -0.003747, ibias_v 0.71588, tail_vsd_mv 553.9, tail_ratio 0.99304, vstress_max_v 1.2233, f_ghz 2.4109, f_tank_ghz 2.4109, div_err_pct 0.0021418, amp_mv 686.76, idd_ma 6.0998
    * - ss_1p08V_85C
-     - function_typ met (2.44156), supply_current met (4.88576), device_stress met (1.052069), tail_headroom met (229.2087)
-     - tail_v 0.85079, core_supply_a -0.0032721, ibias_v 0.37213, tail_vsd_mv 229.21, tail_ratio 0.86556, vstress_max_v 1.0521, f_ghz 2.4416, f_tank_ghz 2.4417, div_err_pct 0.016158, amp_mv 706.58, idd_ma 4.8858
+     - function_typ met (2.44321), supply_current met (4.89175), device_stress met (1.116776), tail_headroom met (229.567)
+     - tail_v 0.85043, core_supply_a -0.0032737, ibias_v 0.37213, tail_vsd_mv 229.57, tail_ratio 0.86601, vstress_max_v 1.1168, f_ghz 2.4432, f_tank_ghz 2.4434, div_err_pct 0.017775, amp_mv 727.32, idd_ma 4.8918
    * - ss_1p32V_m40C
-     - function_typ met (2.42042), supply_current met (5.77373), device_stress met (1.290709), tail_headroom met (356.8397)
-     - tail_v 0.96316, core_supply_a -0.0035669, ibias_v 0.6084, tail_vsd_mv 356.84, tail_ratio 0.9446, vstress_max_v 1.2907, f_ghz 2.4204, f_tank_ghz 2.4207, div_err_pct 0.022586, amp_mv 995.47, idd_ma 5.7737
+     - function_typ met (2.419), supply_current met (5.77196), device_stress met (1.34139), tail_headroom met (354.0332)
+     - tail_v 0.96597, core_supply_a -0.0035631, ibias_v 0.6084, tail_vsd_mv 354.03, tail_ratio 0.94356, vstress_max_v 1.3414, f_ghz 2.419, f_tank_ghz 2.4193, div_err_pct 0.02343, amp_mv 1009, idd_ma 5.772
    * - ss_bcs_1p08V_m40C
-     - function_typ met (2.51878), supply_current met (4.88834), device_stress met (1.184688), tail_headroom met (168.3093)
-     - tail_v 0.91169, core_supply_a -0.0030486, ibias_v 0.3687, tail_vsd_mv 168.31, tail_ratio 0.80421, vstress_max_v 1.1847, f_ghz 2.5188, f_tank_ghz 2.5189, div_err_pct 0.003747, amp_mv 933.12, idd_ma 4.8883
+     - function_typ met (2.51467), supply_current met (4.87572), device_stress met (1.282075), tail_headroom met (166.6644)
+     - tail_v 0.91334, core_supply_a -0.0030328, ibias_v 0.3687, tail_vsd_mv 166.66, tail_ratio 0.79988, vstress_max_v 1.2821, f_ghz 2.5147, f_tank_ghz 2.5148, div_err_pct 0.0057075, amp_mv 947.18, idd_ma 4.8757
 
 ``prescaler``
 ~~~~~~~~~~~~~

@@ -201,16 +201,22 @@ current give conductance and capacitance at nine amplitudes from 20 to 1150 mV.
 
 - G_neg is the core's conductance at 20 mV.
 - The amplitude the transistors reach is where the core's conductance falls to the loss of the
-  coil and the load at 1.0 pF (854 mV at typical against 867 mV in ``main``, 955 mV at the slow
-  corner against 960 mV).
+  coil and the load at 1.0 pF (827 mV at typical against 829 mV in ``main``).
 - I_lim gives the tanh's describing function the core's conductance at that amplitude.
 - C_fixed is the core's and the load's capacitance at that amplitude.
 
-The core's capacitance moves with amplitude, from 350 fF near 400 mV to 440 fF at 1 V at typical,
-so it has to be read where the core runs. A tanh with I_lim fitted by least squares over all
-amplitudes missed the measured conductances by 14 to 18% and put the settled amplitude at 952 mV
-at typical. The model then ran 0.57 to 0.75% below the transistors. Taken at the balance point
-instead, it runs within 0.3% of them at typical and at the slow corner.
+The core's capacitance moves with amplitude, from 365 fF near 400 mV to 455 fF at 1 V at typical,
+so it has to be read where the core runs. The tanh misses the measured conductances in between by
+16 to 23% of G_neg, because the core's conductance falls almost linearly with amplitude. In the
+first version of the bench, with 0.4 pF coupling capacitors, I_lim was fitted by least squares
+over all amplitudes. That put the settled amplitude at 952 mV at typical, and the model ran 0.57
+to 0.75% below the transistors. Taken at the balance point instead, the model runs within 0.41% of
+the transistors at every corner (``signoff sim signoff/ilona.toml model`` at commit 2ffd545's
+tree, worst at the slow corner and 0.8 pF).
+
+The load's drive has no DC path of its own, so its midpoint is held at the core's common mode
+through 1 Mohm. Left floating, it sat near ground and the array's off switches conducted on the
+negative peaks (design review, F2).
 
 Short frequency benches
 -----------------------
@@ -221,7 +227,10 @@ into about 0.5 pF) settles with a time constant near 20 ns, which sets how short
 typical, on the schematics, the divided frequency was 2.5077 GHz between 8 and 20 ns, 2.5071 GHz
 between 20 and 35 ns and 2.5067 GHz between 35 and 55 ns, against 2.5077 GHz from the earlier 100 ns
 record started by EN. The amplitude grew from 747 to 757 mV over the same span. A window that
-starts at 15 ns is therefore within about 1 MHz (0.04%) of the settled frequency. The records are:
+starts at 15 ns is therefore within about 1 MHz (0.04%) of the settled frequency. With the 0.8 pF
+coupling capacitors the gate bias settles through about 0.95 pF, and a 100 ns copy of ``main`` at
+typical (commit 2ffd545's tree) read 2.4619 GHz between 15 and 40 ns against 2.4611 GHz between 60
+and 100 ns, so the window still holds within 0.03%. The records are:
 
 =============================  ===============================================================
 Bench                          Record
