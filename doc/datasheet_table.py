@@ -16,6 +16,7 @@ SOURCES = {
     "counter_tb": "RTL in Icarus",
     "counter_flow": "routed counter",
     "count": "transistors with RTL",
+    "rules": "drawn GDS",
 }
 TRANSISTORS = "extracted core, schematic buffer and prescaler"
 BLOCK = "schematic block"
@@ -42,14 +43,16 @@ def limit(row):
     return ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
-def source(row):
+def source(row, cell):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
+    if cell:
+        return "extracted cell"
     return BLOCK if bench in BLOCK_BENCHES else TRANSISTORS
 
 
-def table(config, values_path):
+def table(config, values_path, cell=False):
     if not Path(values_path).is_file():
         raise SystemExit(f"datasheet_table: no values {values_path}")
     values = {}
@@ -68,7 +71,7 @@ def table(config, values_path):
         else:
             cells = ["not measured", "", ""]
         lines += [f"   * - {row['about']}", f"     - {limit(row)}", *(f"     - {cell}" for cell in cells),
-                  f"     - {row.get('unit', '')}", f"     - {source(row)}"]
+                  f"     - {row.get('unit', '')}", f"     - {source(row, cell)}"]
     return "\n".join(lines) + "\n"
 
 
@@ -76,8 +79,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("--config", default="signoff/ilona.toml")
+    parser.add_argument("--cell", action="store_true", help="a drawn cell's own configuration")
     arguments = parser.parse_args()
-    sys.stdout.write(table(arguments.config, arguments.values))
+    sys.stdout.write(table(arguments.config, arguments.values, arguments.cell))
 
 
 if __name__ == "__main__":

@@ -325,3 +325,36 @@ Failures met
   ``tuning``, ``drift``, ``division`` and ``trim``'s final run now end at 40 ns, which leaves three
   whole divided periods in the window down to 2.0 GHz. Run again with the internal nodes saved,
   sample 1 divided by exactly 16 at every stage.
+- The start-up margin read 1.996 at the fast corner, and raising IBIAS to 140 uA for it broke
+  pushing at the slow corner (94.95 MHz/V). The coupling capacitors were doubled instead, with
+  IBIAS at 120 uA (see start-up margin above).
+- The first version of ``counter_tb`` passed with the planted logic fault applied. Icarus 13
+  returned an empty string from a ``?:`` on strings, so no failure was ever recorded. The
+  testbench now uses if and else there, and it gives 29 failures with the fault.
+- ``count`` read COUNT as unknown when rst_n started high, because the counter's flops clear only
+  on a falling rst_n. The deck now starts rst_n low. A missing ``.vvp`` is reported by ngspice
+  ("Unable to open input file") with exit 0 and the counter's outputs held low, so the bench
+  fails only through its post script, which finds that DONE never rises.
+- XSPICE instances cut ngspice's trtol to 1, which made ``count`` 35% slower. The deck sets
+  ``xtrtol`` to 7, as the analog benches have it.
+- In the counter's flow, bounding rst_n into clk_div's reset synchroniser at 5 ns left 0.11 ns,
+  since the 4 ns input delay counts inside the bound. The bound is now one clk_ref period. A
+  Metal3 clk_div pin on the west edge, in line with a power-ring via stack, took the detailed
+  router 19 iterations to clear, so pins go on the north and south edges.
+
+Counter
+-------
+
+The counter runs a 24-bit binary count in clk_div beside its Gray code, both registered, so the
+Gray bus changes one bit per edge. Two flops on each Gray bit take it into clk_ref, and the
+binary difference of two samples n_cycles periods apart is the count. Reset is asserted at once
+and released through two flops in each domain, so with clk_div stopped its counter stays in
+reset and reads 0. The flow bounds the Gray bus to one clk_div period (5 ns) with a maximum delay
+and no hold check, rather than cutting the crossing, so that no sample can see a code two steps
+old. Synthesis merges the top bits of the binary and the Gray count, which are equal.
+
+``counter_tb`` drives the counter from a model of the divided clock with a seeded 15 ps jitter
+on each half period, at divided tank frequencies from 2.0 to 2.7 GHz and gates from 1 to 65535
+periods, across the 24-bit wrap, with n_cycles = 0, a stopped clock, START while DONE is high and
+reset in mid-gate. Eight other slips, each applied once to a copy of the RTL (a count off by two,
+DONE late, COUNT out of reset, a stuck top bit, and others) were each caught by it.

@@ -202,9 +202,11 @@ then went to one fresh reviewer with the specification, who worked by reading an
    * - D3
      - The model as planned misses about 0.39 pF of core and wiring capacitance.
      - high
-     - Taken into the model's plan: the core's capacitance from the out-of-phase current of a
-       floating sine drive, the top level's wiring added to C_fixed.
-     - Not built yet: the model and row model stand in ``signoff/pending``.
+     - The ``model`` bench takes the core's capacitance from the quadrature current of a floating
+       sine drive at the amplitude where the core's gain meets the tank's loss, and the load's
+       (array at code 0, buffers, prescaler, tank wiring) from the same drive (design notes,
+       tank model).
+     - Row model at every corner: at most 0.41% (slow corner) in CI of commit 93f1706.
    * - D4
      - CI time: the planned additions would bring CI near 26 minutes before extraction slows it.
      - high
@@ -212,7 +214,8 @@ then went to one fresh reviewer with the specification, who worked by reading an
        alone grows from noise, the buffer bench bisects, faults aim at short benches, and the
        whole-circuit benches simulate the drawn cells with each device's fingers merged (design
        notes, drawn cells and their extraction).
-     - The wall time of ``.ci/run``, stated in each closing note.
+     - The wall time of ``.ci/run``, stated in each closing note: 17.0 minutes for commit 93f1706,
+       with the model, the start-up margin, the counter's three benches and two more faults.
    * - D5
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that
        probes an unlabelled inner net breaks instead of failing its row.

@@ -42,10 +42,10 @@ def read_values(run):
         return {(row["row"], row["where"]): float(row["value"]) for row in csv.DictReader(handle)}
 
 
-def finish(figure, axes, path, title):
+def finish(figure, axes, path, title, corner="best"):
     axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=8, loc=corner)
     figure.tight_layout()
     figure.savefig(path, dpi=110)
     plt.close(figure)
@@ -98,7 +98,8 @@ def trim(run, out, values):
     axes.axhspan(2.33, 2.53, color="green", alpha=0.07)
     axes.set_xlabel("offset code")
     axes.set_ylabel("frequency at 1.0 pF (GHz)")
-    finish(figure, axes, out / "trim.png", "Offset trim search")
+    axes.set_ylim(2.32, 2.60)
+    finish(figure, axes, out / "trim.png", "Offset trim search", corner="upper right")
 
 
 # RESOLUTION

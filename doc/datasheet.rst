@@ -1,0 +1,671 @@
+ILONA-Tank datasheet
+====================
+
+ILONA-Tank is a hard-macro LC oscillator for IHP SG13G2 that turns a capacitive pressure or
+humidity sensor of 0.8 to 1.2 pF into a frequency between 2.33 and 2.53 GHz. The sensor sits across
+the differential tank of a complementary cross-coupled core with a filtered PMOS tail, built on
+1.2 V ``sg13_lv`` devices. A four-bit capacitor array trims the frequency at the sensor's middle
+value, a TSPC prescaler divides the tank by 16, and a SystemVerilog counter counts the divided
+clock over a number of reference periods set at its pins.
+
+The gm cell, the tail and the offset array are drawn in Magic and simulated from their extracted
+netlists (capacitance only). The buffers and the prescaler are schematics with the kit's estimated
+wire loads, and the routes between cells are estimated from their lengths. The tank coil enters as
+a lumped 1.8 nH model with the Q of 10 that the coil calculator gives. The counter is RTL,
+co-simulated with the transistors and taken through the kit's stock OpenROAD flow.
+
+Block diagram
+-------------
+
+::
+
+    VDD ──┬─────────────────────────────────────────────┐  VDDD ──┐
+    IBIAS ► ilona_tail: PMOS mirror 1:30, RC-filtered    │         │
+    EN ───► gate, TAIL cap, VB for the PMOS gates,       │         │
+          │ EN switches the core's foot or a replica's   │         │
+          ▼ TAIL, FOOT, VB                               │         │
+    ilona_gm  PMOS pair, cross-coupled through cap_cmim  │         │
+              NMOS pair, DC cross-coupled (sets the CM)  │         │
+            TANKP ─────────────────────────── TANKN      │         │
+              │ coil 1.8 nH, Q 10                │       │         │
+              │ ilona_array fixed + 4 bits ◄── B0..B3    │         │
+              │ sensor 0.8 to 1.2 pF             │       │         │
+              ▼                                  ▼       │         │
+        ilona_buffer (P)                  ilona_buffer (N) ◄───────┤
+              ▼                                  ▼                 │
+        ilona_prescaler ÷16               dummy clock load ◄───────┘
+              ▼
+            CLKDIV ──────► ilona_counter ◄── clk_ref, rst_n, start, n_cycles
+                                  ▼
+                             count, done
+    VSS ────────────────────────────────────────────────────────────────
+
+Ports
+-----
+
+=============  =========  ===================================================================
+Port           Direction  Function
+=============  =========  ===================================================================
+VDD            supply     tail, core bias and array, 1.2 V
+VDDD           supply     buffers and prescaler, 1.2 V
+VSS            ground
+IBIAS          current    120 uA sunk from the pin, mirrored 1:30 into the core
+EN             input      high: core running, low: tail current parked in a replica stack
+B0 to B3       input      binary offset code, B3 the MSB, about 10 MHz per LSB at 1.0 pF
+TANKP, TANKN   analog     tank nodes, the sensor is connected between them
+CLKDIV         output     tank frequency divided by 16
+=============  =========  ===================================================================
+
+The counter is a separate digital block.
+
+==============  =========  ==================================================================
+Port            Direction  Function
+==============  =========  ==================================================================
+clk_div         input      CLKDIV
+clk_ref         input      reference clock, 50 MHz
+rst_n           input      reset, asserted low at once in both clock domains
+start           input      a rising edge, synchronous to clk_ref, starts a gate
+n_cycles[15:0]  input      gate length in clk_ref periods, taken at the START edge
+count[23:0]     output     CLKDIV rising edges counted over the gate
+done            output     rises as COUNT takes the gate's result, falls at the next START
+==============  =========  ==================================================================
+
+Operating conditions
+--------------------
+
+======================================  =============================================
+Condition                               Range
+======================================  =============================================
+Supply VDD and VDDD                     1.08 to 1.32 V, 1.2 V typical
+Temperature                             -40 to 85 C
+IBIAS                                   120 uA
+Sensor capacitance, differential        0.8 to 1.2 pF
+Tank coil                               1.8 nH, 2.71 ohm series at 27 C (Q 10 at 2.4 GHz)
+Load on CLKDIV                          10 fF (the counter's clock input and its wire)
+clk_ref                                 50 MHz, asynchronous to CLKDIV
+======================================  =============================================
+
+The three corners of sign-off are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, resistors
+and capacitors at their worst case) and fast (ff, 1.32 V, 85 C, at their best case). Each block's
+shortest bench also ran at six crossings of these ranges (crossings record).
+
+Performance
+-----------
+
+Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit 93f1706 with an
+empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 17.0
+minutes on 8 cores. The tables were typed out by ``doc/datasheet_table.py`` from that run's
+``spec/values.csv``. Least and greatest span the three corners and, for the mismatch rows, the
+eight fixed-seed samples. The column "From" says what was simulated: the extracted gm cell, tail
+and array with the buffer and prescaler as schematics, a schematic block alone, the tank model,
+the counter's RTL or its routed netlist. Every row of the specification is met, and signoff
+signed each configuration off (SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 8 17
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - From
+   * - Frequency at the divided output times 16, sensor 1.0 pF, offset code 0, whole circuit
+     - at least 2.33, at most 2.53
+     - 2.462
+     - 2.462
+     - 2.462
+     - GHz
+     - extracted core, schematic buffer and prescaler
+   * - Frequency at the divided output times 16, sensor 1.0 pF, at the offset code that the trim search picks
+     - at least 2.33, at most 2.53
+     - 2.43
+     - 2.43
+     - 2.434
+     - GHz
+     - extracted core, schematic buffer and prescaler
+   * - As function_typ, in each of 8 fixed-seed mismatch samples: the buffer and prescaler still divide by 16
+     - at least 2.33, at most 2.53
+     - 2.461
+     - 
+     - 2.463
+     - GHz
+     - extracted core, schematic buffer and prescaler
+   * - The counter, co-simulated with the transistor circuit, against the divided edges of the same run
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - counts
+     - transistors with RTL
+   * - Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code
+     - at most 150
+     - 40.64
+     - 50.03
+     - 50.88
+     - ns
+     - extracted core, schematic buffer and prescaler
+   * - Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting)
+     - at least 300
+     - 615.7
+     - 763.7
+     - 886.5
+     - mV
+     - extracted core, schematic buffer and prescaler
+   * - Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two
+     - at least 8
+     - 8.339
+     - 8.498
+     - 8.793
+     - %
+     - extracted core, schematic buffer and prescaler
+   * - Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic)
+     - at least 0
+     - 46.23
+     - 47.64
+     - 49.82
+     - MHz
+     - extracted core, schematic buffer and prescaler
+   * - Fixed differential tank capacitance at code 0, devices and wiring: the largest of 1/(L(w^2 + (R/L)^2)) - C_sensor over the sensor points, with the coil's L and R at the corner's temperature
+     - at most 1.4
+     - 1.241
+     - 1.307
+     - 1.368
+     - pF
+     - extracted core, schematic buffer and prescaler
+   * - Supply pushing, |f(1.26 V) - f(1.14 V)| / 0.12 V, sensor 0.8 pF, code 0
+     - at most 80
+     - 16.08
+     - 32.4
+     - 69.69
+     - MHz/V
+     - extracted core, schematic buffer and prescaler
+   * - Mean supply current of the whole circuit while oscillating
+     - at most 7
+     - 5.688
+     - 5.688
+     - 5.688
+     - mA
+     - extracted core, schematic buffer and prescaler
+   * - Worst |f(model) - f(transistors)| / f(transistors) over the sensor range at code 0
+     - at most 1.5
+     - 0.2173
+     - 0.3578
+     - 0.4083
+     - %
+     - model against transistors
+   * - Phase margin of the self-biased buffer's resistive feedback loop
+     - at least 45
+     - 64.24
+     - 64.24
+     - 69.62
+     - deg
+     - schematic block
+   * - Core enable to a steady divided clock: every later period within 1% of 16 tank periods
+     - at most 150
+     - 18.21
+     - 18.21
+     - 26.5
+     - ns
+     - extracted core, schematic buffer and prescaler
+   * - Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis
+     - at most -110 (stretch)
+     - -123.5
+     - -122.3
+     - -120.3
+     - dBc/Hz
+     - extracted core, schematic buffer and prescaler
+   * - Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF
+     - at most 100 (stretch)
+     - 32.41
+     - 62.63
+     - 84.19
+     - ppm/C
+     - extracted core, schematic buffer and prescaler
+   * - Self-checking bench of the counter around the model of the divided clock (Icarus)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - failures
+     - RTL in Icarus
+   * - Outputs still unknown after reset, in the reset test (Icarus)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - outputs
+     - RTL in Icarus
+   * - Worst setup slack of the routed counter, slow and fast corners, 5% derate
+     - at least 0
+     - 1.487
+     - 1.487
+     - 1.487
+     - ns
+     - routed counter
+   * - Worst hold slack of the routed counter, slow and fast corners, 5% derate
+     - at least 0
+     - 0.1036
+     - 0.1036
+     - 0.1036
+     - ns
+     - routed counter
+   * - Routing violations left in the routed counter
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - violations
+     - routed counter
+   * - Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit)
+     - at most 1.65
+     - 1.146
+     - 1.146
+     - 1.28
+     - V
+     - extracted core, schematic buffer and prescaler
+   * - Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode
+     - at least 100
+     - 165.7
+     - 345.5
+     - 561.9
+     - mV
+     - extracted core, schematic buffer and prescaler
+   * - Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF
+     - at most 1
+     - 0.002182
+     - 0.01311
+     - 0.01454
+     - %
+     - extracted core, schematic buffer and prescaler
+   * - Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply
+     - at most 1
+     - 0.002455
+     - 0.004221
+     - 0.01634
+     - %
+     - extracted core, schematic buffer and prescaler
+   * - The model's small-signal G_neg times the tank's parallel resistance at 1.2 pF and full code (coil and array loss): the loop gain at start-up
+     - at least 2
+     - 2.148
+     - 2.804
+     - 3.838
+     - 
+     - model parameters
+   * - As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner
+     - at least 100
+     - 165
+     - 
+     - 167
+     - mV
+     - extracted core, schematic buffer and prescaler
+   * - Least differential tank amplitude, peak, from which the buffer and prescaler divide a 2.7 GHz tank by 16 (bisection)
+     - at most 300
+     - 40
+     - 40
+     - 180
+     - mV
+     - schematic block
+   * - As buffer_sensitivity, in each of 8 fixed-seed mismatch samples at the slow corner
+     - at most 300
+     - 145
+     - 
+     - 215
+     - mV
+     - schematic block
+   * - Worst settled divided period against 16 tank periods at 1.2 pF and full code (the least amplitude), in each of 8 fixed-seed mismatch samples
+     - at most 1
+     - 0.002101
+     - 
+     - 0.0466
+     - %
+     - extracted core, schematic buffer and prescaler
+
+The drawn cells have rows of their own, each judged on the cell alone in its own configuration
+(``signoff/ilona_gm.toml``, ``ilona_tail.toml`` and ``ilona_array.toml``) in the same run.
+
+**Gm cell**
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 8 17
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - From
+   * - Small-signal differential conductance between OUTP and OUTN at 2.4 GHz with 3.6 mA into TAIL and VB at 96 mV, held to twice the tank's parallel loss at 1.2 pF and full code at the fast corner (4.91 mS)
+     - at most -9.82
+     - -14.21
+     - -12.33
+     - -10.79
+     - mS
+     - extracted cell
+   * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
+     - at most 20
+     - 6.25
+     - 6.25
+     - 6.25
+     - um
+     - drawn GDS
+   * - Spaces beside wide Metal1 to Metal5 and TopMetal2 lines below M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured by the project's own script
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - violations
+     - drawn GDS
+
+**Tail**
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 8 17
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - From
+   * - Current into TAIL from the cell, 120 uA into IBIAS, EN high, TAIL held 200 mV below the supply
+     - at least 2.5
+     - 3.035
+     - 3.064
+     - 3.109
+     - mA
+     - extracted cell
+   * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
+     - at most 20
+     - 12.39
+     - 12.39
+     - 12.39
+     - um
+     - drawn GDS
+   * - Spaces beside wide Metal1 to Metal5 and TopMetal2 lines below M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured by the project's own script
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - violations
+     - drawn GDS
+
+**Offset array**
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 8 17
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - From
+   * - Differential capacitance step of bit 0 at 2.4 GHz, code 1 against code 0
+     - at least 18, at most 27
+     - 18.5
+     - 20.83
+     - 23.15
+     - fF
+     - extracted cell
+   * - Quality factor of the array at 2.4 GHz with every bit on (code 15), the lowest-Q setting
+     - at least 30
+     - 104
+     - 127.1
+     - 136
+     - 
+     - extracted cell
+   * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
+     - at most 20
+     - 7.652
+     - 7.652
+     - 7.652
+     - um
+     - drawn GDS
+   * - Spaces beside wide Metal1 to Metal5 and TopMetal2 lines below M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured by the project's own script
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - violations
+     - drawn GDS
+
+
+Curves
+------
+
+The curves were drawn by ``doc/plots/plot_datasheet.py`` (``make datasheet-plots``) from the
+same run's bench records.
+
+.. figure:: plots/frequency.png
+
+   Tank frequency against sensor capacitance at offset code 0, from the ``model`` bench: the
+   transistor circuit (extracted core) and the tank model at each corner. The shaded band is
+   2.33 to 2.53 GHz.
+
+.. figure:: plots/startup.png
+
+   Differential tank amplitude at 1.2 pF and full code after EN rises at 5 ns, from the
+   ``startup`` bench, the tank growing from its seeded noise alone.
+
+.. figure:: plots/trim.png
+
+   The trim search at 1.0 pF: the codes that the search measured at each corner (tank
+   frequency) and the code it chose (divided output times 16). The line is the search's target of
+   2.43 GHz.
+
+.. figure:: plots/resolution.png
+
+   Capacitance resolution at 1.0 pF against the counter's gate time: one count of the divided
+   clock, and the frequency noise estimated from the Leeson phase-noise estimate (an estimate,
+   see "Long records").
+
+.. figure:: plots/ilona_gm.png
+
+   The gm cell as drawn: the coupling capacitors on the left, the gate resistors, the PMOS pair
+   in its n-well and the NMOS pair, each pair common-centroid in two rows.
+
+.. figure:: plots/ilona_tail.png
+
+   The tail: mirror rows with dummies, foot switches and replica, the filter and TAIL capacitors.
+
+.. figure:: plots/ilona_array.png
+
+   The offset array: the fixed pair and four bits, symmetric about the tank axis.
+
+Tank model
+----------
+
+The Verilog-A model (``model/ilona_tank.va``, compiled by OpenVAF) is the tank as the core sees
+it: i(v) = -I_lim tanh(G_neg v / I_lim) in parallel with C_fixed, with the coil and the sensor
+outside. The ``model`` bench takes its parameters at each corner from the gm cell and tail, and
+from the array at code 0, the buffers, the prescaler and the top level's wiring, each driven by a
+floating differential sine (design notes, tank model). G_neg is the core's small-signal
+conductance, and I_lim and C_fixed are taken at the amplitude that the transistors reach at
+1.0 pF. The same bench then runs the model and the transistor circuit at five sensor values.
+
+====================  =========  =========  =========
+Parameter             typical    slow       fast
+====================  =========  =========  =========
+G_neg (mS)            12.26      13.33      10.91
+I_lim (mA)            2.319      1.994      2.334
+C_fixed (pF)          1.281      1.339      1.221
+settled amplitude     827 mV     937 mV     686 mV
+worst error           0.36%      0.41%      0.22%
+start-up margin       2.80       3.84       2.15
+====================  =========  =========  =========
+
+The parameters and errors are from the run named above (``model`` and ``margin`` bench logs).
+The model's C_fixed is the capacitance at the settled amplitude, so it lies below the locked row's
+fixed capacitance, which takes the coil's series R into the tank and holds at every sensor value.
+The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full code (228,
+288 and 197 ohm), the coil's and the array's loss together.
+
+Using the counter
+-----------------
+
+After reset, the Gray counter runs on CLKDIV and its value crosses into clk_ref through two
+flops on each bit. A rising edge of START at reference edge E0 opens a gate of n_cycles reference
+periods. At edge E0 + n_cycles COUNT takes the number of CLKDIV rising edges that fell between
+reference edges E0 - 2 and E0 + n_cycles - 2, within one count, and DONE rises. The tank frequency
+is then
+
+    f_tank = 16 x COUNT / (n_cycles x T_ref)
+
+with one count worth 16 / (n_cycles x T_ref), 800 kHz at n_cycles = 1000. COUNT holds until the
+next gate ends. A stopped oscillator reads 0, and n_cycles = 0 gives DONE at E0 with COUNT = 0.
+Reset clears COUNT and DONE at once, even with CLKDIV stopped.
+
+The counter synthesises to 792 cells, 166 of them flops. In the run named above the stock OpenROAD
+flow (``flow/ilona_counter``, run by the ``counter_flow`` bench) placed and routed it with the kit's
+slow and fast Liberty corners and a 5% derate, clk_div at 5.0 ns and clk_ref at 20 ns:
+
+========================  =========================================
+Figure                    Value
+========================  =========================================
+Worst setup slack         1.487 ns (slow corner)
+Worst hold slack          0.104 ns (fast corner)
+Routing violations        0
+Synthesised cell area     14 589 um2
+========================  =========================================
+
+The Gray bus into clk_ref is held to one clk_div period by a maximum delay, so a sample sees at
+most two adjacent codes. The ``counter_tb`` testbench (Icarus) passed every case with 0 failures
+and no unknown output after reset. The ``count`` bench co-simulated the counter with the whole
+transistor circuit through ngspice's d_cosim, with a gate of one reference period, and COUNT
+equalled the CLKDIV edges of the same run at every corner (error 0 counts, 3 counts each).
+
+Long records
+------------
+
+The tank model runs the records that are too long for CI. Its parameters come from the same
+sine-driven block runs as in the ``model`` bench, at each corner.
+
+**Every offset code over the sensor range.** ``make codes JOBS=3`` runs ``signoff sim
+signoff/records/ilona_records.toml codes --corner CORNER`` at the three corners. For each code the
+array's added capacitance comes from its own sine drive at the settled amplitude, and the model
+then runs at five sensor values. The tables below were typed out by ``benches/codes_table.py`` from
+that run on the tree of commit 2ffd545.
+
+=================  =====================  ==========================
+Corner             Frequency range (GHz)  LSB step at 1.0 pF (MHz)
+=================  =====================  ==========================
+typical            2.2262 to 2.5826       9.36 to 11.24
+slow               2.1945 to 2.5520       9.88 to 12.06
+fast               2.2598 to 2.6151       8.82 to 10.39
+=================  =====================  ==========================
+
+Every code lowers the frequency at every sensor value, so the trim is monotonic at each corner.
+
+``typ_1p20V_27C``, model frequency (GHz):
+
+======  ==========  ==========  ==========  ==========  ==========
+code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
+======  ==========  ==========  ==========  ==========  ==========
+0       2.5826      2.5224      2.4662      2.4135      2.3641    
+1       2.5698      2.5104      2.4550      2.4030      2.3542    
+2       2.5569      2.4984      2.4438      2.3925      2.3443    
+3       2.5445      2.4868      2.4329      2.3823      2.3346    
+4       2.5316      2.4748      2.4216      2.3717      2.3247    
+5       2.5195      2.4635      2.4110      2.3617      2.3153    
+6       2.5075      2.4522      2.4004      2.3518      2.3059    
+7       2.4957      2.4412      2.3901      2.3420      2.2967    
+8       2.4838      2.4300      2.3796      2.3321      2.2874    
+9       2.4723      2.4193      2.3695      2.3226      2.2784    
+10      2.4609      2.4086      2.3594      2.3131      2.2694    
+11      2.4497      2.3981      2.3496      2.3038      2.2606    
+12      2.4384      2.3874      2.3395      2.2943      2.2517    
+13      2.4275      2.3773      2.3299      2.2853      2.2431    
+14      2.4168      2.3671      2.3204      2.2763      2.2345    
+15      2.4062      2.3572      2.3110      2.2674      2.2262    
+======  ==========  ==========  ==========  ==========  ==========
+
+``slow_1p08V_m40C``, model frequency (GHz):
+
+======  ==========  ==========  ==========  ==========  ==========
+code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
+======  ==========  ==========  ==========  ==========  ==========
+0       2.5520      2.4943      2.4403      2.3897      2.3421    
+1       2.5383      2.4815      2.4283      2.3784      2.3314    
+2       2.5246      2.4686      2.4163      2.3671      2.3208    
+3       2.5113      2.4562      2.4046      2.3561      2.3104    
+4       2.4976      2.4434      2.3925      2.3448      2.2997    
+5       2.4847      2.4313      2.3812      2.3341      2.2896    
+6       2.4719      2.4193      2.3699      2.3234      2.2795    
+7       2.4594      2.4076      2.3589      2.3130      2.2697    
+8       2.4466      2.3956      2.3476      2.3024      2.2597    
+9       2.4345      2.3842      2.3369      2.2923      2.2501    
+10      2.4224      2.3728      2.3262      2.2821      2.2405    
+11      2.4106      2.3618      2.3158      2.2723      2.2312    
+12      2.3986      2.3504      2.3051      2.2622      2.2216    
+13      2.3872      2.3397      2.2949      2.2526      2.2125    
+14      2.3758      2.3290      2.2848      2.2430      2.2034    
+15      2.3647      2.3185      2.2749      2.2336      2.1945    
+======  ==========  ==========  ==========  ==========  ==========
+
+``fast_1p32V_85C``, model frequency (GHz):
+
+======  ==========  ==========  ==========  ==========  ==========
+code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
+======  ==========  ==========  ==========  ==========  ==========
+0       2.6151      2.5522      2.4936      2.4388      2.3874    
+1       2.6032      2.5411      2.4832      2.4290      2.3782    
+2       2.5913      2.5300      2.4729      2.4194      2.3691    
+3       2.5797      2.5192      2.4628      2.4099      2.3602    
+4       2.5679      2.5082      2.4525      2.4002      2.3511    
+5       2.5566      2.4977      2.4426      2.3909      2.3424    
+6       2.5454      2.4872      2.4328      2.3817      2.3337    
+7       2.5344      2.4769      2.4231      2.3727      2.3252    
+8       2.5234      2.4667      2.4136      2.3637      2.3167    
+9       2.5127      2.4567      2.4041      2.3548      2.3084    
+10      2.5020      2.4467      2.3948      2.3460      2.3000    
+11      2.4915      2.4368      2.3855      2.3373      2.2918    
+12      2.4810      2.4270      2.3763      2.3286      2.2836    
+13      2.4708      2.4174      2.3673      2.3201      2.2756    
+14      2.4606      2.4079      2.3583      2.3117      2.2676    
+15      2.4507      2.3985      2.3495      2.3034      2.2598    
+======  ==========  ==========  ==========  ==========  ==========
+
+
+**Capacitance resolution against gate time.** A gate of n_cycles reference periods resolves one
+count of the divided clock, 16 / (n_cycles x T_ref) of the tank frequency. The frequency noise over
+the same gate is estimated from the phase-noise estimate at 1 MHz (the ``noise`` bench's Leeson
+figure) as white frequency noise, whose Allan deviation over a gate tau is
+(f_m / f_0) sqrt(L(f_m) / tau). Both are turned into capacitance with the slope of the transistor
+circuit's frequency at 1.0 pF from the ``model`` bench. 
+
+The table gives both at 1.0 pF, typed from the plot script's output.
+
+=========  =========  ==================  ==================  ==================
+n_cycles   gate       one count, typ      one count, slow     noise, typ
+                                                              (estimate)
+=========  =========  ==================  ==================  ==================
+50         1 us       30.6 fF             31.6 fF             1.5 aF
+500        10 us      3.06 fF             3.16 fF             0.47 aF
+5000       100 us     306 aF              316 aF              0.15 aF
+50000      1 ms       30.6 aF             31.6 aF             0.05 aF
+=========  =========  ==================  ==================  ==================
+
+With this counter the count's quantisation sets the resolution at every practical gate time. The
+two would meet only at gates of several minutes. A finer reading needs a longer gate or a counter that also
+measures the fraction of a period (not built).
+
+
+Limitations
+-----------
+
+- The buffers and the prescaler are not drawn yet. Their wiring is the kit's estimate.
+- The tank coil is a lumped model. The spiral is not drawn, and its Q comes from the calculator's
+  design value, not from an extraction.
+- ngspice has no periodic noise analysis. The phase noise and every resolution figure derived
+  from it are estimates from ``.noise`` and the coil's Q (Leeson).
+- The count bench runs one gate of one reference period at each corner. Longer gates are
+  covered by the counter's own testbench around a model of the divided clock.
