@@ -29,7 +29,7 @@ set n_contacts 26
 set cap_right 17.5                              ;# right edge of the MIM bottom plates
 set cap_w 32.6                                  ;# coupling capacitors, 16.3 um high
 set vb_x [expr {$cap_right + 0.9}]
-set res_l 15.52                                 ;# five segments in series make 77.6 um
+set res_l 6.92                                  ;# five segments in series make 34.6 um
 set res_pitch 1.0
 set res_x0 [expr {$cap_right + 6.0}]            ;# segment 0, nearest the pairs
 set res_bottom 1.9

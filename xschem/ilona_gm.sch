@@ -9,7 +9,7 @@ T {NMOS PAIR} -40 -10 0 0 0.4 0.4 {}
 T {80u/0.13u, 16 fingers: gm near 11 mS at 1.5 mA
 own n-well on TAIL, no body effect} 40 -280 0 0 0.2 0.2 {}
 T {0.8p: coupling near 0.85 into the PMOS gate, 7% more gm than 0.4p at the fast corner} -200 -300 0 0 0.2 0.2 {}
-T {40k to VB: corner 5 MHz, gates sit at VB (96 mV)
+T {18k to VB: the gates settle through about 0.95p in 23 ns, and sit at VB (96 mV)
 so TAIL is one V_SG above it} -330 -140 0 0 0.2 0.2 {}
 T {120u/0.3u, 24 fingers: pocket implant and width keep
 V_GS near 0.39 V at 1.5 mA, so the PMOS pair keeps its V_SD
@@ -36,10 +36,10 @@ C {lab_pin.sym} -150 -170 0 0 {name=l10 lab=GP1}
 C {sg13g2_pr/cap_cmim.sym} 450 -200 0 0 {name=CC2 model=cap_cmim w=32.6e-6 l=16.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -230 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 450 -170 0 0 {name=l12 lab=GP2}
-C {sg13g2_pr/rppd.sym} -250 -200 0 0 {name=RB1 w=0.5e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -250 -200 0 0 {name=RB1 w=0.5e-6 l=34.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -250 -230 0 0 {name=l13 lab=GP1}
 C {lab_pin.sym} -250 -170 0 0 {name=l14 lab=VB}
-C {sg13g2_pr/rppd.sym} 550 -200 0 0 {name=RB2 w=0.5e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 550 -200 0 0 {name=RB2 w=0.5e-6 l=34.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 -230 0 0 {name=l15 lab=GP2}
 C {lab_pin.sym} 550 -170 0 0 {name=l16 lab=VB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.3u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
