@@ -27,9 +27,19 @@ Corner                 MOS      VDD   Temp   R and C    HBT
 Findings
 --------
 
-Every run finished, and every row that its bench carries was met at every crossing. No case
-failed, so no row gained a corner and nothing was added to the pending list. The closest cases
-are these:
+Every run in the table finished, and every row that its bench carries was met at every crossing.
+Runs of other benches at a few crossings, made apart from the table and named below, found two
+cases that miss a row. They stand in ``signoff/pending``, with what was tried, since the next
+step (a wider tail mirror) is a redesign of a drawn cell:
+
+* The start-up margin is 1.970 against 2 with ff devices, wcs passives, 1.08 V and 85 C
+  (``margin`` on ``ff_wcs_1p32V_85C`` with ``--at vdd=1.08``, commit c171d08's tree). The coil's
+  loss is highest there and the core's current lowest among the fast crossings.
+* Pushing is 80.5 MHz/V against 80 at ``ss_bcs_1p08V_m40C`` when judged settled, in a copy of the
+  bench with 160 ns records judged from 120 ns (79.2 in the bench's own window, commit c171d08's
+  tree). The tail is in triode at ss and -40 C, so the core's current follows VDD.
+
+The closest cases that are met are these:
 
 * The array's LSB step is 18.18 fF at ``ss_bcs_1p08V_m40C``, against the project's floor of 18 fF.
   It follows the MIM capacitance, so it is least wherever the capacitors are at their best case.
@@ -41,18 +51,20 @@ are these:
 * The gm cell gives -10.79 mS at ``ff_1p08V_85C``, against -9.82 mS. Its bench drives TAIL from an
   ideal 3.6 mA source, so the supply does not enter it and the figure is close to the fast
   corner's.
-* The start-up margin (``margin``, run apart from the table below) is 2.03 at
-  ``ff_wcs_1p32V_85C`` and 2.09 at ``ff_1p08V_85C``, against 2.
-* The fixed capacitance (``tuning``, run apart from the table below) is 1.3925 pF at
-  ``ff_wcs_1p32V_85C`` and 1.3299 pF at ``ss_1p08V_85C``, against 1.4 pF, with spans of 8.24 and
-  8.49%.
+* The start-up margin (``margin``, run apart from the table) is 2.03 at ``ff_wcs_1p32V_85C``
+  and 2.09 at ``ff_1p08V_85C``, against 2 (commit 2ffd545's tree).
+* The fixed capacitance (``tuning``, run apart from the table) is 1.3979 pF at
+  ``ss_1p32V_m40C`` (commit c171d08's tree), the binding case with 2 fF to spare, 1.3925 pF at
+  ``ff_wcs_1p32V_85C`` and 1.3299 pF at ``ss_1p08V_85C`` (commit 2ffd545's tree), against
+  1.4 pF. The spans are 8.18, 8.24 and 8.49%.
 
 The supply current peaks at 6.31 mA at ``ff_1p32V_m40C`` (limit 7 mA, judged at typical), the
 largest gate voltage is 1.34 V at ``ss_1p32V_m40C`` (limit 1.65 V) and the buffer's least phase
 margin is 64.5 degrees at ``ss_1p32V_m40C``. The prescaler carries no row of its own. It divides
-by exactly 16 at 2.0, 2.5 and 2.8 GHz at every crossing. Tuning and the start-up margin ran at the
-two crossings named above only. Start-up, pushing, drift, the model and the counter were not run
-at the crossings.
+by exactly 16 at 2.0, 2.5 and 2.8 GHz at every crossing. Tuning, pushing and the start-up margin
+ran at the crossings named above only. Start-up, drift, the model and the counter were not run at
+the crossings. The table was made with the gate resistors at 40 kohm, before commit c171d08 set
+them to 18 kohm, and was not run again.
 
 Record
 ------

@@ -92,14 +92,21 @@ shortest bench also ran at six crossings of these ranges (crossings record).
 Performance
 -----------
 
-Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit 93f1706 with an
-empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 17.0
+Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit c171d08 with an
+empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 15.3
 minutes on 8 cores. The tables were typed out by ``doc/datasheet_table.py`` from that run's
 ``spec/values.csv``. Least and greatest span the three corners and, for the mismatch rows, the
 eight fixed-seed samples. The column "From" says what was simulated: the extracted gm cell, tail
 and array with the buffer and prescaler as schematics, a schematic block alone, the tank model,
-the counter's RTL or its routed netlist. Every row of the specification is met, and signoff
-signed each configuration off (SIGNOFF PASS).
+the counter's RTL or its routed netlist. Every row of the specification is met at the three
+corners, and signoff signed each configuration off (SIGNOFF PASS).
+
+Pushing is judged in a window from 20 to 45 ns after the supply is set, while the PMOS gates'
+bias is still settling. A copy of the bench with 160 ns records judged from 120 ns read 74.8 MHz/V
+at the slow corner, against the 72.39 below (design notes, start-up margin). Two crossings of the
+ranges outside the three corners miss a row and stand in ``signoff/pending``: pushing of
+80.5 MHz/V settled at ss devices, bcs passives and -40 C, and a start-up margin of 1.970 at ff
+devices, wcs passives, 1.08 V and 85 C (crossings record).
 
 .. list-table::
    :header-rows: 1
@@ -142,58 +149,58 @@ signed each configuration off (SIGNOFF PASS).
      - transistors with RTL
    * - Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code
      - at most 150
-     - 40.64
-     - 50.03
-     - 50.88
+     - 22.82
+     - 28.49
+     - 28.7
      - ns
      - extracted core, schematic buffer and prescaler
    * - Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting)
      - at least 300
-     - 615.7
-     - 763.7
-     - 886.5
+     - 618.1
+     - 768.7
+     - 890.5
      - mV
      - extracted core, schematic buffer and prescaler
    * - Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two
      - at least 8
-     - 8.339
-     - 8.498
-     - 8.793
+     - 8.341
+     - 8.5
+     - 8.8
      - %
      - extracted core, schematic buffer and prescaler
    * - Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic)
      - at least 0
-     - 46.23
+     - 46.25
      - 47.64
-     - 49.82
+     - 49.84
      - MHz
      - extracted core, schematic buffer and prescaler
    * - Fixed differential tank capacitance at code 0, devices and wiring: the largest of 1/(L(w^2 + (R/L)^2)) - C_sensor over the sensor points, with the coil's L and R at the corner's temperature
      - at most 1.4
-     - 1.241
+     - 1.24
      - 1.307
-     - 1.368
+     - 1.367
      - pF
      - extracted core, schematic buffer and prescaler
    * - Supply pushing, |f(1.26 V) - f(1.14 V)| / 0.12 V, sensor 0.8 pF, code 0
      - at most 80
-     - 16.08
-     - 32.4
-     - 69.69
+     - 15.66
+     - 32.64
+     - 72.39
      - MHz/V
      - extracted core, schematic buffer and prescaler
    * - Mean supply current of the whole circuit while oscillating
      - at most 7
-     - 5.688
-     - 5.688
-     - 5.688
+     - 5.683
+     - 5.683
+     - 5.683
      - mA
      - extracted core, schematic buffer and prescaler
    * - Worst |f(model) - f(transistors)| / f(transistors) over the sensor range at code 0
      - at most 1.5
-     - 0.2173
-     - 0.3578
-     - 0.4083
+     - 0.2177
+     - 0.3659
+     - 0.405
      - %
      - model against transistors
    * - Phase margin of the self-biased buffer's resistive feedback loop
@@ -205,9 +212,9 @@ signed each configuration off (SIGNOFF PASS).
      - schematic block
    * - Core enable to a steady divided clock: every later period within 1% of 16 tank periods
      - at most 150
-     - 18.21
-     - 18.21
-     - 26.5
+     - 13.78
+     - 13.78
+     - 19.51
      - ns
      - extracted core, schematic buffer and prescaler
    * - Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis
@@ -219,9 +226,9 @@ signed each configuration off (SIGNOFF PASS).
      - extracted core, schematic buffer and prescaler
    * - Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF
      - at most 100 (stretch)
-     - 32.41
-     - 62.63
-     - 84.19
+     - 31.66
+     - 62.72
+     - 83.9
      - ppm/C
      - extracted core, schematic buffer and prescaler
    * - Self-checking bench of the counter around the model of the divided clock (Icarus)
@@ -261,44 +268,44 @@ signed each configuration off (SIGNOFF PASS).
      - routed counter
    * - Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit)
      - at most 1.65
-     - 1.146
-     - 1.146
-     - 1.28
+     - 1.147
+     - 1.147
+     - 1.275
      - V
      - extracted core, schematic buffer and prescaler
    * - Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode
      - at least 100
-     - 165.7
-     - 345.5
-     - 561.9
+     - 161.1
+     - 341
+     - 560.3
      - mV
      - extracted core, schematic buffer and prescaler
    * - Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF
      - at most 1
-     - 0.002182
-     - 0.01311
-     - 0.01454
+     - 0.00224
+     - 0.02032
+     - 0.02032
      - %
      - extracted core, schematic buffer and prescaler
    * - Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply
      - at most 1
-     - 0.002455
-     - 0.004221
-     - 0.01634
+     - 0.0028
+     - 0.006907
+     - 0.01698
      - %
      - extracted core, schematic buffer and prescaler
    * - The model's small-signal G_neg times the tank's parallel resistance at 1.2 pF and full code (coil and array loss): the loop gain at start-up
      - at least 2
-     - 2.148
-     - 2.804
+     - 2.149
+     - 2.805
      - 3.838
      - 
      - model parameters
    * - As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner
      - at least 100
-     - 165
+     - 160.4
      - 
-     - 167
+     - 162.3
      - mV
      - extracted core, schematic buffer and prescaler
    * - Least differential tank amplitude, peak, from which the buffer and prescaler divide a 2.7 GHz tank by 16 (bisection)
@@ -317,9 +324,9 @@ signed each configuration off (SIGNOFF PASS).
      - schematic block
    * - Worst settled divided period against 16 tank periods at 1.2 pF and full code (the least amplitude), in each of 8 fixed-seed mismatch samples
      - at most 1
-     - 0.002101
+     - 0.00191
      - 
-     - 0.0466
+     - 0.04904
      - %
      - extracted core, schematic buffer and prescaler
 
@@ -438,7 +445,6 @@ The drawn cells have rows of their own, each judged on the cell alone in its own
      - violations
      - drawn GDS
 
-
 Curves
 ------
 
@@ -495,18 +501,18 @@ conductance, and I_lim and C_fixed are taken at the amplitude that the transisto
 ====================  =========  =========  =========
 Parameter             typical    slow       fast
 ====================  =========  =========  =========
-G_neg (mS)            12.26      13.33      10.91
-I_lim (mA)            2.319      1.994      2.334
-C_fixed (pF)          1.281      1.339      1.221
-settled amplitude     827 mV     937 mV     686 mV
-worst error           0.36%      0.41%      0.22%
+G_neg (mS)            12.25      13.33      10.91
+I_lim (mA)            2.328      1.999      2.339
+C_fixed (pF)          1.280      1.339      1.220
+settled amplitude     830 mV     940 mV     687 mV
+worst error           0.37%      0.41%      0.22%
 start-up margin       2.80       3.84       2.15
 ====================  =========  =========  =========
 
 The parameters and errors are from the run named above (``model`` and ``margin`` bench logs).
 The model's C_fixed is the capacitance at the settled amplitude, so it lies below the locked row's
 fixed capacitance, which takes the coil's series R into the tank and holds at every sensor value.
-The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full code (228,
+The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full code (229,
 288 and 197 ohm), the coil's and the array's loss together.
 
 Using the counter
@@ -553,7 +559,8 @@ sine-driven block runs as in the ``model`` bench, at each corner.
 signoff/records/ilona_records.toml codes --corner CORNER`` at the three corners. For each code the
 array's added capacitance comes from its own sine drive at the settled amplitude, and the model
 then runs at five sensor values. The tables below were typed out by ``benches/codes_table.py`` from
-that run on the tree of commit 2ffd545.
+that run on the tree of commit 2ffd545, before the gate resistors went from 40 to 18 kohm. The
+model's parameters in CI moved by under 0.5% with that change, and the sweep was not run again.
 
 =================  =====================  ==========================
 Corner             Frequency range (GHz)  LSB step at 1.0 pF (MHz)
@@ -649,7 +656,7 @@ n_cycles   gate       one count, typ      one count, slow     noise, typ
                                                               (estimate)
 =========  =========  ==================  ==================  ==================
 50         1 us       30.6 fF             31.6 fF             1.5 aF
-500        10 us      3.06 fF             3.16 fF             0.47 aF
+500        10 us      3.06 fF             3.16 fF             0.46 aF
 5000       100 us     306 aF              316 aF              0.15 aF
 50000      1 ms       30.6 aF             31.6 aF             0.05 aF
 =========  =========  ==================  ==================  ==================

@@ -188,6 +188,19 @@ corner's margin is now 2.148, the slow corner's fixed capacitance 1.368 pF and i
 Start-up at the fast corner takes 50.9 ns instead of 31.5 ns, since the gates' bias now settles
 through 40 kohm into about 0.95 pF.
 
+The review of this change found that the gates' bias, settling with a time constant of about
+40 ns, left the pushing bench's window (20 to 45 ns) about 5 MHz/V below the settled figure at the
+slow corner. The gate resistors are now 18 kohm, which brings the time constant back to about
+23 ns and costs the margin nothing that the bench can see (2.1486 against 2.1482). Start-up at the
+fast corner is back to 28.7 ns (CI of commit c171d08). Pushing at the
+slow corner then reads 72.4 MHz/V in the bench's window, and 74.8 MHz/V in a copy of the bench with
+160 ns records judged from 120 ns. The bench's window thus still reads 2.4 MHz/V (3%) low at the
+slow corner. We keep the short window for CI's time and give the settled figure in the datasheet
+beside the bench's. The larger capacitors do cost pushing, about 11 MHz/V at the
+slow corner, and the margin at the crossing of ff devices, wcs passives, 1.08 V and 85 C is still
+1.970 (crossings record). That case stands in ``signoff/pending``. A wider tail mirror, which
+would keep the tail out of triode at ss and -40 C, is the next step.
+
 Tank model
 ----------
 
@@ -228,9 +241,10 @@ typical, on the schematics, the divided frequency was 2.5077 GHz between 8 and 2
 between 20 and 35 ns and 2.5067 GHz between 35 and 55 ns, against 2.5077 GHz from the earlier 100 ns
 record started by EN. The amplitude grew from 747 to 757 mV over the same span. A window that
 starts at 15 ns is therefore within about 1 MHz (0.04%) of the settled frequency. With the 0.8 pF
-coupling capacitors the gate bias settles through about 0.95 pF, and a 100 ns copy of ``main`` at
-typical (commit 2ffd545's tree) read 2.4619 GHz between 15 and 40 ns against 2.4611 GHz between 60
-and 100 ns, so the window still holds within 0.03%. The records are:
+coupling capacitors and 40 kohm gate resistors, a 100 ns copy of ``main`` at typical (commit
+2ffd545's tree) read 2.4619 GHz between 15 and 40 ns against 2.4611 GHz between 60 and 100 ns.
+The frequency held, but pushing did not (start-up margin, above), so the gate resistors are now
+18 kohm. The records are:
 
 =============================  ===============================================================
 Bench                          Record

@@ -206,7 +206,7 @@ then went to one fresh reviewer with the specification, who worked by reading an
        sine drive at the amplitude where the core's gain meets the tank's loss, and the load's
        (array at code 0, buffers, prescaler, tank wiring) from the same drive (design notes,
        tank model).
-     - Row model at every corner: at most 0.41% (slow corner) in CI of commit 93f1706.
+     - Row model at every corner: at most 0.41% (slow corner) in CI of commit c171d08.
    * - D4
      - CI time: the planned additions would bring CI near 26 minutes before extraction slows it.
      - high
@@ -214,8 +214,9 @@ then went to one fresh reviewer with the specification, who worked by reading an
        alone grows from noise, the buffer bench bisects, faults aim at short benches, and the
        whole-circuit benches simulate the drawn cells with each device's fingers merged (design
        notes, drawn cells and their extraction).
-     - The wall time of ``.ci/run``, stated in each closing note: 17.0 minutes for commit 93f1706,
-       with the model, the start-up margin, the counter's three benches and two more faults.
+     - The wall time of ``.ci/run``, stated in each closing note: 15.3 minutes for commit c171d08
+       (100 CPU-minutes), with the model, the start-up margin, the counter's three benches and two
+       more faults.
    * - D5
      - Under a layout fault only nets labelled in the top cell can be probed, so a bench that
        probes an unlabelled inner net breaks instead of failing its row.
@@ -322,3 +323,59 @@ window (E0 - 2 to E0 + n - 2) through n = 0, START while DONE is high, a restart
 with clk_div stopped and the 24-bit wrap, the logic fault (28 and 29 failures with two seeds),
 ``count`` at typical, the flow's slack and routing, the tail fault's build (2.8 s), and an
 estimate of 17 to 20 minutes for CI on 8 cores.
+
+Review of the coupling-capacitor fix
+------------------------------------
+
+The fix for F1 (IBIAS back to 120 uA, the gm cell's coupling capacitors doubled) went to one more
+fresh reviewer with the specification, before the array's trim and then on the tree of commit
+93f1706. The reviewer rebuilt both in copies and ran ``margin``, ``tuning``, ``pushing``,
+``main``, ``startup`` and the gm cell's benches at the corners and at several crossings, with
+160 ns copies of ``pushing`` and ``tuning`` to judge settled figures. The fixes for G1 and G2 were
+not reviewed again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - G1
+     - Pushing judged settled rose with the larger capacitors, from 62.4 to 74.5 MHz/V at the
+       slow corner and from 63.2 to 80.7 MHz/V at the crossing of ss devices and bcs passives at
+       -40 C, over the limit there.
+     - high
+     - Not fixed. With the gate resistors of G2 the crossing reads 80.5 MHz/V settled. It
+       stands in ``signoff/pending`` as a crossing case, with a wider tail mirror as the next
+       step (design notes, start-up margin).
+     - The locked row pushing at every corner (74.8 MHz/V settled at the slow corner), and the
+       crossings record.
+   * - G2
+     - With 40 kohm into about 0.95 pF the gates' bias settled with a time constant near 40 ns,
+       so the pushing bench's window (20 to 45 ns) read 5.1 MHz/V low at the slow corner.
+     - medium
+     - Gate resistors 18 kohm, a time constant near 23 ns. The window now reads 72.4 MHz/V
+       against 74.8 settled at the slow corner.
+     - A 160 ns copy of ``pushing`` at the slow corner (design notes, start-up margin).
+   * - G3
+     - The start-up margin is 1.956 to 1.970 with ff devices, wcs passives, 1.08 V and 85 C, a
+       crossing that the record did not hold.
+     - medium
+     - Not fixed. It stands in ``signoff/pending`` with the three attempts made.
+     - ``margin`` at that crossing, in the crossings record.
+   * - G4
+     - Without the array's trim the fixed capacitance reads 1.4189 pF at ss, 1.32 V, -40 C with
+       wcs passives, over the limit. With it, 1.3976 pF.
+     - high for the change without the trim, low with it
+     - The trim is kept, and ss_1p32V_m40C is recorded as the binding case.
+     - ``tuning`` at that crossing, in the crossings record.
+
+The reviewer also found these sound: the margin at the fast corner (2.134, 2.148 with the trim),
+the gm cell's row, the slow corner's fixed capacitance and span, the extracted parasitics of the
+wider capacitors (2.6 fF more on each gate, under 1 fF on each tank node), device stress (1.37 V
+at most, from EN low at ss, 1.32 V, -40 C), start-up (51 ns at the fast corner), the typical
+supply current and frequency, the tail's headroom, and the changed cell's DRC, LVS and the
+project's own rule measurements.
