@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilona import tankfit, waves  # noqa: E402
-from ilona.bench import BenchError, run_ngspice  # noqa: E402
+from ilona.bench import BenchError, recorded_control, run_deck  # noqa: E402
 
 DRIVE_HZ = 2.45e9
 SMALL_MV = 20
@@ -109,17 +109,12 @@ def drive_deck(header, netlist, top, amplitude_mv, code):
         "rmid load_mid core_mid 1meg",
         "cload clkdiv 0 10f",
         ".save i(vcorep) i(vloadp)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 1p {DRIVE_NS}n 0 2p",
-        "let core_a = -i(vcorep)",
-        "let load_a = -i(vloadp)",
-        "wrdata drive.txt core_a load_a",
-        ".endc",
-        ".end",
+        *recorded_control(f"tran 1p {DRIVE_NS}n 0 2p", "let core_a = -i(vcorep)", "let load_a = -i(vloadp)",
+                          "wrdata drive.txt core_a load_a"),
     ]) + "\n"
+
+
+TANK_RECORD = recorded_control(f"tran 2p {COMPARE_NS[1]}n 0 5p", "wrdata tank.txt v(tankp) v(tankn)")
 
 
 def whole_deck(root, header, netlist, sensor_pf):
@@ -131,14 +126,7 @@ def whole_deck(root, header, netlist, sensor_pf):
         f".include {root}/benches/ilona_bench.spice",
         f".include {root}/spice/ilona_tank.spice",
         ".save v(tankp) v(tankn)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {COMPARE_NS[1]}n 0 5p",
-        "wrdata tank.txt v(tankp) v(tankn)",
-        ".endc",
-        ".end",
+        *TANK_RECORD,
     ]) + "\n"
 
 
@@ -153,30 +141,12 @@ def model_deck(root, header, sensor_pf, g_neg, i_lim, c_fixed):
         f"csens tankp tankn {sensor_pf}p",
         "ikick tankp tankn pulse(0 1m 0.5n 50p 50p 200p 1)",
         "rcm tankn 0 1meg",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {COMPARE_NS[1]}n 0 5p",
-        "wrdata tank.txt v(tankp) v(tankn)",
-        ".endc",
-        ".end",
+        *TANK_RECORD,
     ]) + "\n"
 
 
-def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    run_ngspice(path)
-    return path.with_suffix("")
-
-
 def tank_frequency(record):
-    table = waves.read_table(record)
-    time = waves.column(table, "time")
-    tank = [p - n for p, n in zip(waves.column(table, "v(tankp)"), waves.column(table, "v(tankn)"))]
-    edges = waves.after(waves.crossings(time, tank, 0.0), COMPARE_NS[0] * 1e-9)
-    return 1 / waves.mean_period(edges)
+    return waves.tank_frequency(waves.read_table(record), COMPARE_NS[0] * 1e-9)
 
 
 # PARAMETERS
@@ -185,7 +155,7 @@ def drive_currents(folder, header, netlist, top, amplitude_mv, code):
     name = f"drive_{amplitude_mv}mv_code{code}"
     sub = folder / name
     sub.mkdir(exist_ok=True)
-    run(sub, "drive", drive_deck(header, netlist, top, amplitude_mv, code))
+    run_deck(sub, "drive", drive_deck(header, netlist, top, amplitude_mv, code))
     table = waves.read_table(sub / "drive.txt")
     time = waves.column(table, "time")
     result = {}
@@ -261,11 +231,11 @@ def main(argv=None):
     for sensor in SENSORS_PF:
         sub = folder / f"sensor_{sensor}pf"
         sub.mkdir(exist_ok=True)
-        run(sub, "whole", whole_deck(root, header, netlist, sensor))
+        run_deck(sub, "whole", whole_deck(root, header, netlist, sensor))
         transistors = tank_frequency(sub / "tank.txt")
         sub_model = folder / f"model_{sensor}pf"
         sub_model.mkdir(exist_ok=True)
-        run(sub_model, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"]))
+        run_deck(sub_model, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"]))
         modelled = tank_frequency(sub_model / "tank.txt")
         error = 100 * (modelled - transistors) / transistors
         print(f"# {sensor} pF: transistors {transistors / 1e9:.4f} GHz, model {modelled / 1e9:.4f} GHz, "
@@ -287,7 +257,7 @@ def sweep_codes(folder, root, header, netlist, top, found):
         for sensor in SENSORS_PF:
             sub = folder / f"code{code}_{sensor}pf"
             sub.mkdir(exist_ok=True)
-            run(sub, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"] + added))
+            run_deck(sub, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"] + added))
             table[code, sensor] = tank_frequency(sub / "tank.txt")
             rows.append(f"{code},{sensor},{table[code, sensor] / 1e9:.6f}")
     (folder / "codes.csv").write_text("\n".join(rows) + "\n")

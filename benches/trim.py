@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ilona import waves  # noqa: E402
-from ilona.bench import BenchError, run_ngspice  # noqa: E402
+from ilona.bench import BenchError, recorded_control, run_deck  # noqa: E402
 
 TARGET_GHZ = 2.43
 BAND_GHZ = (2.33, 2.53)
@@ -30,21 +30,12 @@ def deck(root, header, netlist, code, stop_ns, record):
         f".include {root}/benches/ilona_bench.spice",
         f".include {root}/spice/ilona_tank.spice",
         ".save v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 2p {stop_ns}n 0 5p",
-        f"wrdata {record} v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)",
-        ".endc",
-        ".end",
+        *recorded_control(f"tran 2p {stop_ns}n 0 5p", f"wrdata {record} v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)"),
     ]) + "\n"
 
 
 def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    run_ngspice(path)
+    run_deck(folder, name, text)
     return waves.read_table(folder / f"{name}.txt")
 
 
@@ -83,10 +74,7 @@ def main():
 
     def search_frequency(code):
         table = simulate(folder, f"search_{code}", deck(root, header, netlist, code, SEARCH_NS[1], f"search_{code}.txt"))
-        time = waves.column(table, "time")
-        tank = [p - n for p, n in zip(waves.column(table, "v(tankp)"), waves.column(table, "v(tankn)"))]
-        edges = [edge for edge in waves.crossings(time, tank, 0.0) if edge >= SEARCH_NS[0] * 1e-9]
-        return 1e-9 / waves.mean_period(edges)
+        return waves.tank_frequency(table, SEARCH_NS[0] * 1e-9) / 1e9
 
     code, measured = successive_approximation(search_frequency, TARGET_GHZ)
     for trial in sorted(measured):

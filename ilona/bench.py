@@ -22,3 +22,16 @@ def run_ngspice(deck_path):
     if "Transient op started" in text:
         print(f"# {deck_path.name}: the operating point came from ngspice's transient fallback", file=sys.stderr)
     return text
+
+
+def run_deck(folder, name, text):
+    """Writes folder/name.sp, runs it, and returns the deck's path."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    run_ngspice(path)
+    return path
+
+
+def recorded_control(*commands):
+    """The .control block of a deck that writes its record with wrdata, one thread, named columns."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc", ".end"]

@@ -74,6 +74,13 @@ def mean_period(edges):
     return (edges[-1] - edges[0]) / (len(edges) - 1)
 
 
+def tank_frequency(table, start):
+    """Frequency of the differential tank voltage from its rising zero crossings at or after start."""
+    time = column(table, "time")
+    tank = [p - n for p, n in zip(column(table, "v(tankp)"), column(table, "v(tankn)"))]
+    return 1 / mean_period(after(crossings(time, tank, 0.0), start))
+
+
 def divided_frequency(div_edges, ratio=DIVIDE_RATIO):
     """Input frequency as ratio over the mean period of the divided clock."""
     return ratio / mean_period(div_edges)

@@ -233,3 +233,19 @@ def test_tuning_command_prints_each_point_and_fails_without_a_range(tmp_path, ca
     assert float(printed["f_1200ff_ghz"]) == pytest.approx(2.52, rel=1e-3)
     assert float(printed["step_min_mhz"]) == pytest.approx(50, rel=0.05)
     assert waves.main(arguments) == 2
+
+
+def test_tank_frequency_counts_from_start(tmp_path):
+    # 2.0 GHz before 5 ns, 2.5 GHz after: only the later edges count
+    times = [step * 1e-12 for step in range(12001)]
+    phase = [2 * math.pi * (2.0e9 * t if t < 5e-9 else 2.0e9 * 5e-9 + 2.5e9 * (t - 5e-9)) for t in times]
+    table = {"time": times, "v(tankp)": [0.6 + 0.2 * math.sin(p) for p in phase],
+             "v(tankn)": [0.6 - 0.2 * math.sin(p) for p in phase]}
+    assert waves.tank_frequency(table, 5.2e-9) == pytest.approx(2.5e9, rel=1e-3)
+    assert waves.tank_frequency(table, 0.0) < 2.45e9
+    swapped = dict(table, **{"v(tankp)": table["v(tankn)"], "v(tankn)": table["v(tankp)"]})
+    assert waves.tank_frequency(swapped, 5.2e-9) == pytest.approx(2.5e9, rel=1e-3)
+    with pytest.raises(waves.WaveError):
+        waves.tank_frequency(table, 11.9e-9)
+    with pytest.raises(waves.WaveError):
+        waves.tank_frequency({"time": times, "v(tankp)": table["v(tankp)"]}, 0.0)
