@@ -51,7 +51,7 @@ VDDD           supply     buffers and prescaler, 1.2 V
 VSS            ground
 IBIAS          current    120 uA sunk from the pin, mirrored 1:30 into the core
 EN             input      high: core running, low: tail current parked in a replica stack
-B0 to B3       input      binary offset code, B3 the MSB, about 10 MHz per LSB at 1.0 pF
+B0 to B3       input      binary offset code, B3 the MSB, 8.8 to 12.1 MHz per LSB at 1.0 pF (code sweep)
 TANKP, TANKN   analog     tank nodes, the sensor is connected between them
 CLKDIV         output     tank frequency divided by 16
 =============  =========  ===================================================================

@@ -42,7 +42,7 @@ corners with the run that made it, the curves, the tank model and the counter's 
 | VSS | ground | |
 | IBIAS | current | 120 uA sunk from the pin, mirrored 1:30 into the core (3.6 mA) |
 | EN | input | high: core running; low: tail current parked in a replica stack |
-| B0 to B3 | input | binary offset code, LSB about 22 fF differential |
+| B0 to B3 | input | binary offset code, LSB 18.5 to 23.2 fF differential (array bench, CI of c171d08) |
 | TANKP, TANKN | analog | tank nodes, sensor between them |
 | CLKDIV | output | tank frequency divided by 16 |
 
