@@ -77,15 +77,18 @@ sweep: netlist
 signoff: netlist layout extract model cosim
 	signoff run signoff/ilona.toml
 
-# Each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
+# Every whole-circuit bench and each block's own bench at the crossings of the ranges, outside CI
+# (doc/crossings.rst). The benches go longest first, so that the last jobs to start are short
+# ones, and the corners are the [[corner]] entries of the crossings configuration.
 CROSSING_CONFIG := signoff/crossings/ilona_crossings.toml
-CROSSING_CORNERS := ss_1p08V_85C ff_1p08V_85C ff_1p32V_m40C ss_1p32V_m40C ss_bcs_1p08V_m40C ff_wcs_1p32V_85C
-CROSSING_BENCHES := gm_cell tail_cell array prescaler bufloop main
-JOBS ?= 4
+CROSSING_CORNERS = $(shell python3 -c 'import sys, tomllib; print(*(corner["name"] for corner in tomllib.load(open(sys.argv[1], "rb"))["corner"]))' $(CROSSING_CONFIG))
+CROSSING_BENCHES := trim model margin startup tuning pushing main division bufloop prescaler array gm_cell tail_cell
+JOBS ?= 8
 
-crossings: netlist layout extract
+crossings: netlist layout extract model
+	@test -n "$(strip $(CROSSING_CORNERS))" || { echo "crossings: no corners read from $(CROSSING_CONFIG)"; exit 1; }
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --samples 0 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; \
 	    status=$$?; echo "exit $$status" >> build/crossings/$$0.$$1.log; echo "$$0 $$1: exit $$status"'

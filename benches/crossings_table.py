@@ -7,6 +7,9 @@ from pathlib import Path
 FIGURES = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
 ROW = re.compile(r"^row (\w+), (met|missed)[^:]*: (\S+)")
 EXIT = re.compile(r"^exit (\d+)$")
+SUMMARY = ["main.f_ghz", "trim.f_ghz", "tuning.c_fixed_pf", "tuning.span_pct", "margin.startup_margin",
+           "pushing.push_mhz_per_v", "main.tail_ratio", "startup.startup_ns", "startup.amp_mv",
+           "bufloop.min_amp_mv", "model.err_pct"]
 
 
 class LogError(Exception):
@@ -55,6 +58,27 @@ def table(runs):
     return lines
 
 
+def summary(runs):
+    found = {(run["bench"], run["corner"]): run for run in runs}
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+    lines += [f"     - ``{name}``" for name in SUMMARY]
+    for corner in sorted({run["corner"] for run in runs}):
+        lines.append(f"   * - {corner}")
+        for name in SUMMARY:
+            bench, figure = name.split(".")
+            run = found.get((bench, corner))
+            if run is None:
+                cell = "\u2014"
+            elif run["status"]:
+                cell = f"failed (exit {run['status']})"
+            elif figure in run["figures"]:
+                cell = run["figures"][figure]
+            else:
+                raise LogError(f"{bench} {corner}: exit 0 but no figure {figure}")
+            lines.append(f"     - {cell}")
+    return lines
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: crossings_table.py FOLDER")
@@ -63,10 +87,10 @@ def main(argv):
         sys.exit(f"{argv[1]}: no logs")
     try:
         runs = [read_log(path) for path in logs]
+        out = ["Summary", "~~~~~~~", ""] + summary(runs) + [""]
     except (LogError, ValueError) as error:
         sys.exit(str(error))
 
-    out = []
     for bench in sorted({run["bench"] for run in runs}):
         out += [f"``{bench}``", "~" * (len(bench) + 4), ""]
         out += table([run for run in runs if run["bench"] == bench]) + [""]
