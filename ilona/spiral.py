@@ -7,6 +7,7 @@ modified Wheeler, current-sheet and monomial expressions. Lengths are in um and 
 """
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass
@@ -45,6 +46,11 @@ PERIMETER_RATIO = {
 }
 
 D_IN_TOLERANCE_UM = 0.5
+ABSOLUTE_ZERO_C = -273.15
+
+# The expressions are quasi-static and the loss model is for RF, so a frequency outside this range
+# is taken for a slip of units (Hz given as GHz, or the reverse) and rejected.
+FREQUENCY_RANGE_HZ = (1e6, 1e12)
 
 
 class SpiralError(ValueError):
@@ -70,6 +76,38 @@ def positive(name, value):
     if value <= 0.0:
         raise SpiralError(f"{name} must be above zero, got {value:g}")
     return value
+
+
+def frequency(value):
+    value = _number("frequency", value)
+    low, high = FREQUENCY_RANGE_HZ
+    if not low <= value <= high:
+        raise SpiralError(f"frequency must lie between 1 MHz and 1 THz, got {value:g} Hz")
+    return value
+
+
+def temperature(value):
+    value = _number("temperature", value)
+    if value < ABSOLUTE_ZERO_C:
+        raise SpiralError(f"temperature {value:g} C is below absolute zero")
+    return value
+
+
+# Huge but finite input (n = 1e150 turns, say) can overflow a figure to inf or raise
+# OverflowError deep in a power, so every figure is checked on the way out.
+def figure(name):
+    def wrap(function):
+        @functools.wraps(function)
+        def checked(*args, **kwargs):
+            try:
+                value = function(*args, **kwargs)
+            except OverflowError:
+                value = math.inf
+            if not math.isfinite(value):
+                raise SpiralError(f"{name} overflows for this input")
+            return value
+        return checked
+    return wrap
 
 
 def check_shape(shape):
@@ -143,6 +181,7 @@ def make_spiral(shape, n, d_out, w, s, d_in=None):
 
 # INDUCTANCE
 
+@figure("L by the modified Wheeler expression")
 def wheeler_nh(spiral):
     if spiral.shape not in WHEELER:
         raise SpiralError(f"the modified Wheeler expression has no coefficients for a "
@@ -152,6 +191,7 @@ def wheeler_nh(spiral):
     return henry * 1e9
 
 
+@figure("L by the current-sheet expression")
 def current_sheet_nh(spiral):
     c1, c2, c3, c4 = CURRENT_SHEET[spiral.shape]
     rho = spiral.fill_ratio
@@ -160,6 +200,7 @@ def current_sheet_nh(spiral):
     return henry * 1e9
 
 
+@figure("L by the monomial fit")
 def monomial_nh(spiral):
     if spiral.shape not in MONOMIAL:
         raise SpiralError(f"the monomial fit has no coefficients for a {spiral.shape} spiral")
@@ -202,14 +243,24 @@ class Metal:
     tc_ppm: float = 3800.0
     reference_c: float = 27.0
 
+    def __post_init__(self):
+        object.__setattr__(self, "sheet_mohm", positive("sheet resistance", self.sheet_mohm))
+        object.__setattr__(self, "thickness_um", positive("metal thickness", self.thickness_um))
+        object.__setattr__(self, "tc_ppm", _number("temperature coefficient", self.tc_ppm))
+        object.__setattr__(self, "reference_c", temperature(self.reference_c))
+
 
 TOP_METAL2 = Metal()
 TOP_METAL2_SHEET_RANGE_MOHM = (7.5, 14.5)
 
 
 def temperature_factor(temp_c, tc_ppm=TOP_METAL2.tc_ppm, reference_c=TOP_METAL2.reference_c):
-    temp_c = _number("temperature", temp_c)
-    return 1.0 + tc_ppm * 1e-6 * (temp_c - reference_c)
+    temp_c = temperature(temp_c)
+    factor = 1.0 + tc_ppm * 1e-6 * (temp_c - reference_c)
+    if factor <= 0.0:
+        raise SpiralError(f"at {temp_c:g} C a TC of {tc_ppm:g} ppm/K from {reference_c:g} C "
+                          f"makes the resistivity non-positive")
+    return factor
 
 
 def resistivity(metal=TOP_METAL2, temp_c=27.0):
@@ -218,8 +269,9 @@ def resistivity(metal=TOP_METAL2, temp_c=27.0):
     return metal.sheet_mohm * 1e-3 * metal.thickness_um * 1e-6 * factor
 
 
+@figure("skin depth")
 def skin_depth_um(freq_hz, metal=TOP_METAL2, temp_c=27.0):
-    freq_hz = positive("frequency", freq_hz)
+    freq_hz = frequency(freq_hz)
     return math.sqrt(resistivity(metal, temp_c) / (math.pi * freq_hz * MU0)) * 1e6
 
 
@@ -231,26 +283,30 @@ def effective_thickness_um(freq_hz, metal=TOP_METAL2, temp_c=27.0):
     return delta * (1.0 - math.exp(-metal.thickness_um / delta))
 
 
+@figure("DC resistance")
 def dc_resistance(spiral, metal=TOP_METAL2, temp_c=27.0):
     return resistivity(metal, temp_c) * spiral.length / (spiral.w * metal.thickness_um * 1e-6)
 
 
+@figure("AC resistance")
 def ac_resistance(spiral, freq_hz, metal=TOP_METAL2, temp_c=27.0):
     thickness = effective_thickness_um(freq_hz, metal, temp_c)
     return resistivity(metal, temp_c) * spiral.length / (spiral.w * thickness * 1e-6)
 
 
+@figure("metal Q")
 def metal_q(spiral, freq_hz, metal=TOP_METAL2, temp_c=27.0, expression="current_sheet"):
     """Q from metal loss alone. Substrate, via and radiation loss are left out."""
-    omega = 2.0 * math.pi * positive("frequency", freq_hz)
+    omega = 2.0 * math.pi * frequency(freq_hz)
     return omega * inductance_nh(spiral, expression) * 1e-9 / ac_resistance(
         spiral, freq_hz, metal, temp_c)
 
 
+@figure("series R for the design Q")
 def series_r_for_q(l_nh, q, freq_hz):
     l_nh = positive("inductance", l_nh)
     q = positive("Q", q)
-    omega = 2.0 * math.pi * positive("frequency", freq_hz)
+    omega = 2.0 * math.pi * frequency(freq_hz)
     return omega * l_nh * 1e-9 / q
 
 
@@ -295,7 +351,7 @@ def _solve_d_out(target_nh, n, w, s):
 def size_octagon(target_nh=1.8, freq_hz=DESIGN_FREQ_HZ, design_q=DESIGN_Q, metal=TOP_METAL2):
     """Octagon on the drawing grid within 1% of target_nh (current sheet), best metal Q."""
     target_nh = positive("target inductance", target_nh)
-    freq_hz = positive("frequency", freq_hz)
+    freq_hz = frequency(freq_hz)
     design_q = positive("design Q", design_q)
 
     best = None
@@ -364,7 +420,7 @@ def _run_inductance(args):
 
 
 def _run_size(args):
-    freq_hz = positive("frequency", args.freq_ghz) * 1e9
+    freq_hz = frequency(_number("frequency", args.freq_ghz) * 1e9)
     sizing = size_octagon(args.target_nh, freq_hz, args.q)
     spiral = sizing.spiral
     coil_r = series_r_for_q(sizing.target_nh, sizing.design_q, freq_hz)

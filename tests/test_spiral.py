@@ -316,6 +316,94 @@ def test_unreachable_target_rejected():
         spiral.size_octagon(-1.8)
 
 
+@pytest.mark.parametrize("call, message", [
+    (lambda coil: spiral.ac_resistance(coil, 1e-291), "between 1 MHz and 1 THz, got 1e-291 Hz"),
+    (lambda coil: spiral.skin_depth_um(0.5), "between 1 MHz and 1 THz"),
+    (lambda coil: spiral.metal_q(coil, 2.4e18), "between 1 MHz and 1 THz, got 2.4e\\+18 Hz"),
+    (lambda coil: spiral.series_r_for_q(1.8, 10.0, 2.4), "between 1 MHz and 1 THz"),
+    (lambda coil: spiral.size_octagon(1.8, freq_hz=-2.4e9), "between 1 MHz and 1 THz"),
+    (lambda coil: spiral.size_octagon(1.8, freq_hz=math.inf), "frequency must be finite"),
+], ids=["ac_resistance", "skin_depth", "metal_q", "series_r", "negative", "infinite"])
+def test_absurd_frequency_rejected(call, message):
+    with pytest.raises(SpiralError, match=message):
+        call(Spiral("octagonal", **OCTAGON))
+
+
+def test_frequency_range_ends_are_accepted():
+    coil = Spiral("octagonal", **OCTAGON)
+
+    # delta = 1.8663 um sqrt(2400) = 91.43 um, so the skin effect adds 1.65% at 1 MHz
+    ratio = spiral.ac_resistance(coil, 1e6) / spiral.dc_resistance(coil)
+    assert ratio == pytest.approx(1.0165, rel=1e-4)
+    assert spiral.metal_q(coil, 1e12) > spiral.metal_q(coil, 2.4e9)
+
+
+@pytest.mark.parametrize("temp_c, message", [
+    (-400.0, "-400 C is below absolute zero"),
+    (-273.16, "below absolute zero"),
+    (-250.0, "at -250 C a TC of 3800 ppm/K from 27 C makes the resistivity non-positive"),
+    (math.nan, "temperature must be finite"),
+])
+def test_impossible_temperature_rejected(temp_c, message):
+    coil = Spiral("octagonal", **OCTAGON)
+    with pytest.raises(SpiralError, match=message):
+        spiral.dc_resistance(coil, temp_c=temp_c)
+    with pytest.raises(SpiralError, match=message):
+        spiral.ac_resistance(coil, 2.4e9, temp_c=temp_c)
+
+
+def test_coldest_temperature_with_positive_resistivity_is_accepted():
+    # 1 + 3800 ppm/K (T - 27 C) reaches zero at -236.2 C
+    coil = Spiral("octagonal", **OCTAGON)
+    ratio = spiral.dc_resistance(coil, temp_c=-236.0) / spiral.dc_resistance(coil)
+    assert ratio == pytest.approx(1.0 - 3800e-6 * 263.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("metal, message", [
+    (dict(sheet_mohm=-11.0), "sheet resistance must be above zero"),
+    (dict(thickness_um=0.0), "metal thickness must be above zero"),
+    (dict(tc_ppm="fast"), "temperature coefficient must be a number"),
+    (dict(reference_c=-300.0), "below absolute zero"),
+])
+def test_impossible_metal_rejected(metal, message):
+    with pytest.raises(SpiralError, match=message):
+        spiral.Metal(**metal)
+
+
+def test_negative_tc_that_cancels_the_resistivity_rejected():
+    coil = Spiral("octagonal", **OCTAGON)
+    with pytest.raises(SpiralError, match="non-positive"):
+        spiral.dc_resistance(coil, spiral.Metal(tc_ppm=-1e5), temp_c=100.0)
+
+
+# n = 1e150 with d_out = 1e300 um fits (d_in 6e299 um) but every figure leaves the float range
+HUGE = dict(n=1e150, d_out=1e300, w=1e149, s=1e149)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("current_sheet_nh", "current-sheet expression overflows"),
+    ("wheeler_nh", "modified Wheeler expression overflows"),
+    ("monomial_nh", "monomial fit overflows"),
+    ("dc_resistance", "DC resistance overflows"),
+])
+def test_huge_spiral_rejected(name, message):
+    with pytest.raises(SpiralError, match=message):
+        getattr(spiral, name)(Spiral("square", **HUGE))
+
+
+def test_tiny_spiral_rejected():
+    # d_out ** -1.21 overflows in the monomial fit
+    with pytest.raises(SpiralError, match="monomial fit overflows"):
+        spiral.inductances_nh(Spiral("square", n=1, d_out=1e-300, w=1e-301, s=1e-301))
+
+
+@pytest.mark.parametrize("arguments", [(1e308, 10.0, 2.4e9), (1.8, 1e-310, 2.4e9)],
+                         ids=["huge_inductance", "tiny_q"])
+def test_series_r_that_overflows_rejected(arguments):
+    with pytest.raises(SpiralError, match="series R for the design Q overflows"):
+        spiral.series_r_for_q(*arguments)
+
+
 GEOMETRY = ["--n", "6.5", "--d-out", "217", "--w", "5.4", "--s", "1.9"]
 
 
@@ -341,6 +429,12 @@ GEOMETRY = ["--n", "6.5", "--d-out", "217", "--w", "5.4", "--s", "1.9"]
     (["size", "--target-nh", "abc"], "target inductance must be a number"),
     (["size", "--target-nh", "0"], "target inductance must be above zero"),
     (["size", "--target-nh", "100"], "no octagon"),
+    (["size", "--freq-ghz", "1e-300"], "frequency must lie between 1 MHz and 1 THz"),
+    (["size", "--freq-ghz", "2.4e9"], "frequency must lie between 1 MHz and 1 THz"),
+    (["size", "--freq-ghz", "1e300"], "frequency must be finite"),
+    (["size", "--q", "1e-310"], "series R for the design Q overflows"),
+    (["inductance", "--shape", "square", "--n", "1e150", "--d-out", "1e300", "--w", "1e149",
+      "--s", "1e149", "--expression", "current-sheet"], "current-sheet expression overflows"),
     ([], "required"),
 ], ids=lambda value: value.replace(" ", "_") if isinstance(value, str) else None)
 def test_garbled_command_line_rejected(arguments, message):
