@@ -71,7 +71,7 @@ setup:
 test:
 	python3 -m pytest -q tests
 
-sweep: netlist
+sweep: netlist layout extract model
 	signoff sim signoff/ilona.toml tuning --corner $(CORNER)
 
 signoff: netlist layout extract model cosim
