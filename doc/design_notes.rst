@@ -355,6 +355,17 @@ Failures met
   since the 4 ns input delay counts inside the bound. The bound is now one clk_ref period. A
   Metal3 clk_div pin on the west edge, in line with a power-ring via stack, took the detailed
   router 19 iterations to clear, so pins go on the north and south edges.
+- On a fresh clone ``make sweep`` stopped because ``build/extracted/ilona_tail.merged.spice`` was
+  missing. The target built only the schematic netlists, and neither it nor ``make crossings``
+  built the tank model that every deck loads (``[spice] osdi``). Both now build the netlists, the
+  drawn cells, their extraction and the model first, and ``make sweep`` ran through on a fresh
+  clone.
+- The coil calculator ended in a ZeroDivisionError for ``size --freq-ghz 1e-300``, where the
+  skin-effect thickness rounds to zero, and returned a negative DC resistance at -400 C. Huge
+  geometries (n = 1e150) gave inf or an OverflowError. It now rejects, with a SpiralError and
+  exit 2 from the command line, a frequency outside 1 MHz to 1 THz, a temperature below absolute
+  zero or below -236 C where TopMetal2's linear TC takes the resistivity to zero, a metal with no
+  sheet resistance or thickness, and any figure that overflows.
 
 Counter
 -------
