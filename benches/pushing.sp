@@ -17,7 +17,7 @@ option method=gear reltol=1e-4
 foreach supply 0 1 2
   alterparam supply = $supply
   reset
-  tran 2p 45n 0 5p
+  tran 2p 70n 0 5p
   wrdata pushing_$supply v(tankp) v(tankn) v(clkdiv) i(vdd) i(vddd)
 end
 .endc
