@@ -24,7 +24,7 @@ set p_contacts 18
 set n_l 0.3
 set n_pitch [expr {$n_l + 0.38}]
 set n_x0 41.68
-set n_contacts 26
+set n_contacts 38
 
 set cap_right 17.5                              ;# right edge of the MIM bottom plates
 set cap_w 32.6                                  ;# coupling capacitors, 16.3 um high
@@ -94,10 +94,18 @@ proc device {name kind parameters} {
 }
 
 # DEVICE CELLS
+# Units are listed as {centre in contact pitches, fingers, role}. Outer units take their
+# gate contacts on the far side of the row, inner units and dummies on the axis side.
+# The NMOS outer units are 10 and 8 fingers, since a unit of 9 would end on a drain contact
+# shared with the other device. Row 2 repeats the split with A and B swapped, so each NMOS
+# still has 18 fingers in each row and the two devices share one centroid.
+
+set p_units {{0.5 1 dummy} {3 4 outer} {9 8 inner} {15 4 outer} {17.5 1 dummy}}
+set n_units {{0.5 1 dummy} {6 10 outer} {20 18 inner} {33 8 outer} {37.5 1 dummy}}
 
 load gm_build -silent
-foreach {type l} [list pmos $p_l nmos $n_l] {
-    foreach nf {1 4 6 8 12} {
+foreach {type l units} [list pmos $p_l $p_units nmos $n_l $n_units] {
+    foreach nf [lsort -unique -integer [lmap unit $units {lindex $unit 1}]] {
         foreach side {top bottom} {
             set top [expr {$side eq "top"}]
             device gm_${type}_${nf}_${side} sg13_lv_${type} [list w $finger_w l $l nf $nf \
@@ -110,11 +118,6 @@ device gm_res rppd [list w 0.5 l $res_l nx 1 guard 0 bar 0 vias 0 doports 0]
 device gm_cap cap_cmim [list w $cap_w l 16.3 doports 0]
 
 # PLACEMENT
-# Units are listed as {centre in contact pitches, fingers, role}. Outer units take their
-# gate contacts on the far side of the row, inner units and dummies on the axis side.
-
-set p_units {{0.5 1 dummy} {3 4 outer} {9 8 inner} {15 4 outer} {17.5 1 dummy}}
-set n_units {{0.5 1 dummy} {4 6 outer} {13 12 inner} {22 6 outer} {25.5 1 dummy}}
 
 proc place_row {type x0 pitch units yc s} {
     global gen_offset
@@ -218,7 +221,7 @@ set p_end [expr {$p_x0 + $p_contacts * $p_pitch}]
 set n_end [expr {$n_x0 + $n_contacts * $n_pitch}]
 foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
     row_wiring pmos $p_x0 $p_pitch $p_contacts 5 13 $yc $s $strap_out
-    row_wiring nmos $n_x0 $n_pitch $n_contacts 7 19 $yc $s [expr {$strap_in + 0.16}]
+    row_wiring nmos $n_x0 $n_pitch $n_contacts 11 29 $yc $s [expr {$strap_in + 0.16}]
     foreach y [list [expr {$yc + $track_off}] [expr {$yc - $track_off}]] {
         rect m2 [expr {$p_x0 - 0.2}] [expr {$y - $track_w / 2.0}] [expr {$n_end + 0.2}] \
             [expr {$y + $track_w / 2.0}]
@@ -227,7 +230,7 @@ foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
 
 # NMOS gates: each strap steps up to the track of its own net
 foreach {yc s} [list $row_y 1 [expr {-$row_y}] -1] {
-    foreach {k side} {2.5 1 13 1 23.5 1 10 -1 13 -1 16 -1} {
+    foreach {k side} {2.5 1 11 1 19 1 27 1 35.5 1 14 -1 17 -1 20 -1 23 -1 26 -1} {
         set x [expr {$n_x0 + $k * $n_pitch}]
         set strap [expr {$yc + $side * $s * $strap_via}]
         via via1 $x $strap
@@ -297,10 +300,10 @@ foreach {s net_x} [list 1 $outn_x -1 $outp_x] {
 }
 
 # TAIL AND FOOT
-# Both straps are 3 um of Metal3, 1 mA/um at 3 mA.
+# Both straps are 3 um of Metal3, 1.2 mA/um at 3.6 mA.
 
 set tail_x [expr {$p_x0 + 9 * $p_pitch}]
-set foot_x [expr {$n_x0 + 13 * $n_pitch}]
+set foot_x [expr {$n_x0 + 19 * $n_pitch}]
 rect m3 [expr {$tail_x - 1.5}] -8.0 [expr {$tail_x + 1.5}] $cell_top
 rect m3 [expr {$foot_x - 1.5}] [expr {-$cell_top}] [expr {$foot_x + 1.5}] [expr {$row_y + 0.8}]
 foreach yc [list $row_y [expr {-$row_y}]] {

@@ -11,8 +11,8 @@ own n-well on TAIL, no body effect} 40 -280 0 0 0.2 0.2 {}
 T {0.8p: coupling near 0.85 into the PMOS gate, 7% more gm than 0.4p at the fast corner} -200 -300 0 0 0.2 0.2 {}
 T {18k to VB: the gates settle through about 0.95p in 23 ns, and sit at VB (96 mV)
 so TAIL is one V_SG above it} -330 -140 0 0 0.2 0.2 {}
-T {120u/0.3u, 24 fingers: pocket implant and width keep
-V_GS near 0.39 V at 1.5 mA, so the PMOS pair keeps its V_SD
+T {180u/0.3u, 36 fingers: more gm for the tank current when hot
+at low supply, and a lower common mode that leaves the tail headroom
 DC cross-coupled: sets the tank common mode} 40 170 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=TAIL}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=FOOT}
@@ -42,12 +42,12 @@ C {lab_pin.sym} -250 -170 0 0 {name=l14 lab=VB}
 C {sg13g2_pr/rppd.sym} 550 -200 0 0 {name=RB2 w=0.5e-6 l=34.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 -230 0 0 {name=l15 lab=GP2}
 C {lab_pin.sym} 550 -170 0 0 {name=l16 lab=VB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.3u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN1 l=0.3u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l17 lab=OUTP}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=OUTN}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=FOOT}
 C {lab_pin.sym} 20 100 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN2 l=0.3u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN2 l=0.3u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 280 100 0 0 {name=l22 lab=OUTP}
 C {lab_pin.sym} 320 130 0 0 {name=l23 lab=FOOT}
