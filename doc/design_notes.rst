@@ -201,6 +201,62 @@ slow corner, and the margin at the crossing of ff devices, wcs passives, 1.08 V 
 1.970 (crossings record). That case stands in ``signoff/pending``. A wider tail mirror, which
 would keep the tail out of triode at ss and -40 C, is the next step.
 
+Tail and core at the crossings
+------------------------------
+
+With the drawn core of commit 7281491 every row was met at the three corners, but not at every
+crossing of the ranges. The start-up margin fell to 1.92 with typical devices, wcs passives, 1.08 V
+and 85 C, and pushing reached 80.5 MHz/V at ss devices, bcs passives and -40 C. At the slow corner
+only 79% of the programmed 30.25 x IBIAS reached the core (``tail_ratio``), with 161 mV across the
+tail.
+
+The tail sat in triode for two reasons. Its V_dsat left little room at 1.08 V, and the mirror's
+diode ran at V_SD = V_SG (about 0.6 V at the slow corner) while the tail ran at 0.16 V, so the
+pocket-implanted 0.5 um devices' output conductance alone cost 10 to 15% of the current. Heat and
+low supply also cost current, and the core's conductance per milliampere is lowest there.
+
+We tried these changes on copies of the tree with the gm cell and tail as schematics and the
+array drawn (``signoff sim`` of ``main``, ``margin`` and ``pushing``, scratch runs that are not
+kept). The margin is at typical devices, wcs passives, 1.08 V and 85 C, and pushing at ss devices,
+bcs passives and -40 C.
+
+=============================================  ============  ==========  ========  ============
+Change                                         tail_ratio,   tail V_SD,  margin    pushing
+                                               slow          slow (mV)             (MHz/V)
+=============================================  ============  ==========  ========  ============
+as drawn, gm cell and tail as schematics       0.789         160         1.951     86.2
+tail mirror W/L x 3                            0.838         143
+NMOS pair 160 um, mirror x 3                   0.850         151         2.117     54.5
+NMOS pair 200 um, mirror x 3                   0.861         160         2.201
+NMOS pair 180 um, mirror x 3, VB 50 mV         0.874         180         2.107
+NMOS pair 180 um, mirror x 3, VB 25 mV         0.882         194         2.060
+as above with VB 50 mV and RX 2 kohm           0.908         168                   51.1
+RX 2.5 kohm (kept)                             0.921         163         2.238     52.9
+RX 3 kohm                                      0.940         156         2.395
+=============================================  ============  ==========  ========  ============
+
+A wider tail alone gains little, because the core at the slow corner runs near its voltage ceiling
+(the differential amplitude is close to TAIL), so more current lifts TAIL with it. The wider NMOS
+pair helps everywhere. It gives more conductance per milliampere at the hot, low-supply
+crossings, and it lowers the tank's common mode by about 35 mV, which the tail gets as headroom.
+It costs about 140 fF of fixed capacitance, which the array's fixed pair pays back (frequency
+plan, below). A lower VB moves TAIL down with it and buys headroom at some cost in margin, so we
+stopped at 50 mV.
+
+RX is a 2.5 kohm rppd in series with the diode's drain, with the diode's gate on the IBIAS side.
+The diode's V_SD is then its V_SG less 0.3 V, close to the tail's own V_SD at the slow corner, so
+the two devices match where the tail works. Where the tail has more room (fast and hot) it now
+delivers more than 30.25 x IBIAS, up to 1.21 times at ff devices, wcs passives, 1.32 V and 85 C,
+and the whole circuit draws 6.87 mA there against 5.98 mA at typical. RX at 3 kohm took the
+supply current at the fast corner to 7.11 mA, which is why we kept 2.5 kohm. The programmed
+current is unchanged (IBIAS 120 uA), and none of these changes adds current at cold beyond what
+the mirror was always meant to deliver. Pushing at the crossing of ss devices, bcs passives and
+-40 C fell from 86.2 to 52.9 MHz/V, because the tail now holds its current as VDD moves.
+
+The pushing bench now records 70 ns and judges from 45 ns. With this tail the window of the old
+45 ns record already read 51.05 MHz/V at the slow corner against 51.24 in a 160 ns copy judged
+from 120 ns (0.4% low), and a 90 ns copy judged from 60 ns read 51.08.
+
 Tank model
 ----------
 
