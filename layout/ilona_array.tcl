@@ -127,7 +127,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set half_switch [expr {$fingers * 0.255 + 0.15}]
     set strip_edge [expr {$fingers * 0.255}]
     set column [expr {max($half_switch + 1.0, 4.5)}]
-    set stack_x [expr {-($column + 1.2)}]
+    set field_x [expr {$column + 0.65}]   ;# inner edge of the cut fields up to the MIM
 
     if {$bit > 0} {
         # a tall MIM reaches below its row's ties
@@ -205,15 +205,24 @@ for {set bit 0} {$bit < 4} {incr bit} {
 
     # switch nodes: pull-down and bias switch to the switch straps
     pair m2 [expr {$column - 0.355}] [expr {$row_a - 0.145}] [expr {$column - 0.155}] [expr {$switch_y + 1.67}]
-    pairstack [expr {$column - 0.255}] $switch_y 2 3
-    pair m3 [expr {$column - 0.455}] [expr {$switch_y - 0.31}] [expr {-$stack_x + 0.31}] [expr {$switch_y + 0.31}]
-    pairstack $stack_x $switch_y 3 6
+
+    # Switch nodes up to the MIM top plates through fields of cuts. One cut a level put about
+    # 30 ohm in series with each side of every bit (Process Specification, section 2.14).
+    pair m2 [expr {$column - 0.355}] [expr {$switch_y - 0.82}] [expr {$column + 0.855}] [expr {$switch_y + 0.82}]
+    pair via2 [expr {$column - 0.305}] [expr {$switch_y - 0.72}] [expr {$column + 0.805}] [expr {$switch_y + 0.72}]
+    foreach layer {m3 m4 m5} {
+        pair $layer [expr {$column - ($layer eq "m3" ? 0.405 : -0.55)}] [expr {$switch_y - 1.4}] \
+            [expr {$field_x + 1.56}] [expr {$switch_y + 1.4}]
+    }
+    foreach layer {via3 via4 via5} {
+        pair $layer $field_x [expr {$switch_y - 1.3}] [expr {$field_x + 1.46}] [expr {$switch_y + 1.3}]
+    }
 
     # MIM pair, bottom plates on the tanks, top plates on the switch nodes
     set cap_x [expr {-$bus_inner + $side / 2.0 + 1.44}]
     place ilona_array_cap$bit [expr {$cap_x - $cap_offset}] $switch_y h
     place ilona_array_cap$bit [expr {-$cap_x + $cap_offset}] $switch_y
-    pair m6 [expr {-$cap_x - $side / 2.0 + 0.2}] [expr {$switch_y - 0.82}] [expr {-$stack_x + 0.82}] [expr {$switch_y + 0.82}]
+    pair m6 [expr {$field_x - 0.32}] [expr {$switch_y - 1.62}] [expr {-$cap_x - $side / 2.0 + 0.2}] [expr {$switch_y + 1.62}]
 
     # bias resistors under the tank buses
     set resistor_y [expr {$row_b + $head}]
@@ -253,13 +262,18 @@ rect m6 $plate_edge [expr {$c2_y - 2.0}] $bus_inner [expr {$c2_y + 2.0}]
 rect m6 -$bus_inner [expr {$c2_y - 2.0}] [expr {-$strip_edge + 1.64}] [expr {$c2_y + 2.0}]
 
 # TANK BUSES
+# TopMetal2 over the TopMetal1 bus, stitched by TopVia2 along its length. The tank ports are
+# at the top end, beside the fixed pair, so the bits' small currents take the long way.
 set top [expr {$c2_y + $fixed_half + 0.6}]
 set outer [expr {$bus_inner + $bus_width}]
+set port_y [expr {$top - 1.0}]
 pair m6 $bus_inner 0 $outer $top
+pair m7 $bus_inner 0 $outer $top
+pair via6 $bus_inner 0 $outer $top
 
 # PORTS
-mark TANKP m6 [expr {-$bus_inner - 1.0}] 1.0 1
-mark TANKN m6 [expr {$bus_inner + 1.0}] 1.0 1
+mark TANKP m7 [expr {-$bus_inner - $bus_width / 2.0}] $port_y 1
+mark TANKN m7 [expr {$bus_inner + $bus_width / 2.0}] $port_y 1
 for {set bit 0} {$bit < 4} {incr bit} {
     mark B$bit m4 [lindex $bk_x $bit] 0.2 1
 }
