@@ -22,8 +22,10 @@ DRIVE_PERIODS = 8
 COMPARE_NS = (15.0, 40.0)
 
 # The gm cell and tail with their wiring are the core; every other instance of the top level
-# but the coil loads the tank beside the sensor.
-CORE = ("xtail", "xgm", "xwire_tail", "xwire_foot", "xwire_vb")
+# but the coil loads the tank beside the sensor. The core reaches the tank through its routes'
+# resistance.
+CORE = ("xtail", "xgm", "xwire_tail", "xwire_foot", "xwire_vb",
+        "xroute_tail", "xroute_foot", "xroute_vb", "xroute_tankp", "xroute_tankn")
 COIL = "xcoil"
 TOP = Path("spice/ilona_tank.spice")
 FIXTURE = Path("benches/ilona_bench.spice")

@@ -4,21 +4,29 @@
 .subckt ilona_tank VDD VDDD VSS IBIAS EN B0 B1 B2 B3 TANKP TANKN CLKDIV
 * CORE
 xtail VDD IBIAS EN TAIL FOOT VB VSS ilona_tail
-xgm TAIL FOOT VB TANKP TANKN VSS ilona_gm
+xgm GM_TAIL GM_FOOT GM_VB GM_TANKP GM_TANKN VSS ilona_gm
 
 * TANK
 xcoil TANKP TANKN ilona_coil
 xarray TANKP TANKN B0 B1 B2 B3 VDD VSS ilona_array
 
 * WIRING BETWEEN CELLS
-* The drawn cells carry their own extracted wiring. These are the kit's estimates for the
-* routes between them: about 60 um of Metal5 for each tank node (core to array and coil),
-* 100 um of Metal4 for TAIL and 30 um for FOOT (tail to core), 100 um of Metal2 for VB.
+* The drawn cells carry their own extracted wiring. These are the routes between them as
+* planned: 60 um of Metal5, 10 um wide, for each tank node from the core to the array's port
+* end, where the coil's leads land, 100 um of Metal4 for TAIL and 30 um for FOOT (tail to core),
+* both 5 um wide, and 100 um of Metal2, 1 um wide, for VB. The capacitance is the kit's estimate
+* and sits at the tail's or the tank's end. The resistance is the length in squares times the
+* sheet resistance (SG13G2 Process Specification, section 2.13: 88 mohm/sq, 3500 ppm/K).
 xwire_tankp TANKP VSS cparasitic C=8f
 xwire_tankn TANKN VSS cparasitic C=8f
 xwire_tail TAIL VSS cparasitic C=10f
 xwire_foot FOOT VSS cparasitic C=5f
 xwire_vb VB VSS cparasitic C=10f
+xroute_tankp TANKP GM_TANKP Rparasitic R=0.528 TC1=3.5e-3
+xroute_tankn TANKN GM_TANKN Rparasitic R=0.528 TC1=3.5e-3
+xroute_tail TAIL GM_TAIL Rparasitic R=1.76 TC1=3.5e-3
+xroute_foot FOOT GM_FOOT Rparasitic R=0.528 TC1=3.5e-3
+xroute_vb VB GM_VB Rparasitic R=8.8 TC1=3.5e-3
 
 * DIVIDED CLOCK
 xbufp VDDD TANKP CLKP VSS ilona_buffer
