@@ -468,12 +468,12 @@ def tank_paths(buses, taps, tank_ff, core_ff, coupling_ff, density=MIM_FF_UM2):
 
 def table(paths):
     """The paths as an RST simple table, one line each, and the total."""
-    heads = ("Path", "Layer", "Length (um)", "Width (um)", "Squares or cuts", "R (ohm)", "Share", "Weighted (ohm)")
+    heads = ("Path", "Layer", "Length (um)", "Width (um)", "Squares or cuts", "R, both (ohm)", "Share", "Weighted (ohm)")
     rows = []
     for path in paths:
         if path.p.is_cut:
             length = width = "-"
-            count = f"{path.p.cuts} cuts"
+            count = f"{path.p.cuts} cut{'s' if path.p.cuts > 1 else ''}"
         else:
             lengths = sorted({round(path.p.length_um, 2), round(path.n.length_um, 2)})
             length = " / ".join(f"{value:.2f}" for value in lengths)
@@ -485,7 +485,7 @@ def table(paths):
     widths = [max(len(row[column]) for row in rows + [heads]) for column in range(len(heads))]
     rule = "  ".join("=" * width for width in widths)
     line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return "\n".join([rule, line(heads), rule, *(line(row) for row in rows[:-1]), rule, line(rows[-1]), rule])
+    return "\n".join([rule, line(heads), rule, *(line(row) for row in rows), rule])
 
 
 def main(argv=None):
