@@ -231,6 +231,150 @@ The load's drive has no DC path of its own, so its midpoint is held at the core'
 through 1 Mohm. Left floating, it sat near ground and the array's off switches conducted on the
 negative peaks (design review, F2).
 
+Tank series resistance
+----------------------
+
+Magic extracts capacitance only, so until now nothing but the coil carried series resistance in
+any run. ``ilona/tankres.py`` computes the resistance of each path that the tank current takes
+from its drawn length and width and the target sheet resistance of the SG13G2 Process
+Specification, section 2.13 (88 mohm/sq for Metal2 to Metal5, 18 for TopMetal1, 11 for
+TopMetal2). Cuts take the targets of section 2.14 (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1,
+1.1 ohm for TopVia2). The array's buses, fixed-pair straps and bit feeds are measured on its GDS,
+and the gm cell's tank node is read from ``layout/ilona_gm.tcl``. The route to the core and the
+coil's leads are not drawn yet, so they are the planned ones: 60 um of Metal5, 10 um wide, and
+20 um of TopMetal2 as wide as the coil's 15 um turns.
+
+Each path counts with the square of the share of the tank current that it carries, which gives
+the resistance in series with the coil that loses the same power. The shares are taken in the
+start-up case of the margin row (1.2 pF, full code, fast corner), where the tank holds 2714 fF,
+1/(w^2 L) at the margin bench's 2.2769 GHz. A bit draws its two MIMs in series, a fixed MIM its
+own capacitance at 1.35 fF/um2 (cap_bcs), and the core 404 fF, of which the coupling capacitors
+carry 69 fF (``margin`` bench, and a scratch AC run of the gm cell at the same corner). A bus piece
+carries the shares of all the taps beyond it. The core counts with its capacitive share only. A
+resistance R in front of a branch -G + jB changes its conductance by R(B^2 - G^2), so in front of
+the core's negative conductance it adds gain rather than loss, and leaving that out errs on the
+safe side.
+
+We changed three things in the array (commit 9ed962c):
+
+- The buses are doubled in TopMetal2 over the TopMetal1 and stitched by TopVia2 along their
+  length, 6.8 mohm/sq together.
+- TANKP and TANKN now sit at the top end of the buses, beside the fixed pair, where the coil's
+  leads and the route from the core will land. The fixed pair's current runs 7 and 25 um of bus
+  instead of 77 and 95 um.
+- Each bit reached its MIM's top plate through one Via2, one Via3, one Via4 and one TopVia1 a
+  side, about 30 ohm. Fields of 12, 18, 18 and 6 cuts bring that to 2.2 ohm with the strap.
+
+The table was printed by ``python3 -m ilona.tankres build/layout/ilona_array.gds`` at commit
+0885ca4. R is the sum over both tank nodes at 27 C.
+
+===============================================  ===================  =============  ==========  ===============  =============  ======  ==============
+Path                                             Layer                Length (um)    Width (um)  Squares or cuts  R, both (ohm)  Share   Weighted (ohm)
+===============================================  ===================  =============  ==========  ===============  =============  ======  ==============
+bus, port to fixed1                              TopMetal1+TopMetal2  7.38           3.50        2.11             0.029          0.3732  0.0040
+bus, fixed1 to fixed0                            TopMetal1+TopMetal2  17.75          3.50        5.07             0.069          0.2520  0.0044
+bus, fixed0 to bit3                              TopMetal1+TopMetal2  18.75          3.50        5.36             0.073          0.1308  0.0013
+bus, bit3 to bit2                                TopMetal1+TopMetal2  19.30          3.50        5.51             0.075          0.0615  0.0003
+bus, bit2 to bit1                                TopMetal1+TopMetal2  16.88          3.50        4.82             0.066          0.0266  0.0000
+bus, bit1 to bit0                                TopMetal1+TopMetal2  16.78          3.50        4.79             0.065          0.0090  0.0000
+bit0, TopMetal1 strap                            TopMetal1            17.23          3.24        5.32             0.191          0.0090  0.0000
+bit0, TopVia1 cuts                               TopVia1              -              -           6 cuts           0.733          0.0090  0.0001
+bit0, Via4 cuts                                  Via4                 -              -           18 cuts          1.000          0.0090  0.0001
+bit0, Via3 cuts                                  Via3                 -              -           18 cuts          1.000          0.0090  0.0001
+bit0, Via2 cuts                                  Via2                 -              -           12 cuts          1.500          0.0090  0.0001
+bit1, TopMetal1 strap                            TopMetal1            14.83          3.24        4.58             0.165          0.0176  0.0001
+bit1, TopVia1 cuts                               TopVia1              -              -           6 cuts           0.733          0.0176  0.0002
+bit1, Via4 cuts                                  Via4                 -              -           18 cuts          1.000          0.0176  0.0003
+bit1, Via3 cuts                                  Via3                 -              -           18 cuts          1.000          0.0176  0.0003
+bit1, Via2 cuts                                  Via2                 -              -           12 cuts          1.500          0.0176  0.0005
+bit2, TopMetal1 strap                            TopMetal1            10.66          3.24        3.29             0.118          0.0349  0.0001
+bit2, TopVia1 cuts                               TopVia1              -              -           6 cuts           0.733          0.0349  0.0009
+bit2, Via4 cuts                                  Via4                 -              -           18 cuts          1.000          0.0349  0.0012
+bit2, Via3 cuts                                  Via3                 -              -           18 cuts          1.000          0.0349  0.0012
+bit2, Via2 cuts                                  Via2                 -              -           12 cuts          1.500          0.0349  0.0018
+bit3, TopMetal1 strap                            TopMetal1            1.73           3.24        0.53             0.019          0.0694  0.0001
+bit3, TopVia1 cuts                               TopVia1              -              -           6 cuts           0.733          0.0694  0.0035
+bit3, Via4 cuts                                  Via4                 -              -           18 cuts          1.000          0.0694  0.0048
+bit3, Via3 cuts                                  Via3                 -              -           18 cuts          1.000          0.0694  0.0048
+bit3, Via2 cuts                                  Via2                 -              -           12 cuts          1.500          0.0694  0.0072
+fixed0, TopMetal1 strap                          TopMetal1            21.84 / 22.18  4.00        5.50             0.198          0.1212  0.0029
+fixed1, TopMetal1 strap                          TopMetal1            21.84 / 22.18  4.00        5.50             0.198          0.1212  0.0029
+route, core to the array's port end (planned)    Metal5               60.00          10.00       6.00             1.056          0.1489  0.0234
+gm cell, Metal5 strap to the coupling capacitor  Metal5               20.47 / 21.97  0.50        42.44            7.469          0.0254  0.0048
+gm cell, TopVia1 on the coupling capacitor       TopVia1              -              -           1 cut            4.400          0.0254  0.0028
+gm cell, Via4 under the port                     Via4                 -              -           1 cut            18.000         0.1234  0.2742
+gm cell, Via3 under the port                     Via3                 -              -           1 cut            18.000         0.1234  0.2742
+gm cell, Metal3 vertical to row 1                Metal3               4.35           1.00        4.35             0.766          0.1234  0.0117
+gm cell, Metal3 vertical on to row 2             Metal3               7.20           1.00        7.20             1.267          0.0617  0.0048
+gm cell, Via2 to both rows (in parallel)         Via2                 -              -           4 cuts           4.500          0.1234  0.0686
+gm cell, Metal2 drain tracks (both rows)         Metal2               8.64 / 9.78    1.20        2.56             0.450          0.1234  0.0069
+coil leads (planned)                             TopMetal2            20.00          15.00       1.33             0.029          1.0000  0.0293
+Total                                                                                                                                    0.7441
+===============================================  ===================  =============  ==========  ===============  =============  ======  ==============
+
+The array's paths come to 0.043 ohm, against 0.466 ohm as drawn before (0.376 ohm of it in the
+bits' single cuts and 0.085 ohm in the TopMetal1 buses). The planned route and leads add
+0.053 ohm and the gm cell's metal 0.031 ohm, 0.127 ohm in all, which is within the budget of
+0.15 ohm. The gm cell's cuts are not. One Via4 and one Via3 lead from its Metal5 port label down
+to the Metal3 vertical that feeds the drains, and two Via2 cuts join the vertical to each row's
+drain track, about 20 ohm a side together. A copy of the ``gm_cell`` circuit at the fast corner
+and 2.277 GHz, with the merged netlist split at the verticals and a resistor a side between the
+port and the drains (scratch decks, not kept), gave:
+
+==============================  ============  ==========
+Port to drains, each side       g_diff (mS)   C (fF)
+==============================  ============  ==========
+as extracted                    -10.79        404
+9 ohm                           -11.56        516
+18 ohm                          -12.12        668
+==============================  ============  ==========
+
+Up to 260 fF of apparent capacitance has no room under the fixed capacitance row. The remedy, a
+field of cuts under the gm cell's port, belongs to that cell and is not part of this change.
+
+The top level now models each route between cells as a kit Rparasitic beside its cparasitic,
+with the gm cell behind it on its own nodes (``GM_TANKP``, ``GM_TAIL`` and so on), and the model
+bench counts the core's routes as part of the core. ``layout/split_bus.py`` writes the array's
+extracted netlist with the buses split at each MIM and the bus pieces, fixed-pair straps and bit
+feeds between them as Rparasitic resistors. It finds each MIM by the labelled switch nodes and
+checks its size against the layout. signoff 1.6c refuses that netlist ("Xbus_p_fixed1 has 2
+nodes, and Rparasitic is not defined", in the pex check of ``signoff/ilona_array.toml`` and in
+the ``array`` bench of ``signoff/ilona.toml``), so the script is not in the build and every
+configuration still simulates the unsplit array. Run by hand (scratch, not kept), the split
+netlist shows what the configurations miss:
+
+=================================================  ============  ============
+Array at the slow corner, ``array`` bench deck     q_code15      q_bit3
+=================================================  ============  ============
+unsplit, as signoff runs it                        103.3         34.4
+split, this layout                                 71.6          22.6
+split, layout of commit 7281491                    18.1          4.4
+=================================================  ============  ============
+
+With the split array in the margin bench's full-code drive (fast corner, 20 mV), the start-up
+margin reads 2.112 for this layout and 1.817 for the layout before, against 2.149 for both
+unsplit. The layout before would thus have missed both the array's Q row and the start-up margin.
+
+The benches that signoff does run, before and after the change:
+
+=================================================  ==============  ==============
+Figure                                             before          after
+=================================================  ==============  ==============
+startup_margin, fast (``margin``)                  2.1486          2.1493
+c_fixed_pf, fast (``margin``)                      1.2204          1.2272
+c_fixed_pf, slow (``tuning``)                      1.3673          1.3700
+f at 1.0 pF, slow (``tuning``), GHz                2.4337          2.4322
+f_ghz, typical (``main``)                          2.4616          2.4593
+tail_vsd_mv, typical (``main``)                    341.0           335.5
+pushing, slow (``pushing``), MHz/V                 72.39           70.79
+=================================================  ==============  ==============
+
+"Before" is ``signoff sim signoff/ilona.toml BENCH --corner CORNER`` at commit 7281491 (pushing
+from CI of c171d08, the same circuit), and "after" the same commands at commit 4734ac4. The
+route in front of the core raises its small-signal conductance from 10.908 to 10.976 mS and its
+capacitance by 11 fF, as the rule above expects, so the margin holds. The TAIL and FOOT routes
+take 5.5 mV from the tail's headroom at typical.
+
 Short frequency benches
 -----------------------
 
