@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 out = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("ilona_array.sch")
-CFIX = float(sys.argv[2]) if len(sys.argv) > 2 else 15.55   # um, fixed pair side
+CFIX = float(sys.argv[2]) if len(sys.argv) > 2 else 12.94   # um, fixed pair side
 CBIT = [float(x) for x in sys.argv[3].split(',')] if len(sys.argv) > 3 else [5.95, 8.35, 11.79, 16.64]
 W0 = float(sys.argv[4]) if len(sys.argv) > 4 else 14
 W0 = int(W0) if W0 == int(W0) else W0
@@ -45,7 +45,7 @@ for i, p in enumerate(['TANKP', 'TANKN', 'B0', 'B1', 'B2', 'B3', 'VDD', 'VSS']):
 text('FIXED PAIR', -700, -520, 0.4)
 cmim('C1', -600, -400, 'TANKP', 'TANKN', CFIX)
 cmim('C2', -600, -200, 'TANKN', 'TANKP', CFIX)
-text('0.365 pF each, anti-parallel\\nso both tank nodes carry\\none bottom plate', -560, -330)
+text('0.25 pF each, anti-parallel\\nso both tank nodes carry\\none bottom plate', -560, -330)
 text('Wire loads come from the extracted layout.', -700, 40, 0.25)
 
 cid, mid = 3, 1
