@@ -1,6 +1,9 @@
 set top ilona_tail_parts
 drc off
 
+set rx_length 9.62  ;# RX, 2.5 kohm from the diode's drain XD to IBIAS
+set rvb_length 6.4  ;# RVB, 1.66 kohm
+
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -66,25 +69,48 @@ proc pin {name layer x1 y1 x2 y2 {port 1}} {
 load $top -quiet
 
 # ---------------------------------------------------------------------------------------
-# MIRROR: diode MD, tail MT and bias MB share a 4/0.5 um finger in one VDD n-well. Fingers
-# pair on a shared drain, so rows are written as finger patterns: X dummy, T tail, D diode,
-# B bias. The middle row breaks its diffusion beside MB, which has a single finger.
+# MIRROR: tail MT, diode MD and bias MB share a 4/0.5 um finger in one VDD n-well, in nine
+# rows. Fingers pair on a shared drain, so rows are written as finger patterns: X dummy,
+# T tail, D diode, B bias. The three middle rows hold the 12 diode and 3 bias fingers
+# symmetric about the array's centre, and their diffusion breaks beside each single bias finger.
 # ---------------------------------------------------------------------------------------
 
 set pitch 0.88
 set xc 22.0
-set rows [list \
-    [list r1 -10.0 $xc X[string repeat T 42]X] \
-    [list r2a -19.0 [expr {$xc - 0.44 - 11 * $pitch}] X[string repeat T 18]DDB] \
-    [list r2b -19.0 [expr {$xc + 0.44 + 11 * $pitch}] XDD[string repeat T 18]X] \
-    [list r3 -28.0 $xc X[string repeat T 42]X]]
-set net_of {X VDD T TAIL D IBIAS B VB}
+set row_pitch 9.5
+set full X[string repeat T 42]X
+set half [string repeat T 18]
+set left_x [expr {$xc - 0.44 - 11 * $pitch}]
+set right_x [expr {$xc + 0.44 + 11 * $pitch}]
+set rows {}
+for {set index 1} {$index <= 9} {incr index} {
+    set y0 [expr {-10.0 - ($index - 1) * $row_pitch}]
+    switch $index {
+        4 {
+            lappend rows [list r4a $y0 $left_x X${half}DDB] [list r4b $y0 $right_x XDD${half}X]
+        }
+        5 {
+            lappend rows [list r5a $y0 [expr {$left_x - $pitch}] X${half}DDX] [list r5b $y0 $xc B] \
+                [list r5c $y0 [expr {$right_x + $pitch}] XDD${half}X]
+        }
+        6 {
+            lappend rows [list r6a $y0 $left_x X${half}DDX] [list r6b $y0 $right_x BDD${half}X]
+        }
+        default {
+            lappend rows [list r$index $y0 $xc $full]
+        }
+    }
+}
+set y_last $y0
+set net_of {X VDD T TAIL D XD B VB}
 set tg_left -7.2
 set vdd_left -5.5
 set tail_right 48.5
 set row_left {}
 set row_right {}
 set stubs {}
+set diode_rows {}
+set diode_reach 0.0
 
 foreach row $rows {
     lassign $row name y0 x0 pattern
@@ -99,6 +125,9 @@ foreach row $rows {
     }
     if {![dict exists $row_right $base] || $last > [dict get $row_right $base]} {
         dict set row_right $base $last
+    }
+    if {[string first D $pattern] >= 0 && [lsearch $diode_rows $y0] < 0} {
+        lappend diode_rows $y0
     }
 
     # Source and drain columns down to their buses
@@ -121,7 +150,7 @@ foreach row $rows {
                 via via1 [expr {$x - 0.1}] [expr {$y0 - 3.4}] [expr {$x + 0.1}] [expr {$y0 - 2.4}]
             }
             default {
-                # IBIAS and VB leave through the channel below the row
+                # XD and VB leave through the channel below the row
                 rect m1 [expr {$x - 0.13}] [expr {$y0 - 6.15}] [expr {$x + 0.13}] [expr {$y0 - 2.0}]
                 via via1 [expr {$x - 0.1}] [expr {$y0 - 5.925}] [expr {$x + 0.1}] [expr {$y0 - 5.725}]
                 rect m2 [expr {$x - 0.3}] [expr {$y0 - 6.1}] [expr {$x + 0.3}] [expr {$y0 - 5.55}]
@@ -149,11 +178,12 @@ foreach row $rows {
                 rect m1 [expr {$d - 0.13}] [expr {$y0 + 1.7}] [expr {$d + 0.13}] $y2
             }
             D {
-                # Diode: both gates of the pair and their shared drain
+                # Both gates of the pair, up past the TG bus to the row's IBIAS line
                 if {$i % 2 == 0} {
                     set d [expr {$g - $pitch / 2}]
                     rect m1 [expr {$d - 0.67}] $y1 [expr {$d + 0.67}] $y2
-                    rect m1 [expr {$d - 0.13}] [expr {$y0 + 1.7}] [expr {$d + 0.13}] $y2
+                    rect m1 [expr {$d - 0.13}] $y1 [expr {$d + 0.13}] [expr {$y0 + 2.95}]
+                    set diode_reach [expr {max($diode_reach, abs($d - $xc))}]
                 }
             }
         }
@@ -161,7 +191,7 @@ foreach row $rows {
 }
 
 # Row buses: TG above each row, TAIL and VDD below it
-foreach base {r1 r2 r3} {
+foreach base [dict keys $row_y] {
     set y0 [dict get $row_y $base]
     set left [dict get $row_left $base]
     set right [dict get $row_right $base]
@@ -173,29 +203,64 @@ foreach base {r1 r2 r3} {
     via via2 [expr {$tail_right - 3.7}] [expr {$y0 - 3.4}] [expr {$tail_right - 0.3}] [expr {$y0 - 2.4}]
 }
 
-# N-well ties under the outer rows' VDD buses
-foreach base {r1 r3} {
+# N-well ties under the VDD buses of the rows without drain stubs
+foreach base {r1 r2 r3 r7 r8 r9} {
     set y0 [dict get $row_y $base]
     tap nsc nsd [expr {[dict get $row_left $base] + 0.2}] [expr {$y0 - 4.6}] \
         [expr {[dict get $row_right $base] - 0.2}] [expr {$y0 - 4.2}]
 }
-rect nwell 1.0 -33.4 43.1 -7.1
+rect nwell 0.0 [expr {$y_last - 5.4}] 44.0 -7.1
 
-# Straps: TG and VDD on the left, TAIL on the right
-rect m3 $tg_left -25.95 [expr {$tg_left + 1.0}] 45.2
-rect m3 $vdd_left -33.0 [expr {$vdd_left + 4.0}] 44.0
-rect m3 [expr {$tail_right - 4.0}] -31.5 $tail_right -0.3
-
-# IBIAS and VB up from the channel
-foreach {net x y0} $stubs {
-    if {$net eq "IBIAS"} {
-        rect m3 [expr {$x - 0.3}] [expr {$y0 - 6.1}] [expr {$x + 0.3}] -5.0
-        via via3 [expr {$x - 0.2}] -5.7 [expr {$x + 0.2}] -5.3
-    } else {
-        set xvb $x
-        rect m3 [expr {$x - 0.3}] [expr {$y0 - 6.1}] [expr {$x + 0.3}] -1.5
+# IBIAS lines above the diode rows, Metal3 risers at both ends clear of the XD risers
+set ibias_x [list [expr {$xc - $diode_reach - 1.4}] [expr {$xc + $diode_reach + 1.4}]]
+foreach y0 $diode_rows {
+    rect m1 [expr {[lindex $ibias_x 0] - 0.3}] [expr {$y0 + 2.65}] [expr {[lindex $ibias_x 1] + 0.3}] [expr {$y0 + 2.95}]
+    foreach x $ibias_x {
+        via via1 [expr {$x - 0.1}] [expr {$y0 + 2.7}] [expr {$x + 0.1}] [expr {$y0 + 2.9}]
+        rect m2 [expr {$x - 0.3}] [expr {$y0 + 2.65}] [expr {$x + 0.3}] [expr {$y0 + 2.95}]
+        via via2 [expr {$x - 0.1}] [expr {$y0 + 2.7}] [expr {$x + 0.1}] [expr {$y0 + 2.9}]
     }
 }
+set ibias_low [expr {[tcl::mathfunc::min {*}$diode_rows] + 2.65}]
+foreach x $ibias_x {
+    rect m3 [expr {$x - 0.3}] $ibias_low [expr {$x + 0.3}] -5.0
+    via via3 [expr {$x - 0.2}] -5.7 [expr {$x + 0.2}] -5.3
+}
+
+# Straps: TG and VDD on the left, TAIL on the right. TAIL's 4 um of Metal3 carry 8 mA
+# (2 mA/um), against 4.3 mA at the fast corner.
+rect m3 $tg_left [expr {$y_last + 2.05}] [expr {$tg_left + 1.0}] 45.2
+rect m3 $vdd_left [expr {$y_last - 5.0}] [expr {$vdd_left + 4.0}] 44.0
+rect m3 [expr {$tail_right - 4.0}] [expr {$y_last - 3.5}] $tail_right -0.3
+
+# RX hangs below the IBIAS line on the left, and its lower end sets the XD line's height
+set rx_x -11.0
+set rx_y [expr {-7.5 - $rx_length / 2}]
+set xd_y2 [expr {$rx_y - $rx_length / 2 - 0.2}]
+set xd_y1 [expr {$xd_y2 - 1.0}]
+
+# XD and VB up from the channels: one Metal3 riser for each side's diode drains, one for VB
+set risers {}
+foreach {net x y0} $stubs {
+    set key [expr {$net eq "XD" ? ($x < $xc ? "XD_left" : "XD_right") : $net}]
+    set reach [list [expr {$x - 0.3}] [expr {$x + 0.3}] [expr {$y0 - 6.1}]]
+    if {[dict exists $risers $key]} {
+        lassign [dict get $risers $key] x1 x2 y1
+        set reach [list [expr {min($x1, $x - 0.3)}] [expr {max($x2, $x + 0.3)}] [expr {min($y1, $y0 - 6.1)}]]
+    }
+    dict set risers $key $reach
+}
+foreach key {XD_left XD_right} {
+    lassign [dict get $risers $key] x1 x2 y1
+    rect m3 $x1 $y1 $x2 $xd_y2
+    via via3 [expr {$x1 + 0.2}] [expr {$xd_y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$xd_y2 - 0.2}]
+}
+lassign [dict get $risers VB] x1 x2 y1
+rect m3 $x1 $y1 $x2 -1.5
+set xvb [expr {($x1 + $x2) / 2}]
+
+# XD line from RX across both risers
+rect m4 [expr {$rx_x - 0.8}] $xd_y1 [lindex [dict get $risers XD_right] 1] $xd_y2
 
 # ---------------------------------------------------------------------------------------
 # REPLICA PMOS: twice the core PMOS, in its own n-well on TAIL, beside the TAIL strap
@@ -216,11 +281,11 @@ for {set k 0} {$k <= 32} {incr k} {
         via via1 [expr {$x - 0.1}] [expr {$yrp - 4.9}] [expr {$x + 0.1}] [expr {$yrp - 3.9}]
     }
 }
-# TAIL into the sources on Metal2 and Metal3 together, 2 um each for the whole 3 mA
+# TAIL into the sources on Metal2 and Metal3 together, 2 um each for the whole 4.3 mA
 rect m2 $tail_right [expr {$yrp - 3.5}] [expr {$first + 33 * $prp + 0.9}] [expr {$yrp - 1.5}]
 rect m3 $tail_right [expr {$yrp - 3.5}] [expr {$first + 33 * $prp + 0.9}] [expr {$yrp - 1.5}]
 via via2 [expr {$tail_right - 3.7}] [expr {$yrp - 3.4}] [expr {$first + 33 * $prp + 0.8}] [expr {$yrp - 2.4}]
-set rep_right 77.0
+set rep_right 93.4
 rect m2 [expr {$first - 0.3}] [expr {$yrp - 5.0}] $rep_right [expr {$yrp - 3.8}]
 # Well ties on TAIL at both ends
 foreach x [list [expr {$first - 1.0}] [expr {$first + 32 * $prp + 1.0}]] {
@@ -244,28 +309,30 @@ via via2 [expr {$xvb - 0.1}] [expr {$vb_y1 + 0.1}] [expr {$xvb + 0.1}] [expr {$v
 # IBIAS across to the top of RF
 set ib_y1 -6.0
 set ib_y2 -5.0
-rect m4 -14.8 $ib_y1 [expr {$xc + 2.8}] $ib_y2
+rect m4 -14.8 $ib_y1 [expr {[lindex $ibias_x 1] + 0.3}] $ib_y2
 
 # ---------------------------------------------------------------------------------------
 # FOOT SWITCHES AND REPLICA NMOS: one row, buses below, enable tracks above
 # ---------------------------------------------------------------------------------------
 
-set yn -42.0
+set yn [expr {$y_last - 14.0}]
 set pn 0.51
 set prn 0.68
+set mrn_fingers 72
 set xsc 10.0
 set xsr 28.0
-set xrn 58.5
+set xrn 66.7
 mos switch_core sg13_lv_nmos 5 0.13 30 1 $xsc $yn
 mos switch_replica sg13_lv_nmos 5 0.13 30 1 $xsr $yn
-mos replica_n sg13_lv_nmos 5 0.3 48 1 $xrn $yn
+mos replica_n sg13_lv_nmos 5 0.3 $mrn_fingers 1 $xrn $yn
+set mrn_reach [expr {$mrn_fingers / 2 * $prn + 0.38}]
 
 set bus1 [list [expr {$yn - 6.0}] [expr {$yn - 3.0}]]
 set bus2 [list [expr {$yn - 9.5}] [expr {$yn - 6.5}]]
 set strip [list [expr {$yn - 10.45}] [expr {$yn - 10.05}]]
 
 # Columns: drains of the switches and sources of MRN on bus 1
-foreach {x0 p nf near} [list $xsc $pn 30 even $xsr $pn 30 even $xrn $prn 48 odd] {
+foreach {x0 p nf near} [list $xsc $pn 30 even $xsr $pn 30 even $xrn $prn $mrn_fingers odd] {
     set first [expr {$x0 - $nf / 2.0 * $p}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$first + $k * $p}]
@@ -285,16 +352,16 @@ foreach {x0 p nf near} [list $xsc $pn 30 even $xsr $pn 30 even $xrn $prn 48 odd]
 }
 set foot_x [list [expr {$xsc - 8.0}] [expr {$xsc + 8.0}]]
 rect m2 [lindex $foot_x 0] [lindex $bus1 0] [lindex $foot_x 1] [lindex $bus1 1]
-rect m2 [expr {$xsr - 8.0}] [lindex $bus1 0] [expr {$xrn + 16.7}] [lindex $bus1 1]
+rect m2 [expr {$xsr - 8.0}] [lindex $bus1 0] [expr {$xrn + $mrn_reach}] [lindex $bus1 1]
 rect m2 [expr {$xsc - 8.0}] [lindex $bus2 0] [expr {$xsr + 8.0}] [lindex $bus2 1]
-rect m2 [expr {$xrn - 16.7}] [lindex $bus2 0] $rep_right [lindex $bus2 1]
+rect m2 [expr {$xrn - $mrn_reach}] [lindex $bus2 0] $rep_right [lindex $bus2 1]
 
 # Substrate tie strip along the row
-tap psc psd -1.0 [lindex $strip 0] 96.0 [lindex $strip 1]
+tap psc psd -1.0 [lindex $strip 0] 112.5 [lindex $strip 1]
 
 # Enable tracks
-set enb_y [list -38.2 -37.8]
-set eni_y [list -37.4 -37.0]
+set enb_y [list [expr {$yn + 3.8}] [expr {$yn + 4.2}]]
+set eni_y [list [expr {$yn + 4.6}] [expr {$yn + 5.0}]]
 foreach {x0 track} [list $xsc $eni_y $xsr $enb_y] {
     foreach x [list [expr {$x0 - 4.08}] [expr {$x0 + 4.08}]] {
         rect m1 [expr {$x - 0.3}] [expr {$yn + 2.545}] [expr {$x + 0.3}] [expr {[lindex $track 1] + 0.05}]
@@ -303,7 +370,7 @@ foreach {x0 track} [list $xsc $eni_y $xsr $enb_y] {
 }
 
 # MRN gate to its drain through the REP strap
-set mrn_right [expr {$xrn + 24 * $prn}]
+set mrn_right [expr {$xrn + $mrn_fingers / 2 * $prn}]
 rect m1 [expr {$mrn_right - 0.3}] [expr {$yn + 2.545}] [expr {$rep_right - 0.2}] [expr {$yn + 2.705}]
 rect m1 [expr {$rep_right - 0.95}] [expr {$yn + 2.3}] [expr {$rep_right}] [expr {$yn + 2.95}]
 via via1 [expr {$rep_right - 0.75}] [expr {$yn + 2.4}] [expr {$rep_right - 0.25}] [expr {$yn + 2.85}]
@@ -323,11 +390,11 @@ stack 3 5 [expr {[lindex $vss_x 0] + 0.3}] 1.8 [expr {[lindex $vss_x 1] - 0.3}] 
 # ENABLE BUFFERS: MI2 then MI1 from the left, PMOS above with its gates facing the NMOS
 # ---------------------------------------------------------------------------------------
 
-set yin -42.0
-set yip -34.0
+set yin $yn
+set yip [expr {$yn + 8.0}]
 set pi 0.51
-set xi2 87.0
-set xi1 93.0
+set xi2 103.5
+set xi1 109.5
 foreach {name x0} [list 2 $xi2 1 $xi1] {
     mos inv${name}_n sg13_lv_nmos 3 0.13 2 1 $x0 $yin
     mos inv${name}_p sg13_lv_pmos 4 0.13 3 1 [expr {$x0 + 0.255}] $yip 0
@@ -378,12 +445,12 @@ via via2 [expr {$xo1 - 0.1}] [expr {[lindex $enb_y 0] + 0.1}] [expr {$xo1 + 0.1}
 via via1 [expr {$xi2 - 0.1}] [expr {[lindex $enb_y 0] + 0.1}] [expr {$xi2 + 0.1}] [expr {[lindex $enb_y 1] - 0.1}]
 
 # EN in from the right edge
-set en_y [list -39.7 -39.3]
+set en_y [list [expr {$yn + 2.3}] [expr {$yn + 2.7}]]
 via via1 [expr {$xi1 - 0.1}] [expr {[lindex $en_y 0] + 0.1}] [expr {$xi1 + 0.1}] [expr {[lindex $en_y 1] - 0.1}]
-rect m2 [expr {$xi1 - 0.3}] [lindex $en_y 0] 97.0 [lindex $en_y 1]
+rect m2 [expr {$xi1 - 0.3}] [lindex $en_y 0] 113.5 [lindex $en_y 1]
 
 # VDD to the buffers on Metal4
-set vdd4 [list -22.0 -21.0]
+set vdd4 [list [expr {$yip + 12.0}] [expr {$yip + 13.0}]]
 rect m4 $vdd_left [lindex $vdd4 0] [expr {$xi1 + 1.0}] [lindex $vdd4 1]
 via via3 [expr {$vdd_left + 0.3}] [expr {[lindex $vdd4 0] + 0.2}] [expr {$vdd_left + 3.7}] [expr {[lindex $vdd4 1] - 0.2}]
 rect m3 [expr {$xi1 - 0.5}] [expr {$yip + 3.35}] [expr {$xi1 + 1.0}] [lindex $vdd4 1]
@@ -437,13 +504,13 @@ via via4 [expr {$vdd_left + 1.2}] 42.7 [expr {$vdd_left + 3.8}] 43.8
 
 # RVB between the two 2 pF capacitors, VB below and VSS above
 set rvb_x 41.75
-set rvb_y 9.0
-device rvb rppd {w 1 l 12.3 bar 0 vias 0 guard 0} $rvb_x $rvb_y
-set pad [expr {$rvb_y - 6.15 - 0.2}]
+set rvb_y [expr {15.15 - $rvb_length / 2}]
+device rvb rppd [list w 1 l $rvb_length bar 0 vias 0 guard 0] $rvb_x $rvb_y
+set pad [expr {$rvb_y - $rvb_length / 2 - 0.2}]
 rect m1 [expr {$rvb_x - 0.48}] [expr {$pad - 0.5}] [expr {$rvb_x + 0.48}] [expr {$pad - 0.04}]
 via via1 [expr {$rvb_x - 0.3}] [expr {$pad - 0.45}] [expr {$rvb_x + 0.3}] [expr {$pad - 0.05}]
 rect m2 [expr {$rvb_x - 0.4}] $vb_y1 [expr {$rvb_x + 0.4}] $pad
-set pad [expr {$rvb_y + 6.15 + 0.2}]
+set pad [expr {$rvb_y + $rvb_length / 2 + 0.2}]
 rect m1 [expr {$rvb_x - 0.48}] [expr {$pad + 0.04}] [expr {$rvb_x + 0.48}] [expr {$pad + 0.6}]
 stack 1 5 [expr {$rvb_x - 0.3}] [expr {$pad + 0.2}] [expr {$rvb_x + 0.3}] [expr {$pad + 0.55}]
 
@@ -460,6 +527,16 @@ rect m1 [expr {$rf_x - 0.4}] $pad [expr {$rf_x + 0.4}] [expr {$pad + 1.2}]
 stack 1 6 [expr {$rf_x - 0.35}] [expr {$pad + 0.3}] [expr {$rf_x + 0.35}] [expr {$pad + 1.0}]
 rect m6 [expr {$rf_x - 1.3}] [expr {$pad - 0.4}] -7.0 [expr {$pad + 1.7}]
 
+# RX below the IBIAS line, IBIAS at the top and XD at the bottom
+device rx rppd [list w 1 l $rx_length bar 0 vias 0 guard 0] $rx_x $rx_y
+set pad [expr {$rx_y + $rx_length / 2 + 0.2}]
+rect m1 [expr {$rx_x - 0.48}] [expr {$pad + 0.04}] [expr {$rx_x + 0.48}] [expr {$pad + 0.6}]
+stack 1 4 [expr {$rx_x - 0.3}] [expr {$pad + 0.2}] [expr {$rx_x + 0.3}] [expr {$pad + 0.55}]
+rect m4 [expr {$rx_x - 0.5}] [expr {$pad + 0.1}] [expr {$rx_x + 0.5}] $ib_y2
+set pad [expr {$rx_y - $rx_length / 2 - 0.2}]
+rect m1 [expr {$rx_x - 0.48}] [expr {$pad - 0.5}] [expr {$rx_x + 0.48}] [expr {$pad - 0.04}]
+stack 1 4 [expr {$rx_x - 0.3}] [expr {$pad - 0.45}] [expr {$rx_x + 0.3}] [expr {$pad - 0.05}]
+
 # ---------------------------------------------------------------------------------------
 # FLAT CELL AND LABELS
 # ---------------------------------------------------------------------------------------
@@ -468,12 +545,13 @@ flatten -nolabels ilona_tail
 load ilona_tail
 pin VDD m3 $vdd_left -10.0 [expr {$vdd_left + 4.0}] -9.0
 pin IBIAS m4 -10.0 $ib_y1 -9.0 $ib_y2
-pin EN m2 96.0 [lindex $en_y 0] 97.0 [lindex $en_y 1]
+pin EN m2 112.5 [lindex $en_y 0] 113.5 [lindex $en_y 1]
 pin TAIL m3 [expr {$tail_right - 4.0}] -20.0 $tail_right -19.0
 pin FOOT m2 [lindex $foot_x 0] [lindex $bus1 0] [expr {[lindex $foot_x 0] + 1.0}] [lindex $bus1 1]
 pin VB m2 30.0 $vb_y1 31.0 $vb_y2
 pin VSS m2 [expr {$xsc - 8.0}] [lindex $bus2 0] [expr {$xsc - 7.0}] [lindex $bus2 1]
 pin TG m3 $tg_left -15.0 [expr {$tg_left + 1.0}] -14.0 0
+pin XD m4 0.0 $xd_y1 1.0 $xd_y2 0
 pin REP m3 [expr {$rep_right - 1.0}] -30.0 $rep_right -29.0 0
 pin RFOOT m2 38.0 [lindex $bus1 0] 39.0 [lindex $bus1 1] 0
 pin ENB m2 50.0 [lindex $enb_y 0] 51.0 [lindex $enb_y 1] 0
