@@ -29,9 +29,11 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
 # Each script draws one cell from the kit's device generators and writes its GDS; Magic
-# leaves EXTBlock out of rppd, so it is added afterwards.
+# leaves EXTBlock out of rppd, so it is added afterwards. Magic exits 0 when a script stops on a
+# Tcl error, so the old GDS is removed first and a missing one fails the build.
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/$*.log; exit 1; }
 	python3 layout/extblock.py $@
