@@ -43,6 +43,20 @@ set outp_x [expr {$well_right + 1.8}]
 set tank_y 10.0                                 ;# Metal5 tank straps at +-tank_y
 set cell_top 18.3
 
+# Tank nodes: Metal3 columns in the gap between the pairs, and the fields of cuts
+set column_w 1.2
+set column_space 0.4
+set gap_mid [expr {($p_x0 + $p_contacts * $p_pitch + $n_x0) / 2.0}]
+set outn_column [expr {$gap_mid - ($column_w + $column_space) / 2.0}]
+set outp_column [expr {$gap_mid + ($column_w + $column_space) / 2.0}]
+set strap_w 1.0                                 ;# Metal5 from the coupling capacitor's plate
+set plate_x [expr {$cap_right + 2.3}]           ;# centre of the TopVia1 field
+set plate_columns 3
+set plate_rows 2
+set port_cuts 7                                 ;# Via4 and Via3 under each port, 7 x 7
+set drain_columns 3                             ;# Via2 to each drain track
+set drain_rows 7
+
 # HELPERS
 
 proc fmt {value} {
@@ -65,6 +79,18 @@ proc via {type x y {w 0.3} {h 0.3}} {
             [expr {$x + $hw + 0.05}] [expr {$y + $hh + 0.05}]
     }
     rect $type [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
+}
+
+# Side of a via area that Magic cuts into exactly count cuts. It cuts 0.19 um squares 0.22 um
+# apart, or 0.29 um apart in an area of at least 1.42 um both ways (Vn.b1), 0.005 um inside
+# the area's edge. The area has 0.04 um to spare, so that snapping to the grid drops no cut.
+proc cut_span {count space} {
+    return [expr {$count * 0.19 + ($count - 1) * $space + 0.05}]
+}
+
+proc field {type x y columns rows} {
+    set space [expr {$columns > 3 && $rows > 3 ? 0.29 : 0.22}]
+    via $type $x $y [cut_span $columns $space] [cut_span $rows $space]
 }
 
 proc stack {from to x y {w 0.3} {h 0.3}} {
@@ -283,32 +309,58 @@ foreach {s gp_x} [list 1 $gp1_x -1 $gp2_x] {
 }
 
 # TANK NODES
-# The MIM top plates (TopMetal1) drop to Metal5 beside the capacitors and run to the
-# OUTN and OUTP verticals between the pairs.
+# The MIM top plates (TopMetal1) drop to Metal5 beside the capacitors through a TopVia1 field
+# and run to the port labels, where a Via4 and Via3 field meets the node's Metal3. The Metal3
+# spans both columns down to the outer row's track and continues in the node's own column past
+# the other node's. Each drain track meets the column through a Via2 field beside the track,
+# away from the axis. The fields are kept in the gap because a field over a row adds
+# capacitance to the node.
 
-foreach {s net_x} [list 1 $outn_x -1 $outp_x] {
+set plate_w [expr {$plate_columns * 0.84 - 0.42 + 0.24}]
+set plate_h [expr {$plate_rows * 0.84 - 0.42 + 0.24}]
+set drain_h [cut_span $drain_rows 0.22]
+set gap_left [expr {$outn_column - $column_w / 2.0}]
+set gap_right [expr {$outp_column + $column_w / 2.0}]
+foreach {s net_x column} [list 1 $outn_x $outn_column -1 $outp_x $outp_column] {
     set y [expr {$s * $tank_y}]
-    rect m6 [expr {$cap_right - 1.5}] [expr {$y - 0.82}] [expr {$cap_right + 2.2}] [expr {$y + 0.82}]
-    rect via5 [expr {$cap_right + 1.1}] [expr {$y - 0.31}] [expr {$cap_right + 1.72}] [expr {$y + 0.31}]
-    rect m5 [expr {$cap_right + 1.1}] [expr {$y - 0.25}] [expr {$net_x + 0.5}] [expr {$y + 0.25}]
-    stack 3 5 $net_x $y 0.6 0.3
-    rect m3 [expr {$net_x - 0.5}] [expr {$y + $s * 0.3}] [expr {$net_x + 0.5}] \
-        [expr {-$s * ($row_y - $track_off + 0.55)}]
-    foreach yc [list $row_y [expr {-$row_y}]] {
-        via via2 $net_x [expr {$yc + $s * $track_off}] 0.8 [expr {$track_w - 0.2}]
-    }
+
+    # coupling capacitor's plate, TopVia1 squares 0.42 um apart
+    rect m6 [expr {$cap_right - 1.5}] [expr {$y - $plate_h / 2.0 - 0.35}] \
+        [expr {$plate_x + $plate_w / 2.0 + 0.35}] [expr {$y + $plate_h / 2.0 + 0.35}]
+    rect via5 [expr {$plate_x - $plate_w / 2.0}] [expr {$y - $plate_h / 2.0}] \
+        [expr {$plate_x + $plate_w / 2.0}] [expr {$y + $plate_h / 2.0}]
+    rect m5 [expr {$plate_x - $plate_w / 2.0 - 0.05}] [expr {$y - $plate_h / 2.0 - 0.05}] \
+        [expr {$plate_x + $plate_w / 2.0 + 0.05}] [expr {$y + $plate_h / 2.0 + 0.05}]
+    rect m5 $plate_x [expr {$y - $strap_w / 2.0}] $net_x [expr {$y + $strap_w / 2.0}]
+
+    # port
+    field via3 $net_x $y $port_cuts $port_cuts
+    field via4 $net_x $y $port_cuts $port_cuts
+
+    # Metal3 down to the tracks
+    set outer [expr {$s * ($row_y + $track_off)}]
+    set inner [expr {-$s * ($row_y - $track_off)}]
+    set edge [expr {$track_w / 2.0 - 0.05}]
+    set outer_field [expr {$outer - $s * $edge + $s * $drain_h / 2.0}]
+    set inner_field [expr {$inner + $s * $edge - $s * $drain_h / 2.0}]
+    rect m3 $gap_left $y $gap_right [expr {$outer - $s * $track_w / 2.0}]
+    rect m3 [expr {$column - $column_w / 2.0}] $y [expr {$column + $column_w / 2.0}] \
+        [expr {$inner_field - $s * ($drain_h / 2.0 + 0.05)}]
+    field via2 $column $outer_field $drain_columns $drain_rows
+    field via2 $column $inner_field $drain_columns $drain_rows
 }
 
 # TAIL AND FOOT
-# Both straps are 3 um of Metal3, 1.2 mA/um at 3.6 mA.
+# Both straps are 3 um of Metal3, 1.2 mA/um at 3.6 mA, and meet each row's source track
+# through 21 Via2 cuts.
 
 set tail_x [expr {$p_x0 + 9 * $p_pitch}]
 set foot_x [expr {$n_x0 + 19 * $n_pitch}]
 rect m3 [expr {$tail_x - 1.5}] -8.0 [expr {$tail_x + 1.5}] $cell_top
 rect m3 [expr {$foot_x - 1.5}] [expr {-$cell_top}] [expr {$foot_x + 1.5}] [expr {$row_y + 0.8}]
 foreach yc [list $row_y [expr {-$row_y}]] {
-    via via2 $tail_x $yc 2.8 1.4
-    via via2 $foot_x $yc 2.8 1.4
+    field via2 $tail_x $yc 7 3
+    field via2 $foot_x $yc 7 3
 }
 
 # PMOS well and its TAIL taps
