@@ -1,7 +1,9 @@
 """Series resistance of the tank's current paths, from drawn geometry and the kit's sheet resistance."""
 
 import argparse
+import ast
 import math
+import operator
 import re
 import sys
 from dataclasses import dataclass
@@ -135,6 +137,13 @@ class Path:
 
 def weighted_total(paths):
     return sum(path.weighted for path in paths)
+
+
+def side_ohms(paths, share):
+    """Resistance a side that, carrying the given share of the tank current, loses as much as the paths."""
+    if not isinstance(share, (int, float)) or not 0 < share <= 1:
+        raise ResistanceError(f"share {share!r} is not above 0 and at most 1")
+    return weighted_total(paths) / (2 * share ** 2)
 
 
 # BUS
@@ -385,19 +394,87 @@ def tap_ff(tap, density=MIM_FF_UM2):
 
 # PATHS
 
-# The gm cell's tank node as layout/ilona_gm.tcl draws it. The port label sits on a Metal5 strap,
-# 0.5 um wide, that runs from the OUT vertical to one TopVia1 on the coupling capacitor. One Via4
-# and one Via3 drop from the label to the Metal3 vertical, 1 um wide, which meets the Metal2 drain
-# track (0.6 um) of each row through two Via2 cuts. Row 2's track lies 7.2 um further down.
-GM_OUT_X = {"P": 40.88, "N": 39.38}   # well_right + 1.8 and + 0.3
-GM_TOPVIA1_X = 18.91                  # cap_right + 1.41
-GM_TRACK_ENDS = (28.7, 59.36)         # first PMOS and last NMOS contact
+GM_SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "layout" / "ilona_gm.tcl"
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul}
 
 
-def gm_paths(core_share, coupling_share):
+def _tcl_expr(text, known, where):
+    """Value of a Tcl expr body of numbers, $names, + - * / and parentheses."""
+    names = re.findall(r"\$(\w+)", text)
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise ResistanceError(f"{where}: ${missing[0]} is not set before it is used")
+    try:
+        tree = ast.parse(re.sub(r"\$(\w+)", r"\1", text).strip(), mode="eval")
+    except SyntaxError:
+        raise ResistanceError(f"{where}: cannot read expr {{{text}}}") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return node.value
+        if isinstance(node, ast.Name) and node.id in names:
+            return known[node.id]
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.BinOp) and isinstance(node.op, ast.Div):
+            left, right = value(node.left), value(node.right)
+            if right == 0:
+                raise ResistanceError(f"{where}: division by zero in expr {{{text}}}")
+            # Tcl divides two integers to an integer
+            return left // right if isinstance(left, int) and isinstance(right, int) else left / right
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value(node.left), value(node.right))
+        raise ResistanceError(f"{where}: expr {{{text}}} holds more than numbers, $names and + - * /")
+
+    return value(tree.body)
+
+
+def read_script(path=GM_SCRIPT):
+    """Numeric parameters that a layout script sets at its top level, as numbers or [expr {...}]."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ResistanceError(f"{path}: no such layout script")
+    known = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = re.fullmatch(r"set\s+(\w+)\s+(.*?)\s*(;#.*)?", line)
+        if not match:
+            continue
+        name, text = match[1], match[2]
+        where = f"{path}:{number}"
+        if re.fullmatch(r"-?\d+", text):
+            known[name] = int(text)
+        elif re.fullmatch(r"-?(\d+\.\d*|\.\d+)([eE][-+]?\d+)?|-?\d+[eE][-+]?\d+", text):
+            known[name] = float(text)
+        elif text.startswith("[expr"):
+            body = re.fullmatch(r"\[expr \{(.*)\}\]", text)
+            if body is None:
+                raise ResistanceError(f"{where}: cannot read {text}")
+            known[name] = _tcl_expr(body[1], known, where)
+        else:
+            known.pop(name, None)
+    return known
+
+
+def _parameter(parameters, name):
+    value = parameters.get(name)
+    if value is None:
+        raise ResistanceError(f"the gm cell's script sets no number {name}")
+    return value
+
+
+# The gm cell's tank node as layout/ilona_gm.tcl draws it, with its own parameters. The port
+# label sits on a Metal5 strap from a TopVia1 field on the coupling capacitor's plate. A Via4
+# and Via3 field under the label drops to Metal3, as wide as both nodes' columns down to the
+# outer row's drain track, then the node's own column on to the inner row's. A Via2 field joins
+# each row's drain track (Metal2) beside the column, and the two rows' tracks are in parallel.
+def gm_paths(core_share, coupling_share, parameters):
     drain_share = core_share - coupling_share
     if drain_share < 0:
         raise ResistanceError("the coupling capacitors cannot carry more than the whole core")
+    number = lambda name: _parameter(parameters, name)
+    net_x = {"P": number("outp_x"), "N": number("outn_x")}
+    column_x = {"P": number("outp_column"), "N": number("outn_column")}
+    track_ends = (number("p_x0"), number("n_end"))
 
     def both(*arguments, **options):
         return Bar(*arguments, **options), Bar(*arguments, **options)
@@ -405,20 +482,27 @@ def gm_paths(core_share, coupling_share):
     def tracks(side):
         # Fed between its ends, a track splits into two arms that each load it evenly along
         # their length, which loses as much as a third of (a^3 + b^3) / (a + b)^2 end to end.
-        # The two rows' tracks are in parallel.
-        first = GM_OUT_X[side] - GM_TRACK_ENDS[0]
-        second = GM_TRACK_ENDS[1] - GM_OUT_X[side]
-        return Bar(("Metal2",), (first ** 3 + second ** 3) / (first + second) ** 2, 1.2, factor=1 / 3)
+        first = column_x[side] - track_ends[0]
+        second = track_ends[1] - column_x[side]
+        if first <= 0 or second <= 0:
+            raise ResistanceError(f"the {side} column at {column_x[side]} um is not between the track ends {track_ends}")
+        return Bar(("Metal2",), (first ** 3 + second ** 3) / (first + second) ** 2, 2 * number("track_w"), factor=1 / 3)
 
+    port_cuts = number("port_cuts") ** 2
+    drain_cuts = 2 * number("drain_columns") * number("drain_rows")
+    wide = number("gap_right") - number("gap_left")
+    to_outer = number("tank_y") - number("row_y") - number("track_off")
     return [
         Path("gm cell, Metal5 strap to the coupling capacitor",
-             *(Bar(("Metal5",), GM_OUT_X[side] - GM_TOPVIA1_X, 0.5) for side in "PN"), coupling_share),
-        Path("gm cell, TopVia1 on the coupling capacitor", *both(("TopVia1",), cuts=1), coupling_share),
-        Path("gm cell, Via4 under the port", *both(("Via4",), cuts=1), drain_share),
-        Path("gm cell, Via3 under the port", *both(("Via3",), cuts=1), drain_share),
-        Path("gm cell, Metal3 vertical to row 1", *both(("Metal3",), 4.35, 1.0), drain_share),
-        Path("gm cell, Metal3 vertical on to row 2", *both(("Metal3",), 7.2, 1.0), drain_share / 2),
-        Path("gm cell, Via2 to both rows (in parallel)", *both(("Via2",), cuts=4), drain_share),
+             *(Bar(("Metal5",), net_x[side] - number("plate_x"), number("strap_w")) for side in "PN"), coupling_share),
+        Path("gm cell, TopVia1 on the coupling capacitor",
+             *both(("TopVia1",), cuts=number("plate_columns") * number("plate_rows")), coupling_share),
+        Path("gm cell, Via4 under the port", *both(("Via4",), cuts=port_cuts), drain_share),
+        Path("gm cell, Via3 under the port", *both(("Via3",), cuts=port_cuts), drain_share),
+        Path("gm cell, Metal3 down to the outer row", *both(("Metal3",), to_outer, wide), drain_share),
+        Path("gm cell, Metal3 column on to the inner row", *both(("Metal3",), 2 * number("row_y"), number("column_w")),
+             drain_share / 2),
+        Path("gm cell, Via2 to both rows (in parallel)", *both(("Via2",), cuts=drain_cuts), drain_share),
         Path("gm cell, Metal2 drain tracks (both rows)", tracks("P"), tracks("N"), drain_share),
     ]
 
@@ -452,14 +536,14 @@ def array_paths(buses, taps, tank_ff, density=MIM_FF_UM2):
     return paths
 
 
-def tank_paths(buses, taps, tank_ff, core_ff, coupling_ff, density=MIM_FF_UM2):
+def tank_paths(buses, taps, tank_ff, core_ff, coupling_ff, gm_parameters, density=MIM_FF_UM2):
     for value, what in ((core_ff, "core capacitance"), (coupling_ff, "coupling capacitance")):
         _positive(value, what)
     core = core_ff / tank_ff
     return [
         *array_paths(buses, taps, tank_ff, density),
         Path("route, core to the array's port end", ROUTE, ROUTE, core, planned=True),
-        *gm_paths(core, coupling_ff / tank_ff),
+        *gm_paths(core, coupling_ff / tank_ff, gm_parameters),
         Path("coil leads", COIL_LEAD, COIL_LEAD, 1.0, planned=True),
     ]
 
@@ -495,10 +579,12 @@ def main(argv=None):
     parser.add_argument("--core-ff", type=float, default=404, help="capacitance of the gm cell and tail across the tank")
     parser.add_argument("--coupling-ff", type=float, default=69, help="part of it that the coupling capacitors carry")
     parser.add_argument("--mim-ff-um2", type=float, default=MIM_FF_UM2, help="MIM area capacitance")
+    parser.add_argument("--gm-script", default=str(GM_SCRIPT), help="the gm cell's layout script (default: layout/ilona_gm.tcl)")
     arguments = parser.parse_args(argv)
     try:
         buses, taps = read_array(arguments.gds)
-        paths = tank_paths(buses, taps, arguments.tank_ff, arguments.core_ff, arguments.coupling_ff, arguments.mim_ff_um2)
+        paths = tank_paths(buses, taps, arguments.tank_ff, arguments.core_ff, arguments.coupling_ff,
+                           read_script(arguments.gm_script), arguments.mim_ff_um2)
     except ResistanceError as error:
         print(f"tankres: {error}", file=sys.stderr)
         sys.exit(2)
@@ -509,6 +595,8 @@ def main(argv=None):
     for group, members in groups.items():
         print(f"{group}_weighted_ohm = {weighted_total(members):.4g}")
     print(f"weighted_ohm = {weighted_total(paths):.4g}")
+    # the gm cell's paths as one resistor a side in series with the whole core, for the top level
+    print(f"gm_side_ohm = {side_ohms(groups['gm'], arguments.core_ff / arguments.tank_ff):.4g}")
 
 
 if __name__ == "__main__":

@@ -62,6 +62,14 @@ def test_share_above_one_fails():
         Path("test", bar, bar, 1.5)
 
 
+def test_side_resistance_loses_as_much_as_the_paths():
+    one_ohm = Bar(("Metal5",), 1 / 0.088, 1.0)
+    paths = [Path("half", one_ohm, one_ohm, 0.5), Path("quarter", one_ohm, one_ohm, 0.25)]
+    assert tankres.side_ohms(paths, 0.5) == pytest.approx((0.5 + 0.125) / 0.5)
+    with pytest.raises(ResistanceError):
+        tankres.side_ohms(paths, 0.0)
+
+
 # BUS
 
 def test_each_piece_carries_the_taps_beyond_it():
@@ -89,6 +97,88 @@ def test_feeding_the_large_tap_first_weighs_less():
 def test_bad_taps_fail(taps):
     with pytest.raises(ResistanceError):
         tankres.segments(0.0, taps)
+
+
+# GM CELL
+
+def test_script_parameters_are_read_as_tcl_sets_them(tmp_path):
+    script = tmp_path / "cell.tcl"
+    script.write_text("\n".join([
+        "set a 3",
+        "set b 0.5                                  ;# half",
+        "set c [expr {$a * $b + 1}]",
+        "set d [expr {$a / 2}]",
+        "set e [expr {-($c - 4.0) / 2.0}]",
+        "set units {{0.5 1 dummy} {3 4 outer}}",
+        "proc cut {count} {",
+        "    set inner 9",
+        "}",
+    ]))
+    assert tankres.read_script(script) == {"a": 3, "b": 0.5, "c": 2.5, "d": 1, "e": 0.75}
+
+
+@pytest.mark.parametrize("line", [
+    "set c [expr {$missing + 1}]",
+    "set c [expr {min($a, 1)}]",
+    "set c [expr {$a +}]",
+    "set c [expr {$a / 0}]",
+    "set c [expr {a + 1}]",
+    "set c [expr $a]",
+])
+def test_unreadable_script_fails(tmp_path, line):
+    script = tmp_path / "cell.tcl"
+    script.write_text(f"set a 3\n{line}\n")
+    with pytest.raises(ResistanceError):
+        tankres.read_script(script)
+    with pytest.raises(ResistanceError, match="no such layout script"):
+        tankres.read_script(tmp_path / "none.tcl")
+
+
+GM = {"outp_x": 12.0, "outn_x": 11.0, "outp_column": 10.0, "outn_column": 10.0, "p_x0": 0.0,
+      "n_end": 20.0, "track_w": 0.5, "port_cuts": 3, "drain_columns": 1, "drain_rows": 2,
+      "gap_left": 9.0, "gap_right": 11.0, "tank_y": 10.0, "row_y": 3.0, "track_off": 2.0,
+      "plate_x": 2.0, "strap_w": 1.0, "plate_columns": 2, "plate_rows": 1, "column_w": 1.0}
+
+
+def test_gm_paths_from_parameters():
+    paths = {path.name: path for path in tankres.gm_paths(0.2, 0.05, GM)}
+    assert paths["gm cell, Via4 under the port"].ohms == pytest.approx(2 * 9.0 / 9)
+    assert paths["gm cell, Via4 under the port"].share == pytest.approx(0.15)
+    assert paths["gm cell, Via2 to both rows (in parallel)"].ohms == pytest.approx(2 * 9.0 / 4)
+    assert paths["gm cell, TopVia1 on the coupling capacitor"].ohms == pytest.approx(2 * 2.2 / 2)
+    strap = paths["gm cell, Metal5 strap to the coupling capacitor"]
+    assert (strap.p.length_um, strap.n.length_um) == (10.0, 9.0)
+    assert strap.share == pytest.approx(0.05)
+    outer = paths["gm cell, Metal3 down to the outer row"]
+    assert (outer.p.length_um, outer.p.width_um) == (5.0, 2.0)
+    inner = paths["gm cell, Metal3 column on to the inner row"]
+    assert (inner.p.length_um, inner.p.width_um, inner.share) == (6.0, 1.0, pytest.approx(0.075))
+    # fed at the middle of 20 um, each arm 10 um: a third of 5 um at 1 um, both rows together
+    tracks = paths["gm cell, Metal2 drain tracks (both rows)"]
+    assert tracks.p.ohms() == pytest.approx(0.088 * 5 / 3)
+
+
+def test_gm_paths_fail_on_a_missing_parameter_or_column_off_the_tracks():
+    with pytest.raises(ResistanceError, match="port_cuts"):
+        tankres.gm_paths(0.2, 0.05, {name: value for name, value in GM.items() if name != "port_cuts"})
+    with pytest.raises(ResistanceError, match="column"):
+        tankres.gm_paths(0.2, 0.05, GM | {"outp_column": 25.0})
+    with pytest.raises(ResistanceError):
+        tankres.gm_paths(0.05, 0.2, GM)
+
+
+def test_gm_cell_as_drawn_has_fields_of_cuts():
+    paths = {path.name: path for path in tankres.gm_paths(0.15, 0.025, tankres.read_script())}
+    cuts = {name.split(", ")[1].split()[0]: path.p.cuts for name, path in paths.items() if path.p.is_cut}
+    assert cuts == {"TopVia1": 6, "Via4": 49, "Via3": 49, "Via2": 42}
+    strap = paths["gm cell, Metal5 strap to the coupling capacitor"]
+    assert (strap.p.length_um, strap.n.length_um) == (pytest.approx(21.08), pytest.approx(19.58))
+    outer = paths["gm cell, Metal3 down to the outer row"]
+    assert (outer.p.length_um, outer.p.width_um) == (pytest.approx(4.35), pytest.approx(2.8))
+    # the NMOS pair of 38 contacts at 0.68 um ends the tracks at 67.52 um
+    tracks = paths["gm cell, Metal2 drain tracks (both rows)"]
+    first, second = 40.58 - 28.7, 67.52 - 40.58
+    assert tracks.p.length_um == pytest.approx((first ** 3 + second ** 3) / (first + second) ** 2)
 
 
 # DRAWN ARRAY
