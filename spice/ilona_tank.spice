@@ -24,13 +24,15 @@ xfeed_arrayn TANKN ARRAY_TANKN Rparasitic R=0.156 TC1=3.7e-3
 * both 5 um wide, and 100 um of Metal2, 1 um wide, for VB. The capacitance is the kit's estimate
 * and sits at the tail's or the tank's end. The resistance is the length in squares times the
 * sheet resistance (SG13G2 Process Specification, section 2.13: 88 mohm/sq, 3500 ppm/K).
+* The tank routes also hold the gm cell's own straps and cuts, which its extraction (capacitance
+* only) leaves out: 0.9016 ohm a side at 27 C, gm_side_ohm of ilona/tankres.py.
 xwire_tankp TANKP VSS cparasitic C=8f
 xwire_tankn TANKN VSS cparasitic C=8f
 xwire_tail TAIL VSS cparasitic C=10f
 xwire_foot FOOT VSS cparasitic C=5f
 xwire_vb VB VSS cparasitic C=10f
-xroute_tankp TANKP GM_TANKP Rparasitic R=0.528 TC1=3.5e-3
-xroute_tankn TANKN GM_TANKN Rparasitic R=0.528 TC1=3.5e-3
+xroute_tankp TANKP GM_TANKP Rparasitic R=1.43 TC1=3.5e-3
+xroute_tankn TANKN GM_TANKN Rparasitic R=1.43 TC1=3.5e-3
 xroute_tail TAIL GM_TAIL Rparasitic R=1.76 TC1=3.5e-3
 xroute_foot FOOT GM_FOOT Rparasitic R=0.528 TC1=3.5e-3
 xroute_vb VB GM_VB Rparasitic R=8.8 TC1=3.5e-3
