@@ -295,8 +295,9 @@ any run. ``ilona/tankres.py`` computes the resistance of each path that the tank
 from its drawn length and width and the target sheet resistance of the SG13G2 Process
 Specification, section 2.13 (88 mohm/sq for Metal2 to Metal5, 18 for TopMetal1, 11 for
 TopMetal2). Cuts take the targets of section 2.14 (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1,
-1.1 ohm for TopVia2). The array's buses, fixed-pair straps and bit feeds are measured on its GDS,
-and the gm cell's tank node is read from ``layout/ilona_gm.tcl``. The route to the core and the
+1.1 ohm for TopVia2). The array's buses, fixed-pair straps and bit feeds are measured on its GDS.
+The gm cell's paths are computed from the parameters that ``layout/ilona_gm.tcl`` draws them
+with: positions, widths and the cut count of each field. The route to the core and the
 coil's leads are not drawn yet, so they are the planned ones: 60 um of Metal5, 10 um wide, and
 20 um of TopMetal2 as wide as the coil's 15 um turns.
 
@@ -321,15 +322,49 @@ We changed three things in the array (commit 9ed962c):
 - Each bit reached its MIM's top plate through one Via2, one Via3, one Via4 and one TopVia1 a
   side, about 30 ohm. Fields of 12, 18, 18 and 6 cuts bring that to 2.2 ohm with the strap.
 
+With one cut a level, the gm cell's tank node was about 20 ohm a side from its Metal5 port label
+to the drains: one Via4 and one Via3 under the label, then two Via2 cuts to each row's drain
+track. At the peak that single cut carried the whole core current, about 4.3 mA, against the
+0.4 mA that section 2.15 allows a Via1 to Via4 cut. A copy of the ``gm_cell`` circuit at the fast
+corner and 2.277 GHz, with the merged netlist split at the verticals and a resistor a side
+between the port and the drains (scratch decks, not kept), gave:
+
+==============================  ============  ==========
+Port to drains, each side       g_diff (mS)   C (fF)
+==============================  ============  ==========
+as extracted                    -10.79        404
+9 ohm                           -11.56        516
+18 ohm                          -12.12        668
+==============================  ============  ==========
+
+Up to 260 fF of apparent capacitance has no room under the fixed capacitance row. We therefore
+gave every level change of the gm cell's tank nodes a field of cuts (commit 1d9c306):
+
+- Each port label sits on a 7 by 7 field of Via4 over one of Via3, 49 cuts each.
+- The Metal3 below the port spans both nodes' columns, 2.8 um, down to the outer row's drain
+  track, and then runs on in the node's own column, 1.2 um wide, to the inner row. The two
+  columns lie 0.4 um apart in the middle of the gap between the PMOS and NMOS pairs.
+- Each drain track meets its column through 21 Via2 cuts (3 by 7), 42 a node. The fields lie
+  beside the tracks in the gap, away from the axis, and not over the rows.
+- The coupling capacitor's plate drops to Metal5 through 6 TopVia1 cuts, and the Metal5 strap
+  from it to the port is 1 um wide instead of 0.5 um.
+- TAIL and FOOT already reached each row's source track through 21 Via2 cuts, 42 a level, which
+  the script now draws by count.
+
+At 4.3 mA a Via3 or Via4 cut now carries 0.09 mA and a Via2 cut 0.10 mA. TAIL and FOOT carry at
+most about 4.5 mA (fast corner), 0.11 mA a cut. Magic cuts a via area by its own rule, so the
+script sizes each area for its count, and a count of the cuts in ``build/layout/ilona_gm.gds``
+(scratch KLayout script, not kept) found exactly the counts above.
+
 The table was printed by ``python3 -m ilona.tankres build/layout/ilona_array.gds`` at commit
-0885ca4. R is the sum over both tank nodes at 27 C.
+ee69dfc. R is the sum over both tank nodes at 27 C.
 
 ===============================================  ===================  =============  ==========  ===============  =============  ======  ==============
 Path                                             Layer                Length (um)    Width (um)  Squares or cuts  R, both (ohm)  Share   Weighted (ohm)
 ===============================================  ===================  =============  ==========  ===============  =============  ======  ==============
-bus, port to fixed1                              TopMetal1+TopMetal2  7.38           3.50        2.11             0.029          0.3732  0.0040
-bus, fixed1 to fixed0                            TopMetal1+TopMetal2  17.75          3.50        5.07             0.069          0.2520  0.0044
-bus, fixed0 to bit3                              TopMetal1+TopMetal2  18.75          3.50        5.36             0.073          0.1308  0.0013
+bus, port to fixed1                              TopMetal1+TopMetal2  6.07           3.50        1.73             0.024          0.2989  0.0021
+bus, fixed1 to fixed0                            TopMetal1+TopMetal2  15.14          3.50        4.33             0.059          0.2149  0.0027
+bus, fixed0 to bit3                              TopMetal1+TopMetal2  17.45          3.50        4.99             0.068          0.1308  0.0012
 bus, bit3 to bit2                                TopMetal1+TopMetal2  19.30          3.50        5.51             0.075          0.0615  0.0003
 bus, bit2 to bit1                                TopMetal1+TopMetal2  16.88          3.50        4.82             0.066          0.0266  0.0000
 bus, bit1 to bit0                                TopMetal1+TopMetal2  16.78          3.50        4.79             0.065          0.0090  0.0000
@@ -353,40 +388,36 @@ bit3, TopVia1 cuts                               TopVia1              -         
 bit3, Via4 cuts                                  Via4                 -              -           18 cuts          1.000          0.0694  0.0048
 bit3, Via3 cuts                                  Via3                 -              -           18 cuts          1.000          0.0694  0.0048
 bit3, Via2 cuts                                  Via2                 -              -           12 cuts          1.500          0.0694  0.0072
-fixed0, TopMetal1 strap                          TopMetal1            21.84 / 22.18  4.00        5.50             0.198          0.1212  0.0029
-fixed1, TopMetal1 strap                          TopMetal1            21.84 / 22.18  4.00        5.50             0.198          0.1212  0.0029
+fixed0, TopMetal1 strap                          TopMetal1            23.14 / 23.48  4.00        5.83             0.210          0.0841  0.0015
+fixed1, TopMetal1 strap                          TopMetal1            23.14 / 23.48  4.00        5.83             0.210          0.0841  0.0015
 route, core to the array's port end (planned)    Metal5               60.00          10.00       6.00             1.056          0.1489  0.0234
-gm cell, Metal5 strap to the coupling capacitor  Metal5               20.47 / 21.97  0.50        42.44            7.469          0.0254  0.0048
-gm cell, TopVia1 on the coupling capacitor       TopVia1              -              -           1 cut            4.400          0.0254  0.0028
-gm cell, Via4 under the port                     Via4                 -              -           1 cut            18.000         0.1234  0.2742
-gm cell, Via3 under the port                     Via3                 -              -           1 cut            18.000         0.1234  0.2742
-gm cell, Metal3 vertical to row 1                Metal3               4.35           1.00        4.35             0.766          0.1234  0.0117
-gm cell, Metal3 vertical on to row 2             Metal3               7.20           1.00        7.20             1.267          0.0617  0.0048
-gm cell, Via2 to both rows (in parallel)         Via2                 -              -           4 cuts           4.500          0.1234  0.0686
-gm cell, Metal2 drain tracks (both rows)         Metal2               8.64 / 9.78    1.20        2.56             0.450          0.1234  0.0069
+gm cell, Metal5 strap to the coupling capacitor  Metal5               19.58 / 21.08  1.00        20.33            3.578          0.0254  0.0023
+gm cell, TopVia1 on the coupling capacitor       TopVia1              -              -           6 cuts           0.733          0.0254  0.0005
+gm cell, Via4 under the port                     Via4                 -              -           49 cuts          0.367          0.1234  0.0056
+gm cell, Via3 under the port                     Via3                 -              -           49 cuts          0.367          0.1234  0.0056
+gm cell, Metal3 down to the outer row            Metal3               4.35           2.80        1.55             0.273          0.1234  0.0042
+gm cell, Metal3 column on to the inner row       Metal3               7.20           1.20        6.00             1.056          0.0617  0.0040
+gm cell, Via2 to both rows (in parallel)         Via2                 -              -           42 cuts          0.429          0.1234  0.0065
+gm cell, Metal2 drain tracks (both rows)         Metal2               14.09 / 16.15  1.20        4.20             0.739          0.1234  0.0113
 coil leads (planned)                             TopMetal2            20.00          15.00       1.33             0.029          1.0000  0.0293
-Total                                                                                                                                    0.7441
+Total                                                                                                                                    0.1295
 ===============================================  ===================  =============  ==========  ===============  =============  ======  ==============
 
-The array's paths come to 0.043 ohm, against 0.466 ohm as drawn before (0.376 ohm of it in the
-bits' single cuts and 0.085 ohm in the TopMetal1 buses). The planned route and leads add
-0.053 ohm and the gm cell's metal 0.031 ohm, 0.127 ohm in all, which is within the budget of
-0.15 ohm. The gm cell's cuts are not. One Via4 and one Via3 lead from its Metal5 port label down
-to the Metal3 vertical that feeds the drains, and two Via2 cuts join the vertical to each row's
-drain track, about 20 ohm a side together. A copy of the ``gm_cell`` circuit at the fast corner
-and 2.277 GHz, with the merged netlist split at the verticals and a resistor a side between the
-port and the drains (scratch decks, not kept), gave:
+The array's paths come to 0.037 ohm with the fixed pair of commit ea888f9 (0.043 ohm before it),
+against 0.466 ohm before commit 9ed962c (0.376 ohm of it in the bits' single cuts and 0.085 ohm
+in the TopMetal1 buses). The planned route and leads add 0.053 ohm and the gm cell 0.040 ohm,
+0.130 ohm in all, which is within the budget of 0.15 ohm. The gm cell's cuts weigh 0.018 ohm,
+against 0.62 ohm with one cut a level. Its largest item is now the Metal2 drain tracks
+(0.011 ohm), which the 180 um NMOS pair has lengthened to 38.8 um.
 
-==============================  ============  ==========
-Port to drains, each side       g_diff (mS)   C (fF)
-==============================  ============  ==========
-as extracted                    -10.79        404
-9 ohm                           -11.56        516
-18 ohm                          -12.12        668
-==============================  ============  ==========
-
-Up to 260 fF of apparent capacitance has no room under the fixed capacitance row. The remedy, a
-field of cuts under the gm cell's port, belongs to that cell and is not part of this change.
+The fields add little capacitance to the tank nodes. signoff's pex figure for the cell's wiring
+went from 113.6 to 117.9 fF (``signoff run signoff/ilona_gm.toml`` at commit 86ce238, whose gm
+cell 03a988a keeps, and at commit ee69dfc). In its netlist OUTP went from 37.8 to 40.5 fF and
+OUTN from 37.4 to 40.0 fF, and the capacitance between the two from 6.9 to 7.6 fF. Both runs end
+in SIGNOFF PASS, and the cell's conductance row reads -12.37 mS at the fast corner in both.
+Scratch builds of the cell (not kept) read about 1.2 fF a node less with 2 rows in each Via2
+field instead of 7, and 0.3 fF less with 5 by 5 port fields. The Metal1 cut-back over the rows,
+by comparison, saves about 30 fF a node.
 
 The top level now models each route between cells as a kit Rparasitic beside its cparasitic,
 with the gm cell behind it on its own nodes (``GM_TANKP``, ``GM_TAIL`` and so on), and the model
@@ -411,7 +442,7 @@ With the split array in the margin bench's full-code drive (fast corner, 20 mV),
 margin reads 2.112 for this layout and 1.817 for the layout before, against 2.149 for both
 unsplit. The layout before would thus have missed both the array's Q row and the start-up margin.
 
-The benches that signoff does run, before and after the change:
+The benches that signoff does run, before and after the array's fields and the routes:
 
 =================================================  ==============  ==============
 Figure                                             before          after
@@ -430,6 +461,28 @@ from CI of c171d08, the same circuit), and "after" the same commands at commit 4
 route in front of the core raises its small-signal conductance from 10.908 to 10.976 mS and its
 capacitance by 11 fF, as the rule above expects, so the margin holds. The TAIL and FOOT routes
 take 5.5 mV from the tail's headroom at typical.
+
+The gm cell's own straps and cuts now stand in the top level too. ``tankres`` prints them as
+``gm_side_ohm``, 0.9016 ohm a side, the resistance that loses what the gm paths lose while it
+carries the core's whole share of the tank current (0.1489). It is folded into the tank routes,
+``xroute_tankp`` and ``xroute_tankn``, which now hold 0.528 + 0.902 = 1.43 ohm each, because the
+model bench takes the core by instance name. The benches before and after the fields:
+
+=================================================  ==============  ==============  ==============
+Figure                                             before          fields          fields and R
+=================================================  ==============  ==============  ==============
+startup_margin, fast (``margin``)                  2.5360          2.5344          2.5431
+c_fixed_pf, fast (``margin``)                      1.1736          1.1752          1.1824
+g_neg_ms, fast (``margin``)                        12.797          12.797          12.990
+c_fixed_pf, slow (``tuning``)                      1.2763                          1.2773
+f at 1.0 pF, slow (``tuning``), GHz                2.4828                          2.4819
+=================================================  ==============  ==============  ==============
+
+Each figure is ``signoff sim signoff/ilona.toml BENCH --corner CORNER``. "Before" is commit
+03a988a, "fields" is commit ee69dfc (the new cell with the tank routes at 0.528 ohm) and "fields
+and R" is commit e375224. The fields alone add 1.6 fF to the fixed capacitance at the fast corner.
+The resistance in front of the core adds another 7.2 fF and 0.19 mS of negative conductance, as
+the rule above expects, so the start-up margin rises slightly.
 
 Short frequency benches
 -----------------------
