@@ -12,10 +12,10 @@ xarray ARRAY_TANKP ARRAY_TANKN B0 B1 B2 B3 VDD VSS ilona_array
 
 * The array's buses, fixed-pair straps and bit feeds can't be split inside its extracted netlist
 * (design notes, tank series resistance), so they stand here as one resistor a side that loses
-* what they lose at 1.2 pF and full code: 0.0433 ohm weighted over a 0.373 share of the tank
-* current (ilona/tankres.py), 0.311 ohm for both sides. TopMetal1 and TopMetal2 take 3700 ppm/K.
-xfeed_arrayp TANKP ARRAY_TANKP Rparasitic R=0.156 TC1=3.7e-3
-xfeed_arrayn TANKN ARRAY_TANKN Rparasitic R=0.156 TC1=3.7e-3
+* what they lose at 1.2 pF and full code: 0.0368 ohm weighted over a 0.299 share of the tank
+* current (ilona/tankres.py), 0.412 ohm for both sides. TopMetal1 and TopMetal2 take 3700 ppm/K.
+xfeed_arrayp TANKP ARRAY_TANKP Rparasitic R=0.206 TC1=3.7e-3
+xfeed_arrayn TANKN ARRAY_TANKN Rparasitic R=0.206 TC1=3.7e-3
 
 * WIRING BETWEEN CELLS
 * The drawn cells carry their own extracted wiring. These are the routes between them as
