@@ -69,6 +69,9 @@ def summary(runs):
             run = found.get((bench, corner))
             if run is None:
                 cell = "\u2014"
+            elif run["status"] and figure in run["figures"]:
+                # a run that printed its figures and then missed a row
+                cell = f"{run['figures'][figure]} (exit {run['status']})"
             elif run["status"]:
                 cell = f"failed (exit {run['status']})"
             elif figure in run["figures"]:

@@ -2,7 +2,7 @@ set top ilona_tail_parts
 drc off
 
 set rx_length 9.62  ;# RX, 2.5 kohm from the diode's drain XD to IBIAS
-set rvb_length 4.4  ;# RVB, 1.14 kohm
+set rvb_length 2.4  ;# RVB, 0.62 kohm
 
 proc um {value} { return [format %.3fum $value] }
 

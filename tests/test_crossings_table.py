@@ -106,6 +106,14 @@ def test_a_failed_run_is_failed_in_the_summary(tmp_path):
     assert cells["main.f_ghz"] == "\u2014"
 
 
+def test_a_run_that_missed_a_row_keeps_its_figures(tmp_path):
+    log = STARTUP_LOG.replace("exit 0", "exit 1")
+    runs = [crossings_table.read_log(write(tmp_path, "startup.fs_wcs_1p08V_m40C.log", log))]
+    cells = summary_cells(crossings_table.summary(runs))["fs_wcs_1p08V_m40C"]
+    assert cells["startup.startup_ns"] == "24.5 (exit 1)"
+    assert cells["startup.amp_mv"] == "880.1 (exit 1)"
+
+
 def test_a_finished_run_without_its_summary_figure_fails(tmp_path):
     log = STARTUP_LOG.replace("startup_ns=24.5, ", "")
     runs = [crossings_table.read_log(write(tmp_path, "startup.fs_wcs_1p08V_m40C.log", log))]

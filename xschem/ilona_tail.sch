@@ -9,7 +9,7 @@ T {REPLICA STACK} 400 -10 0 0 0.4 0.4 {}
 T {FOOT SWITCHES} 400 330 0 0 0.4 0.4 {}
 T {PMOS PAIR BIAS} 800 -10 0 0 0.4 0.4 {}
 T {quarter unit: 30 uA} 880 40 0 0 0.2 0.2 {}
-T {1.14k: VB near 40 mV, since the wider core NMOS
+T {0.62k: VB near 20 mV, since the wider core NMOS
 pair lowers the common mode; the tail gains its headroom} 880 200 0 0 0.2 0.2 {}
 T {2p: holds VB quiet against the gate resistors} 1000 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 100 0 0 {name=MB l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -17,7 +17,7 @@ C {lab_pin.sym} 820 70 0 0 {name=l60 lab=VDD}
 C {lab_pin.sym} 780 100 0 0 {name=l61 lab=TG}
 C {lab_pin.sym} 820 130 0 0 {name=l62 lab=VB}
 C {lab_pin.sym} 820 100 0 0 {name=l63 lab=VDD}
-C {sg13g2_pr/rppd.sym} 820 250 0 0 {name=RVB w=1e-6 l=4.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 250 0 0 {name=RVB w=1e-6 l=2.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 220 0 0 {name=l64 lab=VB}
 C {lab_pin.sym} 820 280 0 0 {name=l65 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 950 250 0 0 {name=CVB model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
