@@ -10,7 +10,9 @@ clock over a number of reference periods set at its pins.
 
 The gm cell, the tail and the offset array are drawn in Magic and simulated from their extracted
 netlists (capacitance only). The buffers and the prescaler are schematics with the kit's estimated
-wire loads, and the routes between cells are estimated from their lengths. The tank coil enters as
+wire loads. The routes between cells carry the kit's estimated capacitance and the resistance of
+their planned length, and the series resistance of the drawn tank paths (array buses and feeds,
+the gm cell's straps and cuts) is computed from the layout and placed in the top level. The tank coil enters as
 a lumped 1.8 nH model with the Q of 10 that the coil calculator gives. The counter is RTL,
 co-simulated with the transistors and taken through the kit's stock OpenROAD flow.
 
@@ -86,8 +88,9 @@ clk_ref                                 50 MHz, asynchronous to CLKDIV
 ======================================  =============================================
 
 The three corners of sign-off are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, resistors
-and capacitors at their worst case) and fast (ff, 1.32 V, 85 C, at their best case). Each block's
-shortest bench also ran at six crossings of these ranges (crossings record).
+and capacitors at their worst case) and fast (ff, 1.32 V, 85 C, at their best case). Every bench
+that carries a whole-circuit row, and each drawn block's own bench, also ran at eleven crossings of
+these ranges, skewed devices among them (crossings record).
 
 Performance
 -----------
@@ -101,12 +104,12 @@ and array with the buffer and prescaler as schematics, a schematic block alone, 
 the counter's RTL or its routed netlist. Every row of the specification is met at the three
 corners, and signoff signed each configuration off (SIGNOFF PASS).
 
-Pushing is judged in a window from 20 to 45 ns after the supply is set, while the PMOS gates'
-bias is still settling. A copy of the bench with 160 ns records judged from 120 ns read 74.8 MHz/V
-at the slow corner, against the 72.39 below (design notes, start-up margin). Two crossings of the
-ranges outside the three corners miss a row and stand in ``signoff/pending``: pushing of
-80.5 MHz/V settled at ss devices, bcs passives and -40 C, and a start-up margin of 1.970 at ff
-devices, wcs passives, 1.08 V and 85 C (crossings record).
+Pushing is judged from 45 to 70 ns after the supply is set. With the tail out of triode the
+window reads within 0.4% of the settled figure (design notes, tail and core at the crossings).
+Every crossing of the record meets every row that its benches carry, but for function_typ, which
+the specification holds at the typical corner alone. Code 0 at 1.0 pF lies above 2.53 GHz at
+the crossings with bcs capacitors (2.551 GHz at most, at sf devices, bcs passives, 1.32 V and 85 C), where trim brings it back into the band (crossings
+record).
 
 .. list-table::
    :header-rows: 1

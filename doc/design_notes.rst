@@ -240,8 +240,7 @@ A wider tail alone gains little, because the core at the slow corner runs near i
 pair helps everywhere. It gives more conductance per milliampere at the hot, low-supply
 crossings, and it lowers the tank's common mode by about 35 mV, which the tail gets as headroom.
 It costs about 140 fF of fixed capacitance, which the array's fixed pair pays back (frequency
-plan, below). A lower VB moves TAIL down with it and buys headroom at some cost in margin, so we
-stopped at 50 mV.
+plan, below). A lower VB moves TAIL down with it and buys headroom at some cost in margin.
 
 RX is a 2.5 kohm rppd in series with the diode's drain, with the diode's gate on the IBIAS side.
 The diode's V_SD is then its V_SG less 0.3 V, close to the tail's own V_SD at the slow corner, so
@@ -252,6 +251,17 @@ supply current at the fast corner to 7.11 mA, which is why we kept 2.5 kohm. The
 current is unchanged (IBIAS 120 uA), and none of these changes adds current at cold beyond what
 the mirror was always meant to deliver. Pushing at the crossing of ss devices, bcs passives and
 -40 C fell from 86.2 to 52.9 MHz/V, because the tail now holds its current as VDD moves.
+
+On the drawn cells the slow corner read 0.909 with VB at 50 mV, and 0.918 with VB at 40 mV
+(RVB 1.14 kohm) or with RX at 2.8 kohm. RX at 2.8 kohm drove the mirror to 1.34 times at ff
+devices, wcs passives, 1.32 V and 85 C, where the larger amplitude also pulled code 0 at 1.0 pF
+down to 2.435 GHz, so RX stayed at 2.5 kohm. The review of the change (design review, K2) then
+found 0.902 at ss devices, bcs passives, 1.08 V and -40 C on the schematic tail, and 0.895 to
+0.907 over 8 mismatch samples there, because bcs lowers RX's drop while the higher frequency lifts
+the amplitude. VB is now near 20 mV (RVB 0.62 kohm), which read 0.911 at that crossing on the
+drawn cells and cost the margin at ss devices, 1.08 V and 85 C 1.4% (2.253 to 2.221), against
+0.911 and 1.27 times at ff with RX at 2.65 kohm and VB near 30 mV (``signoff sim`` on copies of
+the tree at commit 73b2dd7, not kept).
 
 The pushing bench now records 70 ns and judges from 45 ns. With this tail the window of the old
 45 ns record already read 51.05 MHz/V at the slow corner against 51.24 in a 160 ns copy judged

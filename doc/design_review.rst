@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. They worked concrete cases through it and reported faults that they
 could show. A second review of the plan added three cases. The change of core topology and
 enable scheme (see the design notes) was then given to one more reviewer, with the requirements,
-the plan and the change.
+the plan and the change. Later reviews of the drawn core, the model and the margins follow below.
 
 First review
 ------------
@@ -379,3 +379,161 @@ wider capacitors (2.6 fF more on each gate, under 1 fF on each tank node), devic
 at most, from EN low at ss, 1.32 V, -40 C), start-up (51 ns at the fast corner), the typical
 supply current and frequency, the tail's headroom, and the changed cell's DRC, LVS and the
 project's own rule measurements.
+Review of the drawn core at the crossings, and of the plan beyond the specification
+------------------------------------------------------------------------------------
+
+The macro of commit 7281491 was rebuilt and signed off from a clean clone, its waveforms and
+netlists were read, its benches were run at crossings and mismatch draws outside the project's
+record, and its coil was checked by an independent partial-inductance sum. A fresh reviewer then
+read the revised plan with the specification. Each finding below was checked against the files or
+a run before it was kept. The figures in the last column come from the crossings record (``make
+crossings`` at commit 2fdc6f2) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - H1
+     - Fixed capacitance 1.415 pF, over the 1.4 pF limit, with fs devices, 1.08 V, -40 C and wcs
+       passives; code 0 at 1.0 pF gives 2.409 GHz there and 2.411 GHz at ff devices, wcs
+       passives, 1.32 V, 85 C, so trim cannot reach 2.43 GHz.
+     - high
+     - The array's fixed pair went from 15.55 to 12.94 um a side, which pays for the wider NMOS
+       pair and lifts code 0 at 1.0 pF to 2.446 GHz at the worst crossing, with about 40 fF left
+       for the drawn coil and straps (design notes, frequency plan). Skewed devices joined the
+       crossings.
+     - Row fixed_capacitance at the three corners; ``tuning``, ``main`` and ``trim`` at every
+       crossing of the record (1.338 pF at most).
+   * - H2
+     - Start-up margin 1.92 with typical devices, wcs passives, 1.08 V and 85 C, and 2.01 with
+       sf devices at 1.32 V and 85 C.
+     - high
+     - The NMOS pair went from 120 to 180 um (more conductance per milliampere at heat), and the
+       tail now delivers its programmed current at low supply (RX and a wider mirror). The
+       programmed current is unchanged.
+     - Row startup_margin at the three corners; ``margin`` at every crossing (2.22 at least).
+   * - H3
+     - Only the coil carried series resistance. The array's TopMetal1 buses and the routes
+       between cells added about 0.11 ohm of current-weighted differential resistance by hand,
+       and the gm cell's single cuts (9 ohm each, process specification section 2.14) about
+       20 ohm a side, found while computing the table.
+     - high
+     - ``ilona/tankres.py`` computes every path from drawn geometry. The array's buses are
+       doubled in TopMetal2 and fed from the fixed pair's end, its bits and the gm cell's tank
+       nodes, TAIL and FOOT reach their devices through fields of cuts, and the top level
+       carries the routes, the gm cell's straps and the array's feeds as Rparasitic where their
+       current flows. The array's buses can't be split inside its own netlist, because signoff
+       refuses Rparasitic there, so that part stands in ``signoff/pending`` with a 'tool:' reason.
+     - Design-note table of path resistances (0.130 ohm weighted); ``margin``, ``startup`` at the
+       fast corner and at heat in the crossings record.
+   * - H4
+     - ``tail_headroom`` passed at 161 mV at the slow corner while only 79% of the tail's current
+       reached the core, so the core's current followed VDD, which was the pushing miss at ss
+       devices, bcs passives and -40 C (80.5 MHz/V settled).
+     - medium
+     - Mirror three times wider, RX in the diode's drain so the diode works at the tail's V_SD,
+       VB near 40 mV.
+     - Rows tail_ratio (every corner) and tail_ratio_mismatch (8 samples at the slow corner);
+       ``pushing`` at every crossing (45.3 MHz/V at most).
+   * - H5
+     - More core current lifts the amplitude and TAIL with it, and the tail falls back into
+       triode, so current at cold cannot buy the margin at heat.
+     - high
+     - IBIAS stays 120 uA. The margin at heat comes from the NMOS pair's width, and the tail's
+       headroom from the lower common mode and VB.
+     - ``main`` (``tail_ratio``, ``tail_vsd_mv``, ``amp_mv``) and ``pushing`` at every crossing.
+   * - H6
+     - The noise bench took Q = 10 at every corner, while the coil gives about 8.5 at 85 C.
+     - low
+     - ``noise`` reads L and R from the coil instance at the corner's temperature and the
+       measured frequency, and prints ``coil_q``.
+     - Stretch row phase_noise at the three corners.
+   * - H7
+     - The planned spiral (s = 2 um) breaks TopMetal2's wide-line spacing over its runs, which the
+       kit's deck waives only inside its IND marker.
+     - medium
+     - Taken by the next step, the drawn coil.
+     - ``spiral_layout`` in ``signoff/pending``.
+   * - H8
+     - A partial-inductance sum gives the planned coil about 1.70 nH against 1.80 nH by the
+       current sheet, and 2% of L is worth about 47 fF.
+     - medium
+     - Taken by the next step: the drawn coil sized by the project's own sum.
+     - ``spiral_layout`` in ``signoff/pending``.
+   * - H9
+     - The calculator ended in a traceback for ``size --freq-ghz 1e-300`` and returned -0.685 ohm
+       at -400 C.
+     - low
+     - Frequencies outside 1 MHz to 1 THz, temperatures below absolute zero or that make the
+       resistivity non-positive, impossible metals and overflowing figures fail with a clear
+       error.
+     - ``tests/test_spiral.py``.
+   * - H10
+     - Reading the prescaler's ripple outputs at the gate edges can't give single tank periods.
+     - medium
+     - Taken by a later step of the plan, tank-period resolution in the counter, which the
+       specification does not ask for.
+     - None yet. The counter's bench holds its count to one divided period.
+
+Review of the margins change
+----------------------------
+
+The change to the core, tail and array for the margins above (NMOS pair 180 um, the tail's mirror
+tripled with RX, VB lowered, the array's fixed pair cut) went to one fresh reviewer with the
+specification, the plan and the change. The reviewer ran ``main``, ``margin``, ``startup``,
+``pushing``, ``trim`` and ``model`` on a copy of the tree with the gm cell and tail as schematics
+(and with the drawn 180 um gm cell's extraction), at the three corners and at crossings, with one
+8-sample mismatch draw at ss devices, bcs passives, 1.08 V and -40 C, and worked the rest by
+reading and arithmetic. The drawn tail, the replica at 360 um and the array's bus resistance were
+not in the copy, and DRC, LVS and CI were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - Each tank port of the drawn gm cell reached its drains through one Via3 and one Via4
+       cut, about 18 ohm a side that capacitance-only extraction misses. Modelled, it took the
+       start-up margin at ss devices, 1.08 V and 85 C from 2.137 to 1.916 and moved code 0 at
+       1.0 pF at ff devices, wcs passives, 1.32 V, 85 C from 2.4291 to 2.3934 GHz.
+     - high
+     - Found in parallel by the tank-resistance work (H3). The gm cell now has 49 Via3 and 49
+       Via4 cuts under each port, 42 Via2 cuts a node and 6 TopVia1 cuts on each coupling
+       capacitor, and its remaining straps and cuts (0.90 ohm a side) sit in the top level's
+       tank routes.
+     - ``ilona/tankres.py`` reads the cut counts from the layout script (tested); ``margin``
+       and ``main`` at every crossing in the crossings record.
+   * - K2
+     - ``tail_ratio`` 0.9017 at ss devices, bcs passives, 1.08 V and -40 C on the schematic
+       tail, and 0.8951 to 0.9066 in 8 mismatch samples there: bcs lowers RX's drop while the
+       higher frequency lifts the amplitude and TAIL.
+     - medium
+     - VB lowered from about 40 to about 20 mV (RVB 0.62 kohm). RX at 3 kohm was not taken,
+       since it drove the mirror to 1.34 times at ff devices, wcs passives and 85 C and pulled
+       code 0 there toward 2.43 GHz.
+     - ``main`` at every crossing (crossings record) and an 8-sample mismatch draw at that
+       crossing (design notes); rows tail_ratio and tail_ratio_mismatch at the corners.
+   * - K3
+     - The fixed pair's cut sized on the schematic gm cell leaves code 0 at 2.428 GHz at the
+       worst crossings, since the drawn cell carries about 25 fF of wiring.
+     - low
+     - The cut (15.55 to 12.94 um a side) was sized on the extracted cells with the series
+       resistance in the top level.
+     - ``main`` and ``tuning`` at every crossing (crossings record).
+
+The reviewer found these sound: the RX diode's V_SD over the corners (138 to 321 mV) and its
+ratio (1.22 at most), the IBIAS node's impedance up to 100 GHz (no peaking, so the RX loop is
+stable), start-up and the enable step (16.5 to 31.5 ns, under 2.1 mV), pushing with the 70 ns
+record (58.9 MHz/V at the worst crossing), trim's reach (3 LSB spare at the fastest case), span
+and steps, device stress (1.31 V), the model (0.80% at the slow corner) and an estimate of CI's
+time (about 16 minutes on 8 cores).

@@ -133,7 +133,7 @@ plot scripts import are installed once with
     make sweep      # tuning bench at typical: frequency over 0.8 to 1.2 pF, span, fixed capacitance
     make signoff    # the whole sign-off of the oscillator
     make plots      # pictures of the drawn cells in doc/plots/
-    make crossings  # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+    make crossings  # every whole-circuit and drawn-block bench at the crossings of the ranges (doc/crossings.rst)
     make codes      # every offset code over the sensor range on the tank model, each corner
     make datasheet-plots RUN=build/signoff/ilona   # the datasheet's curves from one sign-off run
 
@@ -157,9 +157,9 @@ matplotlib and the klayout module, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | `model/` | Verilog-A tank model, compiled by OpenVAF |
 | `rtl/` | the counter in SystemVerilog |
 | `flow/` | the counter's design configuration for the stock OpenROAD flow |
-| `layout/` | Magic scripts of the drawn cells, the EXTBlock and finger-merging steps, the picture script |
+| `layout/` | Magic scripts of the drawn cells, the EXTBlock and finger-merging steps, the array's bus split for runs outside signoff (`split_bus.py`), the picture script |
 | `benches/` | ngspice testbenches and command benches |
-| `ilona/` | coil calculator (`spiral.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`), model parameters (`tankfit.py`), counter check (`count.py`), resolution estimate (`resolution.py`) |
+| `ilona/` | coil calculator (`spiral.py`), tank path resistance (`tankres.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`), model parameters (`tankfit.py`), counter check (`count.py`), resolution estimate (`resolution.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` and `extract/` hold configurations that CI does not run |
 | `doc/` | datasheet, design notes, design review, crossings record, plots and their scripts |
 | `tests/` | pytest tests, with `cases/` written by a script here, `fixtures/` typed in from published work and `faults/`, the deliberate bugs that signoff applies to a copy |
