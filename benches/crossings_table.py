@@ -49,7 +49,10 @@ def table(runs):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 26 60", "",
              "   * - Corner", "     - Rows", "     - Figures"]
     for run in runs:
-        if run["status"]:
+        if run["status"] and run["rows"]:
+            rows = ", ".join(f"{name} {verdict} ({value})" for name, verdict, value in run["rows"])
+            rows += f" (exit {run['status']})"
+        elif run["status"]:
             rows = f"failed (exit {run['status']}): {run['last']}"
         else:
             rows = ", ".join(f"{name} {verdict} ({value})" for name, verdict, value in run["rows"]) or "none"

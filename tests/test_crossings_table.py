@@ -106,6 +106,12 @@ def test_a_failed_run_is_failed_in_the_summary(tmp_path):
     assert cells["main.f_ghz"] == "\u2014"
 
 
+def test_a_missed_row_is_listed_with_the_exit(tmp_path):
+    log = "main typ_1p20V_27C: f_ghz=2.55\nrow function_typ, missed on the schematic: 2.55 GHz\nexit 1\n"
+    run = crossings_table.read_log(write(tmp_path, "main.typ_1p20V_27C.log", log))
+    assert "function_typ missed (2.55) (exit 1)" in "\n".join(crossings_table.table([run]))
+
+
 def test_a_run_that_missed_a_row_keeps_its_figures(tmp_path):
     log = STARTUP_LOG.replace("exit 0", "exit 1")
     runs = [crossings_table.read_log(write(tmp_path, "startup.fs_wcs_1p08V_m40C.log", log))]
