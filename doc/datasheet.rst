@@ -95,8 +95,8 @@ these ranges, skewed devices among them (crossings record).
 Performance
 -----------
 
-Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit c171d08 with an
-empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 15.3
+Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit 8473655 with an
+empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 16.5
 minutes on 8 cores. The tables were typed out by ``doc/datasheet_table.py`` from that run's
 ``spec/values.csv``. Least and greatest span the three corners and, for the mismatch rows, the
 eight fixed-seed samples. The column "From" says what was simulated: the extracted gm cell, tail
@@ -124,23 +124,23 @@ record).
      - From
    * - Frequency at the divided output times 16, sensor 1.0 pF, offset code 0, whole circuit
      - at least 2.33, at most 2.53
-     - 2.462
-     - 2.462
-     - 2.462
+     - 2.502
+     - 2.502
+     - 2.502
      - GHz
      - extracted core, schematic buffer and prescaler
    * - Frequency at the divided output times 16, sensor 1.0 pF, at the offset code that the trim search picks
      - at least 2.33, at most 2.53
-     - 2.43
-     - 2.43
-     - 2.434
+     - 2.424
+     - 2.427
+     - 2.427
      - GHz
      - extracted core, schematic buffer and prescaler
    * - As function_typ, in each of 8 fixed-seed mismatch samples: the buffer and prescaler still divide by 16
      - at least 2.33, at most 2.53
-     - 2.461
+     - 2.502
      - 
-     - 2.463
+     - 2.503
      - GHz
      - extracted core, schematic buffer and prescaler
    * - The counter, co-simulated with the transistor circuit, against the divided edges of the same run
@@ -152,58 +152,58 @@ record).
      - transistors with RTL
    * - Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code
      - at most 150
-     - 22.82
-     - 28.49
-     - 28.7
+     - 22.41
+     - 23.28
+     - 23.28
      - ns
      - extracted core, schematic buffer and prescaler
    * - Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting)
      - at least 300
-     - 618.1
-     - 768.7
-     - 890.5
+     - 597.7
+     - 738.7
+     - 883.9
      - mV
      - extracted core, schematic buffer and prescaler
    * - Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two
      - at least 8
-     - 8.341
-     - 8.5
-     - 8.8
+     - 8.661
+     - 8.798
+     - 8.991
      - %
      - extracted core, schematic buffer and prescaler
    * - Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic)
      - at least 0
-     - 46.25
-     - 47.64
-     - 49.84
+     - 48.82
+     - 49.95
+     - 51.17
      - MHz
      - extracted core, schematic buffer and prescaler
    * - Fixed differential tank capacitance at code 0, devices and wiring: the largest of 1/(L(w^2 + (R/L)^2)) - C_sensor over the sensor points, with the coil's L and R at the corner's temperature
      - at most 1.4
-     - 1.24
-     - 1.307
-     - 1.367
+     - 1.203
+     - 1.233
+     - 1.274
      - pF
      - extracted core, schematic buffer and prescaler
    * - Supply pushing, |f(1.26 V) - f(1.14 V)| / 0.12 V, sensor 0.8 pF, code 0
      - at most 80
-     - 15.66
-     - 32.64
-     - 72.39
+     - 16.92
+     - 25.33
+     - 44.02
      - MHz/V
      - extracted core, schematic buffer and prescaler
    * - Mean supply current of the whole circuit while oscillating
      - at most 7
-     - 5.683
-     - 5.683
-     - 5.683
+     - 6
+     - 6
+     - 6
      - mA
      - extracted core, schematic buffer and prescaler
    * - Worst |f(model) - f(transistors)| / f(transistors) over the sensor range at code 0
      - at most 1.5
-     - 0.2177
-     - 0.3659
-     - 0.405
+     - 0.3071
+     - 0.5337
+     - 0.7458
      - %
      - model against transistors
    * - Phase margin of the self-biased buffer's resistive feedback loop
@@ -215,23 +215,23 @@ record).
      - schematic block
    * - Core enable to a steady divided clock: every later period within 1% of 16 tank periods
      - at most 150
-     - 13.78
-     - 13.78
-     - 19.51
+     - 12.38
+     - 14.89
+     - 21.39
      - ns
      - extracted core, schematic buffer and prescaler
    * - Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis
      - at most -110 (stretch)
-     - -123.5
-     - -122.3
-     - -120.3
+     - -123.4
+     - -120.8
+     - -118.1
      - dBc/Hz
      - extracted core, schematic buffer and prescaler
    * - Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF
      - at most 100 (stretch)
-     - 31.66
-     - 62.72
-     - 83.9
+     - 39.37
+     - 52.93
+     - 64.02
      - ppm/C
      - extracted core, schematic buffer and prescaler
    * - Self-checking bench of the counter around the model of the divided clock (Icarus)
@@ -271,45 +271,59 @@ record).
      - routed counter
    * - Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit)
      - at most 1.65
-     - 1.147
-     - 1.147
-     - 1.275
+     - 1.149
+     - 1.149
+     - 1.321
      - V
      - extracted core, schematic buffer and prescaler
    * - Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode
      - at least 100
-     - 161.1
-     - 341
-     - 560.3
+     - 176.3
+     - 379.3
+     - 592.2
      - mV
+     - extracted core, schematic buffer and prescaler
+   * - Current that reaches the core over 30.25 times IBIAS while oscillating (the tail and VB mirror ratios), so the tail delivers what it is programmed to
+     - at least 0.9
+     - 0.9316
+     - 1.03
+     - 1.1
+     - 
      - extracted core, schematic buffer and prescaler
    * - Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF
      - at most 1
-     - 0.00224
-     - 0.02032
-     - 0.02032
+     - 0.001992
+     - 0.01095
+     - 0.02507
      - %
      - extracted core, schematic buffer and prescaler
    * - Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply
      - at most 1
-     - 0.0028
-     - 0.006907
-     - 0.01698
+     - 0.0003954
+     - 0.0003954
+     - 0.001123
      - %
      - extracted core, schematic buffer and prescaler
    * - The model's small-signal G_neg times the tank's parallel resistance at 1.2 pF and full code (coil and array loss): the loop gain at start-up
      - at least 2
-     - 2.149
-     - 2.805
-     - 3.838
+     - 2.482
+     - 3.256
+     - 4.616
      - 
      - model parameters
    * - As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner
      - at least 100
-     - 160.4
+     - 174.1
      - 
-     - 162.3
+     - 177.9
      - mV
+     - extracted core, schematic buffer and prescaler
+   * - As tail_ratio, in each of 8 fixed-seed mismatch samples at the slow corner
+     - at least 0.9
+     - 0.9285
+     - 
+     - 0.9358
+     - 
      - extracted core, schematic buffer and prescaler
    * - Least differential tank amplitude, peak, from which the buffer and prescaler divide a 2.7 GHz tank by 16 (bisection)
      - at most 300
@@ -327,9 +341,9 @@ record).
      - schematic block
    * - Worst settled divided period against 16 tank periods at 1.2 pF and full code (the least amplitude), in each of 8 fixed-seed mismatch samples
      - at most 1
-     - 0.00191
+     - 0.00263
      - 
-     - 0.04904
+     - 0.03242
      - %
      - extracted core, schematic buffer and prescaler
 
@@ -351,9 +365,9 @@ The drawn cells have rows of their own, each judged on the cell alone in its own
      - From
    * - Small-signal differential conductance between OUTP and OUTN at 2.4 GHz with 3.6 mA into TAIL and VB at 96 mV, held to twice the tank's parallel loss at 1.2 pF and full code at the fast corner (4.91 mS)
      - at most -9.82
-     - -14.21
-     - -12.33
-     - -10.79
+     - -16.08
+     - -13.98
+     - -12.37
      - mS
      - extracted cell
    * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
@@ -386,9 +400,9 @@ The drawn cells have rows of their own, each judged on the cell alone in its own
      - From
    * - Current into TAIL from the cell, 120 uA into IBIAS, EN high, TAIL held 200 mV below the supply
      - at least 2.5
-     - 3.035
-     - 3.064
-     - 3.109
+     - 3.503
+     - 3.553
+     - 3.664
      - mA
      - extracted cell
    * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
@@ -421,16 +435,16 @@ The drawn cells have rows of their own, each judged on the cell alone in its own
      - From
    * - Differential capacitance step of bit 0 at 2.4 GHz, code 1 against code 0
      - at least 18, at most 27
-     - 18.5
-     - 20.83
-     - 23.15
+     - 18.39
+     - 20.7
+     - 23.01
      - fF
      - extracted cell
    * - Quality factor of the array at 2.4 GHz with every bit on (code 15), the lowest-Q setting
      - at least 30
-     - 104
-     - 127.1
-     - 136
+     - 84.05
+     - 102.7
+     - 109.9
      - 
      - extracted cell
    * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
@@ -504,19 +518,19 @@ conductance, and I_lim and C_fixed are taken at the amplitude that the transisto
 ====================  =========  =========  =========
 Parameter             typical    slow       fast
 ====================  =========  =========  =========
-G_neg (mS)            12.25      13.33      10.91
-I_lim (mA)            2.328      1.999      2.339
-C_fixed (pF)          1.280      1.339      1.220
-settled amplitude     830 mV     940 mV     687 mV
-worst error           0.37%      0.41%      0.22%
-start-up margin       2.80       3.84       2.15
+G_neg (mS)            14.26      15.99      12.73
+I_lim (mA)            2.146      1.892      2.180
+C_fixed (pF)          1.200      1.233      1.179
+settled amplitude     790 mV     923 mV     656 mV
+worst error           0.53%      0.75%      0.31%
+start-up margin       3.26       4.62       2.48
 ====================  =========  =========  =========
 
 The parameters and errors are from the run named above (``model`` and ``margin`` bench logs).
 The model's C_fixed is the capacitance at the settled amplitude, so it lies below the locked row's
 fixed capacitance, which takes the coil's series R into the tank and holds at every sensor value.
-The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full code (229,
-288 and 197 ohm), the coil's and the array's loss together.
+The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full code (228,
+289 and 195 ohm), the coil's and the array's loss together.
 
 Using the counter
 -----------------
@@ -658,10 +672,10 @@ The table gives both at 1.0 pF, typed from the plot script's output.
 n_cycles   gate       one count, typ      one count, slow     noise, typ
                                                               (estimate)
 =========  =========  ==================  ==================  ==================
-50         1 us       30.6 fF             31.6 fF             1.5 aF
-500        10 us      3.06 fF             3.16 fF             0.46 aF
-5000       100 us     306 aF              316 aF              0.15 aF
-50000      1 ms       30.6 aF             31.6 aF             0.05 aF
+50         1 us       29.1 fF             29.8 fF             1.7 aF
+500        10 us      2.91 fF             2.98 fF             0.53 aF
+5000       100 us     291 aF              298 aF              0.17 aF
+50000      1 ms       29.1 aF             29.8 aF             0.05 aF
 =========  =========  ==================  ==================  ==================
 
 With this counter the count's quantisation sets the resolution at every practical gate time. The
@@ -672,7 +686,12 @@ measures the fraction of a period (not built).
 Limitations
 -----------
 
-- The buffers and the prescaler are not drawn yet. Their wiring is the kit's estimate.
+- The buffers and the prescaler are not drawn yet. Their wiring is the kit's estimate, and the
+  routes between cells are planned, not drawn.
+- The array's buses, straps and bit feeds are simulated as one current-weighted resistor a side
+  in the top level, because signoff can't simulate a cell netlist that carries them in segments.
+- The tail delivers more than its programmed current where it has room: up to 1.21 times at ff
+  devices, wcs passives, 1.32 V and 85 C, where the circuit draws 6.9 mA (crossings record).
 - The tank coil is a lumped model. The spiral is not drawn, and its Q comes from the calculator's
   design value, not from an extraction.
 - ngspice has no periodic noise analysis. The phase noise and every resolution figure derived

@@ -267,6 +267,47 @@ The pushing bench now records 70 ns and judges from 45 ns. With this tail the wi
 45 ns record already read 51.05 MHz/V at the slow corner against 51.24 in a 160 ns copy judged
 from 120 ns (0.4% low), and a 90 ns copy judged from 60 ns read 51.08.
 
+Frequency plan
+--------------
+
+The array only lowers the frequency, so code 0 at 1.0 pF must lie at or above 2.43 GHz at every
+corner and crossing, or trim cannot centre the sensor's range in the band. Before the change it
+read 2.409 GHz with fs devices, wcs passives, 1.08 V and -40 C, and the wider NMOS pair (about
+140 fF) and the tank's series resistance pulled it further, to 2.333 GHz there. The array's fixed
+pair, the tank's filler, went from 15.55 to 12.94 um a side (two anti-parallel MIMs, about 0.25 pF
+each), which takes about 0.22 pF off the differential tank at typical. Code 0 at 1.0 pF then lies
+at 2.446 GHz at the worst crossing (ff devices, wcs passives, 1.32 V and 85 C), about 0.65% above
+the target, which leaves about 30 fF for the drawn coil, buffer, prescaler and straps. At the other
+end it reaches 2.551 GHz with sf devices and bcs passives at 1.32 V and 85 C, and trim takes it to
+2.430 GHz at code 12 of 15 (crossings record).
+
+The tank's fixed capacitance by contributor, at the amplitude where the core runs, is below. The
+core is the gm cell, tail and their routes, from the ``model`` bench's sine drive at the settled
+amplitude. The array is the ``array`` bench at code 0 and 2.4 GHz, the buffers are ``bufloop``'s
+input capacitance (one buffer on each node, so half of it differentially), and the routes are the
+kit's estimate of 8 fF a node. The prescaler and the dummy load sit behind the buffers and reach
+the tank only through them. The last line is what ``tuning`` fits from the frequencies. It lies
+above the sum, because the running oscillator's harmonic currents pull its frequency down
+further (the Groszkowski effect) and the sine drive sees the fundamental alone.
+
+=============================================  ==================  ==========================
+Differential capacitance (fF)                  typical, 1.20 V,    fs devices, wcs passives,
+                                               27 C                1.08 V, -40 C
+=============================================  ==================  ==========================
+core: gm cell, tail and their routes           561 (at 790 mV)     598 (at 901 mV)
+array at code 0                                620                 672
+two buffers                                    17                  17
+tank routes (kit's estimate)                   4                   4
+rest of the load (dummy clock load, feeds)     -1                  -2
+sum, the model's C_fixed                       1200                1289
+``tuning``'s fixed capacitance                 1233                1338
+=============================================  ==================  ==========================
+
+The typical column comes from ``.ci/run`` of commit 8473655 (``model``, ``array``, ``bufloop`` and
+``tuning`` at the typical corner), the other from the crossings record at commit 2fdc6f2, the same
+circuit. The rest of the load is what the model's load drive measures beyond the three parts
+named, within the rounding of the benches.
+
 Tank model
 ----------
 
@@ -452,6 +493,13 @@ With the split array in the margin bench's full-code drive (fast corner, 20 mV),
 margin reads 2.112 for this layout and 1.817 for the layout before, against 2.149 for both
 unsplit. The layout before would thus have missed both the array's Q row and the start-up margin.
 
+The whole-circuit benches therefore see the array's paths as one Rparasitic a side in front of the
+array in the top level (``xfeed_arrayp`` and ``xfeed_arrayn``), sized to lose what the paths lose
+in the start-up case: the array's weighted 0.0368 ohm over the square of its 0.299 share of the
+tank current, 0.206 ohm a side. It is exact only in that case and errs on the lossy side at
+lower codes, where the bits that it charges carry less current. The array's own bench still sees
+the array unsplit, and the segmented model stands in ``signoff/pending`` with a 'tool:' reason.
+
 The benches that signoff does run, before and after the array's fields and the routes:
 
 =================================================  ==============  ==============
@@ -629,6 +677,22 @@ Failures met
   exit 2 from the command line, a frequency outside 1 MHz to 1 THz, a temperature below absolute
   zero or below -236 C where TopMetal2's linear TC takes the resistivity to zero, a metal with no
   sheet resistance or thickness, and any figure that overflows.
+- The tail delivered 79% of its programmed current at the slow corner while its headroom row
+  passed, so pushing followed VDD. The mirror is now three times wider and its diode works at
+  the tail's V_SD through RX (tail and core at the crossings, above).
+- The gm cell's tank nodes reached their drains through one Via3 and one Via4 cut, and each bit of
+  the array reached its MIM through one cut a level, about 18 and 30 ohm a side at the 9 ohm per
+  cut of the SG13G2 Process Specification (section 2.14), and each cut carried several times its
+  0.4 mA limit. Capacitance-only extraction never showed it. Both cells now have fields of cuts,
+  and ``ilona/tankres.py`` counts them from the layout (tank series resistance, above).
+- signoff refuses a cell netlist that carries the kit's Rparasitic, so the array's buses can't be
+  simulated in segments. The top level carries them as one current-weighted resistor a side, and
+  the segmented model stands in ``signoff/pending``.
+- A Tcl error in a layout script left Magic's exit code at 0, and the build went on with the old
+  GDS. The layout rule now removes the GDS before Magic runs, so a script that stops early fails.
+- RX at 2.8 kohm lifted ``tail_ratio`` at the slow corner but ran the mirror to 1.34 times at ff
+  devices, wcs passives and 85 C, where code 0 fell toward 2.43 GHz. RX stayed at 2.5 kohm and
+  VB went down instead (design review, K2).
 
 Counter
 -------

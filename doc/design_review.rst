@@ -524,11 +524,12 @@ not in the copy, and DRC, LVS and CI were not run.
      - ``main`` at every crossing (crossings record) and an 8-sample mismatch draw at that
        crossing (design notes); rows tail_ratio and tail_ratio_mismatch at the corners.
    * - K3
-     - The fixed pair's cut sized on the schematic gm cell leaves code 0 at 2.428 GHz at the
-       worst crossings, since the drawn cell carries about 25 fF of wiring.
+     - A cut of the fixed pair sized on the schematic gm cell (the reviewer's copy cut it to
+       13.30 um a side) leaves code 0 at 2.428 GHz at the worst crossings, since the drawn cell
+       carries about 25 fF of wiring.
      - low
-     - The cut (15.55 to 12.94 um a side) was sized on the extracted cells with the series
-       resistance in the top level.
+     - None needed in the project, whose cut (15.55 to 12.94 um a side) was sized on the
+       extracted cells with the series resistance in the top level.
      - ``main`` and ``tuning`` at every crossing (crossings record).
 
 The reviewer found these sound: the RX diode's V_SD over the corners (138 to 321 mV) and its
