@@ -79,15 +79,21 @@ def merge(lines):
     return merged
 
 
-def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
-    source, target = Path(argv[1]), Path(argv[2])
+def read_netlist(source):
+    """Lines of a flat netlist, which must exist and have no continuation lines."""
     if not source.is_file():
         sys.exit(f"{source}: no such netlist")
     lines = source.read_text().splitlines()
     if any(line.startswith("+") for line in lines):
         sys.exit(f"{source}: continuation lines are not read here")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    source, target = Path(argv[1]), Path(argv[2])
+    lines = read_netlist(source)
     try:
         merged = merge(lines)
     except NetlistError as error:

@@ -5,8 +5,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from ilona import tankres  # noqa: E402
+from merge_fingers import read_netlist  # noqa: E402
 
 PORTS = {"P": "TANKP", "N": "TANKN"}
 UM = {"u": 1.0, "": 1e6}
@@ -165,11 +167,7 @@ def main(argv):
     if len(argv) != 4:
         sys.exit("usage: split_bus.py MERGED.spice LAYOUT.gds SPLIT.spice")
     source, layout, target = Path(argv[1]), Path(argv[2]), Path(argv[3])
-    if not source.is_file():
-        sys.exit(f"{source}: no such netlist")
-    lines = source.read_text().splitlines()
-    if any(line.startswith("+") for line in lines):
-        sys.exit(f"{source}: continuation lines are not read here")
+    lines = read_netlist(source)
     try:
         buses, taps = tankres.read_array(layout)
         body = split(lines, buses, taps)
