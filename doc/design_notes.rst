@@ -562,8 +562,8 @@ Bench                          Record
 =============================  ===============================================================
 ``main``, ``tuning``,          40 ns, judged from 15 ns, so that at least three divided edges
 ``drift``, ``division``        fall in the window down to 2.0 GHz
-``pushing``                    45 ns, judged from 20 ns, since its figure is a difference of a
-                               few megahertz
+``pushing``                    70 ns, judged from 45 ns, since its figure is a difference of a
+                               few megahertz and is judged settled
 ``trim``                       search runs of 20 ns, ranked by the tank's zero crossings from
                                12 ns, then the chosen code for 40 ns
 ``startup``                    a kicked reference of 70 ns (final amplitude from 40 ns), then
