@@ -53,7 +53,7 @@ VDDD           supply     buffers and prescaler, 1.2 V
 VSS            ground
 IBIAS          current    120 uA sunk from the pin, mirrored 1:30 into the core
 EN             input      high: core running, low: tail current parked in a replica stack
-B0 to B3       input      binary offset code, B3 the MSB, 8.8 to 12.1 MHz per LSB at 1.0 pF (code sweep)
+B0 to B3       input      binary offset code, B3 the MSB, 9.0 to 13.0 MHz per LSB at 1.0 pF (code sweep)
 TANKP, TANKN   analog     tank nodes, the sensor is connected between them
 CLKDIV         output     tank frequency divided by 16
 =============  =========  ===================================================================
@@ -185,7 +185,7 @@ record).
      - 1.274
      - pF
      - extracted core, schematic buffer and prescaler
-   * - Supply pushing, |f(1.26 V) - f(1.14 V)| / 0.12 V, sensor 0.8 pF, code 0
+   * - Supply pushing, \|f(1.26 V) - f(1.14 V)\| / 0.12 V, sensor 0.8 pF, code 0
      - at most 80
      - 16.92
      - 25.33
@@ -199,7 +199,7 @@ record).
      - 6
      - mA
      - extracted core, schematic buffer and prescaler
-   * - Worst |f(model) - f(transistors)| / f(transistors) over the sensor range at code 0
+   * - Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0
      - at most 1.5
      - 0.3071
      - 0.5337
@@ -576,15 +576,15 @@ sine-driven block runs as in the ``model`` bench, at each corner.
 signoff/records/ilona_records.toml codes --corner CORNER`` at the three corners. For each code the
 array's added capacitance comes from its own sine drive at the settled amplitude, and the model
 then runs at five sensor values. The tables below were typed out by ``benches/codes_table.py`` from
-that run on the tree of commit 2ffd545, before the gate resistors went from 40 to 18 kohm. The
-model's parameters in CI moved by under 0.5% with that change, and the sweep was not run again.
+that run in the clone of commit 8473655 that CI ran (the model's parameters are those of the
+tank model section).
 
 =================  =====================  ==========================
 Corner             Frequency range (GHz)  LSB step at 1.0 pF (MHz)
 =================  =====================  ==========================
-typical            2.2262 to 2.5826       9.36 to 11.24
-slow               2.1945 to 2.5520       9.88 to 12.06
-fast               2.2598 to 2.6151       8.82 to 10.39
+typical            2.2590 to 2.6340       9.74 to 11.90
+slow               2.2363 to 2.6181       10.43 to 12.98
+fast               2.2775 to 2.6427       8.99 to 10.62
 =================  =====================  ==========================
 
 Every code lowers the frequency at every sensor value, so the trim is monotonic at each corner.
@@ -594,22 +594,22 @@ Every code lowers the frequency at every sensor value, so the trim is monotonic 
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.5826      2.5224      2.4662      2.4135      2.3641    
-1       2.5698      2.5104      2.4550      2.4030      2.3542    
-2       2.5569      2.4984      2.4438      2.3925      2.3443    
-3       2.5445      2.4868      2.4329      2.3823      2.3346    
-4       2.5316      2.4748      2.4216      2.3717      2.3247    
-5       2.5195      2.4635      2.4110      2.3617      2.3153    
-6       2.5075      2.4522      2.4004      2.3518      2.3059    
-7       2.4957      2.4412      2.3901      2.3420      2.2967    
-8       2.4838      2.4300      2.3796      2.3321      2.2874    
-9       2.4723      2.4193      2.3695      2.3226      2.2784    
-10      2.4609      2.4086      2.3594      2.3131      2.2694    
-11      2.4497      2.3981      2.3496      2.3038      2.2606    
-12      2.4384      2.3874      2.3395      2.2943      2.2517    
-13      2.4275      2.3773      2.3299      2.2853      2.2431    
-14      2.4168      2.3671      2.3204      2.2763      2.2345    
-15      2.4062      2.3572      2.3110      2.2674      2.2262    
+0       2.6340      2.5703      2.5109      2.4554      2.4034    
+1       2.6205      2.5577      2.4991      2.4444      2.3931    
+2       2.6069      2.5450      2.4873      2.4333      2.3827    
+3       2.5938      2.5328      2.4759      2.4226      2.3726    
+4       2.5801      2.5201      2.4640      2.4115      2.3621    
+5       2.5674      2.5082      2.4529      2.4010      2.3523    
+6       2.5547      2.4963      2.4418      2.3906      2.3425    
+7       2.5423      2.4848      2.4310      2.3804      2.3329    
+8       2.5292      2.4726      2.4195      2.3697      2.3228    
+9       2.5172      2.4613      2.4090      2.3598      2.3134    
+10      2.5052      2.4500      2.3984      2.3498      2.3040    
+11      2.4935      2.4391      2.3881      2.3401      2.2949    
+12      2.4815      2.4278      2.3775      2.3302      2.2855    
+13      2.4701      2.4172      2.3675      2.3207      2.2766    
+14      2.4588      2.4065      2.3575      2.3113      2.2677    
+15      2.4477      2.3962      2.3478      2.3021      2.2590    
 ======  ==========  ==========  ==========  ==========  ==========
 
 ``slow_1p08V_m40C``, model frequency (GHz):
@@ -617,22 +617,22 @@ code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.5520      2.4943      2.4403      2.3897      2.3421    
-1       2.5383      2.4815      2.4283      2.3784      2.3314    
-2       2.5246      2.4686      2.4163      2.3671      2.3208    
-3       2.5113      2.4562      2.4046      2.3561      2.3104    
-4       2.4976      2.4434      2.3925      2.3448      2.2997    
-5       2.4847      2.4313      2.3812      2.3341      2.2896    
-6       2.4719      2.4193      2.3699      2.3234      2.2795    
-7       2.4594      2.4076      2.3589      2.3130      2.2697    
-8       2.4466      2.3956      2.3476      2.3024      2.2597    
-9       2.4345      2.3842      2.3369      2.2923      2.2501    
-10      2.4224      2.3728      2.3262      2.2821      2.2405    
-11      2.4106      2.3618      2.3158      2.2723      2.2312    
-12      2.3986      2.3504      2.3051      2.2622      2.2216    
-13      2.3872      2.3397      2.2949      2.2526      2.2125    
-14      2.3758      2.3290      2.2848      2.2430      2.2034    
-15      2.3647      2.3185      2.2749      2.2336      2.1945    
+0       2.6181      2.5559      2.4979      2.4437      2.3929    
+1       2.6034      2.5422      2.4851      2.4317      2.3816    
+2       2.5886      2.5284      2.4723      2.4196      2.3702    
+3       2.5743      2.5152      2.4598      2.4080      2.3593    
+4       2.5595      2.5013      2.4469      2.3958      2.3478    
+5       2.5457      2.4885      2.4348      2.3845      2.3372    
+6       2.5320      2.4756      2.4227      2.3732      2.3265    
+7       2.5186      2.4631      2.4111      2.3622      2.3161    
+8       2.5045      2.4499      2.3986      2.3505      2.3051    
+9       2.4916      2.4378      2.3873      2.3398      2.2950    
+10      2.4786      2.4256      2.3758      2.3290      2.2848    
+11      2.4661      2.4139      2.3648      2.3186      2.2750    
+12      2.4531      2.4017      2.3534      2.3078      2.2648    
+13      2.4410      2.3903      2.3427      2.2977      2.2552    
+14      2.4288      2.3789      2.3319      2.2875      2.2456    
+15      2.4171      2.3678      2.3214      2.2777      2.2363    
 ======  ==========  ==========  ==========  ==========  ==========
 
 ``fast_1p32V_85C``, model frequency (GHz):
@@ -640,24 +640,23 @@ code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6151      2.5522      2.4936      2.4388      2.3874    
-1       2.6032      2.5411      2.4832      2.4290      2.3782    
-2       2.5913      2.5300      2.4729      2.4194      2.3691    
-3       2.5797      2.5192      2.4628      2.4099      2.3602    
-4       2.5679      2.5082      2.4525      2.4002      2.3511    
-5       2.5566      2.4977      2.4426      2.3909      2.3424    
-6       2.5454      2.4872      2.4328      2.3817      2.3337    
-7       2.5344      2.4769      2.4231      2.3727      2.3252    
-8       2.5234      2.4667      2.4136      2.3637      2.3167    
-9       2.5127      2.4567      2.4041      2.3548      2.3084    
-10      2.5020      2.4467      2.3948      2.3460      2.3000    
-11      2.4915      2.4368      2.3855      2.3373      2.2918    
-12      2.4810      2.4270      2.3763      2.3286      2.2836    
-13      2.4708      2.4174      2.3673      2.3201      2.2756    
-14      2.4606      2.4079      2.3583      2.3117      2.2676    
-15      2.4507      2.3985      2.3495      2.3034      2.2598    
+0       2.6427      2.5778      2.5175      2.4611      2.4083    
+1       2.6304      2.5664      2.5068      2.4512      2.3990    
+2       2.6182      2.5551      2.4962      2.4412      2.3896    
+3       2.6063      2.5440      2.4859      2.4315      2.3805    
+4       2.5941      2.5326      2.4753      2.4216      2.3712    
+5       2.5825      2.5218      2.4651      2.4121      2.3623    
+6       2.5710      2.5111      2.4551      2.4027      2.3534    
+7       2.5597      2.5005      2.4452      2.3934      2.3447    
+8       2.5480      2.4896      2.4350      2.3838      2.3357    
+9       2.5370      2.4793      2.4254      2.3748      2.3271    
+10      2.5260      2.4691      2.4158      2.3657      2.3186    
+11      2.5153      2.4590      2.4064      2.3569      2.3103    
+12      2.5044      2.4489      2.3968      2.3479      2.3018    
+13      2.4939      2.4390      2.3876      2.3392      2.2936    
+14      2.4835      2.4293      2.3785      2.3306      2.2855    
+15      2.4733      2.4198      2.3695      2.3221      2.2775    
 ======  ==========  ==========  ==========  ==========  ==========
-
 
 **Capacitance resolution against gate time.** A gate of n_cycles reference periods resolves one
 count of the divided clock, 16 / (n_cycles x T_ref) of the tank frequency. The frequency noise over

@@ -70,7 +70,9 @@ def table(config, values_path, cell=False):
             cells = [f"{min(numbers):.4g}", f"{typical[0]:.4g}" if typical else "", f"{max(numbers):.4g}"]
         else:
             cells = ["not measured", "", ""]
-        lines += [f"   * - {row['about']}", f"     - {limit(row)}", *(f"     - {cell}" for cell in cells),
+        # a bar would open an RST substitution
+        about = row["about"].replace("|", "\\|")
+        lines += [f"   * - {about}", f"     - {limit(row)}", *(f"     - {cell}" for cell in cells),
                   f"     - {row.get('unit', '')}", f"     - {source(row, cell)}"]
     return "\n".join(lines) + "\n"
 
