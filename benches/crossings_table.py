@@ -49,13 +49,11 @@ def table(runs):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 26 60", "",
              "   * - Corner", "     - Rows", "     - Figures"]
     for run in runs:
-        if run["status"] and run["rows"]:
-            rows = ", ".join(f"{name} {verdict} ({value})" for name, verdict, value in run["rows"])
-            rows += f" (exit {run['status']})"
-        elif run["status"]:
-            rows = f"failed (exit {run['status']}): {run['last']}"
+        rows = ", ".join(f"{name} {verdict} ({value})" for name, verdict, value in run["rows"])
+        if run["status"]:
+            rows = f"{rows} (exit {run['status']})" if rows else f"failed (exit {run['status']}): {run['last']}"
         else:
-            rows = ", ".join(f"{name} {verdict} ({value})" for name, verdict, value in run["rows"]) or "none"
+            rows = rows or "none"
         figures = ", ".join(f"{key} {value}" for key, value in run["figures"].items())
         lines += [f"   * - {run['corner']}", f"     - {rows}", f"     - {figures}"]
     return lines

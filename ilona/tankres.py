@@ -595,8 +595,11 @@ def main(argv=None):
     for group, members in groups.items():
         print(f"{group}_weighted_ohm = {weighted_total(members):.4g}")
     print(f"weighted_ohm = {weighted_total(paths):.4g}")
-    # the gm cell's paths as one resistor a side in series with the whole core, for the top level
+    # the gm cell's and the array's paths as one resistor a side in series with the whole core or
+    # the whole array, for the top level
     print(f"gm_side_ohm = {side_ohms(groups['gm'], arguments.core_ff / arguments.tank_ff):.4g}")
+    array_share = sum(tap_ff(tap, arguments.mim_ff_um2) for tap in taps) / arguments.tank_ff
+    print(f"array_side_ohm = {side_ohms(groups['array'], array_share):.4g}")
 
 
 if __name__ == "__main__":
