@@ -8,10 +8,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typ_1p20V_27C
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ilona_gm ilona_tail ilona_array
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/ilona_coil.gds
+EXTRACTED := $(DRAWN:%=build/extracted/%.merged.spice) build/extracted/ilona_coil.spice
 
-.PHONY: all setup netlist layout extract model cosim plots datasheet-plots codes test sweep signoff crossings clean
+.PHONY: all setup netlist layout extract model coil-model cosim plots datasheet-plots codes test sweep signoff crossings clean
 
 all: netlist layout extract model cosim
 
@@ -38,6 +38,20 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/$*.log; exit 1; }
 	python3 layout/extblock.py $@
 
+# The coil is drawn by a KLayout script of its own
+build/layout/ilona_coil.gds: layout/ilona_coil.py
+	@mkdir -p $(@D)
+	@rm -f $@
+	python3 layout/ilona_coil.py $@
+
+# The coil's own extraction for its sign-off (the kit's device and its capacitance as a pi)
+build/extracted/ilona_coil.spice: build/layout/ilona_coil.gds ilona/coil.py ilona/peec.py
+	python3 -m ilona.coil $< --extracted $@
+
+# The coil's ladder model, committed beside its generator; a test holds it to the drawn coil
+coil-model: build/layout/ilona_coil.gds
+	python3 -m ilona.coil $< --model spice/ilona_coil_model.spice
+
 # Magic's extraction, one instance a finger, after signoff's LVS match; the whole-circuit benches
 # simulate it with each device's fingers merged into one instance, which is several times faster
 build/extracted/%.merged.spice: build/layout/%.gds build/xschem/%.spice layout/merge_fingers.py
@@ -60,7 +74,7 @@ build/cosim/ilona_counter_cosim.vvp: rtl/ilona_counter.sv benches/count_cosim.sv
 
 # Pictures of the drawn cells, committed for the datasheet
 plots: $(LAYOUTS)
-	@for cell in $(DRAWN); do klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; done
+	@for cell in $(DRAWN) ilona_coil; do klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; done
 
 # Datasheet curves from one run of signoff/ilona.toml (RUN is its build/signoff/ilona folder)
 RUN ?= build/signoff/ilona
@@ -78,6 +92,7 @@ sweep: netlist layout extract model
 
 signoff: netlist layout extract model cosim
 	signoff run signoff/ilona.toml
+	signoff run signoff/ilona_coil.toml
 
 # Every whole-circuit bench and each block's own bench at the crossings of the ranges, outside CI
 # (doc/crossings.rst). The benches go longest first, so that the last jobs to start are short

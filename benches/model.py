@@ -137,6 +137,7 @@ def model_deck(root, header, sensor_pf, g_neg, i_lim, c_fixed):
         f"* model: tank model at {sensor_pf} pF",
         f".include {header}",
         f".include {root}/spice/ilona_coil.spice",
+        f".include {root}/spice/ilona_coil_model.spice",
         f".model tank ilona_tank g_neg={g_neg:.6g} i_lim={i_lim:.6g} c_fixed={c_fixed:.6g}",
         "ntank tankp tankn tank",
         "xcoil tankp tankn ilona_coil",

@@ -317,7 +317,7 @@ DESIGN_Q = 10.0
 SIZING_TOLERANCE = 0.01
 SIZING_TURNS = (1.5, 2.0, 2.5, 3.0)
 SIZING_WIDTHS_UM = tuple(float(width) for width in range(8, 16))
-SIZING_SPACINGS_UM = (2.0, 2.5, 3.0)  # TopMetal2 minimum space is 2 um
+SIZING_SPACINGS_UM = (5.0,)  # wide TopMetal2 turns want 5 um beside them over long runs (TM2.bR)
 SIZING_GRID_UM = 0.5
 SIZING_MAX_D_OUT_UM = 400.0
 
@@ -348,16 +348,20 @@ def _solve_d_out(target_nh, n, w, s):
     return 0.5 * (low + high)
 
 
-def size_octagon(target_nh=1.8, freq_hz=DESIGN_FREQ_HZ, design_q=DESIGN_Q, metal=TOP_METAL2):
+def size_octagon(target_nh=1.8, freq_hz=DESIGN_FREQ_HZ, design_q=DESIGN_Q, metal=TOP_METAL2,
+                 spacings=SIZING_SPACINGS_UM):
     """Octagon on the drawing grid within 1% of target_nh (current sheet), best metal Q."""
     target_nh = positive("target inductance", target_nh)
     freq_hz = frequency(freq_hz)
     design_q = positive("design Q", design_q)
+    spacings = [positive("spacing", s) for s in spacings]
+    if not spacings:
+        raise SpiralError("no spacing to size with")
 
     best = None
     for n in SIZING_TURNS:
         for w in SIZING_WIDTHS_UM:
-            for s in SIZING_SPACINGS_UM:
+            for s in spacings:
                 d_out = _solve_d_out(target_nh, n, w, s)
                 if d_out is None:
                     continue
@@ -421,7 +425,8 @@ def _run_inductance(args):
 
 def _run_size(args):
     freq_hz = frequency(_number("frequency", args.freq_ghz) * 1e9)
-    sizing = size_octagon(args.target_nh, freq_hz, args.q)
+    spacings = SIZING_SPACINGS_UM if args.space is None else (args.space,)
+    sizing = size_octagon(args.target_nh, freq_hz, args.q, spacings=spacings)
     spiral = sizing.spiral
     coil_r = series_r_for_q(sizing.target_nh, sizing.design_q, freq_hz)
     low, high = TOP_METAL2_SHEET_RANGE_MOHM
@@ -472,6 +477,7 @@ def build_parser():
     size.add_argument("--target-nh", default="1.8")
     size.add_argument("--freq-ghz", default="2.4")
     size.add_argument("--q", default=str(DESIGN_Q), help="design Q for the coil's series R")
+    size.add_argument("--space", help="turn spacing, um (default 5)")
     size.set_defaults(run=_run_size)
     return parser
 

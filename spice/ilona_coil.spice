@@ -1,9 +1,9 @@
-* ILONA-Tank tank coil, lumped
-* L and R come from the coil calculator (python3 -m ilona.spiral size): 1.8 nH, and the
-* series R that gives the design Q of 10 at 2.4 GHz (the calculator's metal-only Q is higher,
-* since it leaves out substrate and via loss). R carries TopMetal2's 3800 ppm/K about 27 C
-* (SG13G2 Process Specification, section 2.13).
+* ILONA-Tank tank coil as drawn (layout/ilona_coil.py)
+* The kit's LVS deck reads the drawn spiral as an inductor2 and measures w, s and d from its
+* outline, and nr_r from its count of TopMetal2 pieces (the spiral with port P's lead, and port
+* N's lead), so these are its readings of three turns of 15 um at 5 um, 216 um across. The kit
+* has no model for the device, so the project's ladder stands for it (ilona_coil_model.spice).
+* The substrate under the coil is the circuit's ground.
 .subckt ilona_coil P N
-lcoil P mid 1.8n
-rcoil mid N 2.714 tc1=3.8e-3
+XL1 P N 0 inductor2 w=15u s=5u d=146u nr_r=2
 .ends ilona_coil

@@ -252,6 +252,12 @@ def test_sizing_meets_target():
     assert spiral.ac_resistance(coil, 2.4e9) > spiral.dc_resistance(coil)
 
 
+def test_sizing_keeps_wide_line_spacing():
+    assert spiral.size_octagon(1.8).spiral.s == 5.0
+    assert spiral.size_octagon(1.8, spacings=(2.0,)).spiral.s == 2.0
+    assert spiral.size_octagon(1.8, spacings=(2.0,)).spiral.d_out < spiral.size_octagon(1.8).spiral.d_out
+
+
 def test_size_command():
     result = run_cli("size", "--target-nh", "1.8")
     assert result.returncode == 0, result.stderr
@@ -433,6 +439,8 @@ GEOMETRY = ["--n", "6.5", "--d-out", "217", "--w", "5.4", "--s", "1.9"]
     (["size", "--freq-ghz", "2.4e9"], "frequency must lie between 1 MHz and 1 THz"),
     (["size", "--freq-ghz", "1e300"], "frequency must be finite"),
     (["size", "--q", "1e-310"], "series R for the design Q overflows"),
+    (["size", "--space", "wide"], "spacing must be a number"),
+    (["size", "--space", "0"], "spacing must be above zero"),
     (["inductance", "--shape", "square", "--n", "1e150", "--d-out", "1e300", "--w", "1e149",
       "--s", "1e149", "--expression", "current-sheet"], "current-sheet expression overflows"),
     ([], "required"),

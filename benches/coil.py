@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ilona import coil, peec, spiral  # noqa: E402
+
+FREQ_HZ = 2.4e9
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="benches/coil.py")
+    parser.add_argument("gds", help="the drawn coil")
+    arguments = parser.parse_args(argv)
+
+    bars = peec.read_coil(arguments.gds)
+    drawn = peec.coil_inductance_nh(arguments.gds)
+    octagon = coil.drawn_spiral(bars)
+    expressions = spiral.inductances_nh(octagon)
+    cuts = coil.count_cuts(arguments.gds)
+    capacitors, sections = coil.ladder(bars)
+
+    print(f"# drawn octagon: n {octagon.n:g}, d_out {octagon.d_out:g} um, w {octagon.w:g} um, s {octagon.s:g} um, "
+          f"{len(bars)} bars, {cuts} TopVia2 cuts", file=sys.stderr)
+    print(f"l_drawn_nh = {drawn:.5g}")
+    for name in ("current_sheet", "wheeler", "monomial"):
+        print(f"l_{name}_nh = {expressions[name]:.5g}")
+    print(f"calc_diff_pct = {100 * (expressions['current_sheet'] - drawn) / drawn:.4g}")
+    print(f"r_dc_ohm = {coil.resistance(bars, cuts):.4g}")
+    print(f"r_ac_ohm = {coil.resistance(bars, cuts, freq_hz=FREQ_HZ):.4g}")
+    for name, value in coil.figures(capacitors, sections).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (peec.PeecError, coil.CoilError, spiral.SpiralError) as error:
+        print(f"coil: {error}", file=sys.stderr)
+        sys.exit(1)

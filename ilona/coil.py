@@ -1,0 +1,392 @@
+"""The drawn tank coil: its geometry, resistance, and capacitance along the spiral in a ladder model."""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ilona import peec, spiral
+
+# The specification's coil: 1.8 nH and the series R that gives Q = 10 at 2.4 GHz, with TopMetal2's
+# 3800 ppm/K (SG13G2 Process Specification, section 2.13)
+HENRY = 1.8e-9
+OHMS = 2.714
+TC1 = 3.8e-3
+SECTIONS = 16
+
+# KIT'S EXTRACTION COEFFICIENTS
+# From the kit's Magic extraction rules (style ngspice, nominal): area and fringe to substrate in
+# aF/um2 and aF/um, sidewall to a neighbour on the same layer as k / (gap + offset) aF/um, and
+# TopMetal2 over TopMetal1 as area and fringe in either direction.
+AREA = {"TopMetal2": 3.233, "TopMetal1": 5.649}
+FRINGE = {"TopMetal2": 31.175, "TopMetal1": 37.383}
+SIDEWALL = {"TopMetal2": (227.323, 1.893), "TopMetal1": (162.172, 0.343)}
+OVERLAP = 12.965
+OVERLAP_FRINGE_UPPER = 44.735  # TopMetal2 edge over TopMetal1
+OVERLAP_FRINGE_LOWER = 33.071  # TopMetal1 edge under TopMetal2
+
+# A turn shields the one beyond it, so only traces closer than this couple sideways
+NEIGHBOUR_GAP_UM = 10.0
+PIECE_UM = 2.0
+
+
+class CoilError(ValueError):
+    """A coil that can't be modelled: no bars, a bad section count, an unknown layer."""
+
+
+@dataclass
+class Capacitor:
+    first: int       # ladder node, 0 at P
+    second: object   # ladder node, or "sub"
+    farads: float
+    kind: str        # substrate, turns or crossing
+
+
+def layer_of(bar):
+    return "TopMetal2" if bar.thickness > 2.5 else "TopMetal1"
+
+
+# PATH COORDINATE
+
+def vector(bar):
+    return tuple(b - a for a, b in zip(bar.start, bar.end))
+
+
+def length(bar):
+    return math.hypot(*vector(bar))
+
+
+def starts(bars):
+    """Distance along the coil from port P to the start of each bar."""
+    found, total = [], 0.0
+    for bar in bars:
+        found.append(total)
+        total += length(bar)
+    return found, total
+
+
+def node_at(position, total, sections):
+    return min(sections, max(0, round(position / total * sections)))
+
+
+# SUBSTRATE
+
+def footprint(bar):
+    """The bar's rectangle in the plane, as a klayout polygon in um."""
+    (x0, y0, _), (x1, y1, _) = bar.start, bar.end
+    run = length(bar)
+    ux, uy = (x1 - x0) / run, (y1 - y0) / run
+    nx, ny = -uy * bar.width / 2, ux * bar.width / 2
+    return db.DPolygon([db.DPoint(x0 + nx, y0 + ny), db.DPoint(x1 + nx, y1 + ny),
+                        db.DPoint(x1 - nx, y1 - ny), db.DPoint(x0 - nx, y0 - ny)])
+
+
+def crossing_area(upper, lower):
+    dbu = 0.001
+    first = db.Region(footprint(upper).to_itype(dbu))
+    second = db.Region(footprint(lower).to_itype(dbu))
+    return (first & second).area() * dbu * dbu
+
+
+def substrate_capacitors(bars, places, total, sections):
+    found = []
+    for bar, start in zip(bars, places):
+        layer = layer_of(bar)
+        run = length(bar)
+        per_um = (AREA[layer] * bar.width + 2 * FRINGE[layer]) * 1e-18
+        # TopMetal1 shields the TopMetal2 above it from the substrate
+        shielded = 0.0
+        if layer == "TopMetal2":
+            shielded = sum(crossing_area(bar, other) for other in bars if layer_of(other) == "TopMetal1")
+        pieces = max(1, math.ceil(run / PIECE_UM))
+        for k in range(pieces):
+            position = start + (k + 0.5) * run / pieces
+            farads = per_um * run / pieces - AREA[layer] * 1e-18 * shielded / pieces
+            found.append(Capacitor(node_at(position, total, sections), "sub", farads, "substrate"))
+    return found
+
+
+# BETWEEN TRACES
+
+def parallel(first, second):
+    (ax, ay, _), (bx, by, _) = vector(first), vector(second)
+    return abs(ax * by - ay * bx) < 1e-6 * length(first) * length(second)
+
+
+def sidewall_capacitors(bars, places, total, sections):
+    """Facing edges of parallel traces on one layer, cut in pieces, each joined to its nearest nodes."""
+    found = []
+    for i, first in enumerate(bars):
+        for j in range(i + 1, len(bars)):
+            second = bars[j]
+            if layer_of(first) != layer_of(second) or not parallel(first, second):
+                continue
+            run = length(first)
+            ux, uy, _ = (v / run for v in vector(first))
+            (x0, y0, _), (x1, y1, _) = first.start, second.start
+            lateral = abs((x1 - x0) * -uy + (y1 - y0) * ux)
+            gap = lateral - (first.width + second.width) / 2
+            if not 0 < gap <= NEIGHBOUR_GAP_UM:
+                continue
+            along = [(x - x0) * ux + (y - y0) * uy for x, y, _ in (second.start, second.end)]
+            low, high = max(0.0, min(along)), min(run, max(along))
+            if high <= low:
+                continue
+            k, offset = SIDEWALL[layer_of(first)]
+            per_um = k / (gap + offset) * 1e-18
+            pieces = max(1, math.ceil((high - low) / PIECE_UM))
+            second_run = length(second)
+            for piece in range(pieces):
+                here = low + (piece + 0.5) * (high - low) / pieces
+                there = (here - along[0]) / (along[1] - along[0]) * second_run
+                a = node_at(places[i] + here, total, sections)
+                b = node_at(places[j] + there, total, sections)
+                if a != b:
+                    found.append(Capacitor(a, b, per_um * (high - low) / pieces, "turns"))
+    return found
+
+
+def crossing_capacitors(bars, places, total, sections):
+    """TopMetal1 under TopMetal2 where the underpass passes beneath the turns."""
+    found = []
+    for i, upper in enumerate(bars):
+        for j, lower in enumerate(bars):
+            if layer_of(upper) != "TopMetal2" or layer_of(lower) != "TopMetal1" or parallel(upper, lower):
+                continue
+            area = crossing_area(upper, lower)
+            if area <= 0:
+                continue
+            (ux, uy, _), (lx, ly, _) = vector(upper), vector(lower)
+            sine = abs(ux * ly - uy * lx) / (length(upper) * length(lower))
+            fringe = 2 * lower.width / sine * OVERLAP_FRINGE_UPPER + 2 * upper.width / sine * OVERLAP_FRINGE_LOWER
+            farads = (OVERLAP * area + fringe) * 1e-18
+
+            # where the centre lines cross, along each bar
+            (x0, y0, _), (x1, y1, _) = upper.start, lower.start
+            det = ux * -ly + lx * uy
+            t = ((x1 - x0) * -ly + lx * (y1 - y0)) / det
+            u = (ux * (y1 - y0) - uy * (x1 - x0)) / det
+            a = node_at(places[i] + t * length(upper), total, sections)
+            b = node_at(places[j] + u * length(lower), total, sections)
+            if a != b:
+                found.append(Capacitor(a, b, farads, "crossing"))
+    return found
+
+
+# DRAWN GEOMETRY
+
+SHEET_MOHM = {"TopMetal2": 11.0, "TopMetal1": 18.0}  # SG13G2 Process Specification, section 2.13
+TC_PPM = {"TopMetal2": 3800.0, "TopMetal1": 3700.0}
+THICKNESS_UM = {"TopMetal2": 3.0, "TopMetal1": 2.0}  # section 2.16
+TOPVIA2_OHM = 1.1                                    # a cut, section 2.14
+
+
+def spiral_bars(bars):
+    """The TopMetal2 bars from port P to the first underpass."""
+    found = []
+    for bar in bars:
+        if layer_of(bar) != "TopMetal2":
+            break
+        found.append(bar)
+    if len(found) < 8:
+        raise CoilError(f"the coil has {len(found)} TopMetal2 bars before its underpass, too few for a turn")
+    return found
+
+
+def extent(bars):
+    boxes = [footprint(bar).bbox() for bar in bars]
+    return (min(box.left for box in boxes), min(box.bottom for box in boxes),
+            max(box.right for box in boxes), max(box.top for box in boxes))
+
+
+def smallest_gap(bars):
+    gaps = []
+    for i, first in enumerate(bars):
+        for second in bars[i + 1:]:
+            if not parallel(first, second):
+                continue
+            run = length(first)
+            ux, uy, _ = (v / run for v in vector(first))
+            (x0, y0, _), (x1, y1, _) = first.start, second.start
+            gap = abs((x1 - x0) * -uy + (y1 - y0) * ux) - (first.width + second.width) / 2
+            along = sorted((x - x0) * ux + (y - y0) * uy for x, y, _ in (second.start, second.end))
+            if gap > 0 and min(run, along[1]) - max(0.0, along[0]) > 0:
+                gaps.append(gap)
+    if not gaps:
+        raise CoilError("no two turns run side by side")
+    return min(gaps)
+
+
+def turns(bars):
+    """Turns swept about the spiral's centre from the end of port P's lead, to a quarter turn."""
+    left, _, right, top = extent(bars)
+    centre = ((left + right) / 2, top - (right - left) / 2)
+    angles = [math.atan2(bar.end[1] - centre[1], bar.end[0] - centre[0]) for bar in bars]
+    sweep = 0.0
+    for before, after in zip(angles, angles[1:]):
+        step = after - before
+        sweep += step - 2 * math.pi * round(step / (2 * math.pi))
+    return round(abs(sweep) / (math.pi / 2)) / 4
+
+
+def drawn_spiral(bars):
+    """The calculator's octagon for the drawn spiral: n, d_out across flats, w and s."""
+    body = spiral_bars(bars)
+    left, _, right, _ = extent(body)
+    widths = sorted(bar.width for bar in body)
+    return spiral.Spiral("octagonal", turns(body), right - left, widths[len(widths) // 2], smallest_gap(body))
+
+
+def resistance(bars, cuts, temp_c=27.0, freq_hz=None):
+    """Series resistance of the drawn metal and its TopVia2 cuts, at DC or with the skin effect."""
+    ohms = 0.0
+    for bar in bars:
+        layer = layer_of(bar)
+        metal = spiral.Metal(sheet_mohm=SHEET_MOHM[layer], thickness_um=THICKNESS_UM[layer], tc_ppm=TC_PPM[layer])
+        thickness = metal.thickness_um if freq_hz is None else spiral.effective_thickness_um(freq_hz, metal, temp_c)
+        ohms += spiral.resistivity(metal, temp_c) * length(bar) / (bar.width * thickness * 1e-6)
+    junctions = 2 * sum(1 for bar in bars if layer_of(bar) == "TopMetal1")
+    if junctions:
+        if cuts < junctions:
+            raise CoilError(f"{cuts} TopVia2 cuts for {junctions} junctions of TopMetal1 and TopMetal2")
+        ohms += junctions * TOPVIA2_OHM / (cuts / junctions)
+    return ohms
+
+
+def count_cuts(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(133, 0)
+    if index is None:
+        return 0
+    return sum(db.Region(top.begin_shapes_rec(index)).merged().count() for top in layout.top_cells())
+
+
+# LADDER
+
+def ladder(bars, sections=SECTIONS):
+    if not bars:
+        raise CoilError("the coil has no bars")
+    if int(sections) != sections or sections < 2:
+        raise CoilError(f"sections must be a whole number from 2, got {sections}")
+    sections = int(sections)
+    places, total = starts(bars)
+    return (substrate_capacitors(bars, places, total, sections)
+            + sidewall_capacitors(bars, places, total, sections)
+            + crossing_capacitors(bars, places, total, sections)), sections
+
+
+def merged(capacitors):
+    """One capacitor for each pair of nodes."""
+    found = {}
+    for capacitor in capacitors:
+        key = (capacitor.first, capacitor.second) if capacitor.second == "sub" else tuple(sorted((capacitor.first, capacitor.second)))
+        found[key] = found.get(key, 0.0) + capacitor.farads
+    return found
+
+
+def voltage(node, sections):
+    """Node voltage for 1 V across the coil, its middle at the substrate's potential."""
+    return 0.0 if node == "sub" else 0.5 - node / sections
+
+
+def port_share(node, sections):
+    """How much of a node's capacitance to substrate counts at port P in the coil's own pi."""
+    return 1.0 if 2 * node < sections else 0.5 if 2 * node == sections else 0.0
+
+
+def figures(capacitors, sections):
+    """Totals, each port's half of the substrate capacitance, and the differential capacitance
+    that the tank sees, from the energy stored with the coil's voltage falling evenly along it."""
+    totals = {"substrate": 0.0, "turns": 0.0, "crossing": 0.0}
+    differential = port_p = 0.0
+    for capacitor in capacitors:
+        totals[capacitor.kind] += capacitor.farads
+        differential += capacitor.farads * (voltage(capacitor.first, sections) - voltage(capacitor.second, sections)) ** 2
+        if capacitor.kind == "substrate":
+            port_p += capacitor.farads * port_share(capacitor.first, sections)
+    return {
+        "c_sub_ff": totals["substrate"] * 1e15,
+        "c_turns_ff": totals["turns"] * 1e15,
+        "c_crossing_ff": totals["crossing"] * 1e15,
+        "c_p_sub_ff": port_p * 1e15,
+        "c_n_sub_ff": (totals["substrate"] - port_p) * 1e15,
+        "c_diff_ff": differential * 1e15,
+    }
+
+
+def model_text(capacitors, sections, source):
+    """The ladder as the project's model of the kit's inductor2, whose sizes it takes but ignores."""
+    middle = sections // 2
+    lines = [
+        "* ILONA-Tank tank coil: the drawn spiral as a ladder along its length",
+        f"* Generated by python3 -m ilona.coil {source} from the drawn coil and the kit's",
+        "* extraction coefficients; not written by hand. The specification's L and R are split over",
+        f"* {sections} sections, with the series R at the electrical middle, and each piece of trace's",
+        "* capacitance joins the nearest node: to the substrate, to the turn beside it, and where the",
+        "* underpass crosses beneath the turns. The capacitors are the kit's cparasitic, so they follow",
+        "* its capacitance corners as the other wiring does. The noise bench reads the coil's L from",
+        "* ilona_coil_henry.",
+        f".param ilona_coil_henry={HENRY:.6g} ilona_coil_ohm={OHMS} ilona_coil_tc1={TC1}",
+        ".subckt inductor2 p n sub w=0 s=0 d=0 nr_r=0",
+    ]
+    for k in range(sections):
+        left = "p" if k == 0 else f"n{k}"
+        right = "n" if k == sections - 1 else f"n{k + 1}"
+        if k == middle:
+            lines.append(f"lcoil{k} {left} mid {{ilona_coil_henry/{sections}}}")
+            lines.append(f"rcoil mid {right} {{ilona_coil_ohm}} tc1={{ilona_coil_tc1}}")
+        else:
+            lines.append(f"lcoil{k} {left} {right} {{ilona_coil_henry/{sections}}}")
+    for number, (key, farads) in enumerate(sorted(merged(capacitors).items(), key=lambda item: (item[0][0], str(item[0][1]).zfill(3)))):
+        nodes = ["p" if node == 0 else "n" if node == sections else node if node == "sub" else f"n{node}" for node in key]
+        lines.append(f"xc{number} {nodes[0]} {nodes[1]} cparasitic c={farads:.4g}")
+    lines.append(".ends inductor2")
+    return "\n".join(lines) + "\n"
+
+
+def extracted_text(capacitors, sections, parameters):
+    """The coil's own extraction for its sign-off: the kit's device and the spiral's capacitance to
+    substrate lumped at the nearer port. No whole-circuit bench simulates it, since a pi puts
+    about twice the differential capacitance of the ladder across the tank."""
+    found = figures(capacitors, sections)
+    return "\n".join([
+        "* ilona_coil, extracted by the project (python3 -m ilona.coil)",
+        ".subckt ilona_coil P N",
+        f"XL1 P N 0 inductor2 {parameters}",
+        f"Cp P 0 {found['c_p_sub_ff']:.4g}f",
+        f"Cn N 0 {found['c_n_sub_ff']:.4g}f",
+        ".ends ilona_coil",
+    ]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ilona.coil", description=__doc__)
+    parser.add_argument("gds", help="the drawn coil")
+    parser.add_argument("--sections", type=int, default=SECTIONS)
+    parser.add_argument("--model", help="write the ladder model here")
+    parser.add_argument("--extracted", help="write the coil's own extraction here")
+    parser.add_argument("--parameters", default="w=15u s=5u d=146u nr_r=2",
+                        help="the inductor2 sizes as the kit's LVS deck reads them")
+    arguments = parser.parse_args(argv)
+    try:
+        bars = peec.read_coil(arguments.gds)
+        capacitors, sections = ladder(bars, arguments.sections)
+    except (peec.PeecError, CoilError) as error:
+        print(f"ilona.coil: {error}", file=sys.stderr)
+        return 2
+    if arguments.model:
+        Path(arguments.model).write_text(model_text(capacitors, sections, arguments.gds))
+    if arguments.extracted:
+        Path(arguments.extracted).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.extracted).write_text(extracted_text(capacitors, sections, arguments.parameters))
+    for name, value in figures(capacitors, sections).items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
