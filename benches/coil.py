@@ -13,6 +13,7 @@ FREQ_HZ = 2.4e9
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="benches/coil.py")
     parser.add_argument("gds", help="the drawn coil")
+    parser.add_argument("--netlist", required=True, help="the coil's extracted netlist, for its port capacitances")
     arguments = parser.parse_args(argv)
 
     bars = peec.read_coil(arguments.gds)
@@ -30,7 +31,11 @@ def main(argv=None):
     print(f"calc_diff_pct = {100 * (expressions['current_sheet'] - drawn) / drawn:.4g}")
     print(f"r_dc_ohm = {coil.resistance(bars, cuts):.4g}")
     print(f"r_ac_ohm = {coil.resistance(bars, cuts, freq_hz=FREQ_HZ):.4g}")
+    # the ladder, along the spiral, and the pi of the coil's own extraction
     for name, value in coil.figures(capacitors, sections).items():
+        if name not in ("c_p_sub_ff", "c_n_sub_ff"):
+            print(f"{name} = {value:.4g}")
+    for name, value in coil.port_capacitances(Path(arguments.netlist).read_text()).items():
         print(f"{name} = {value:.4g}")
 
 

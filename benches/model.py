@@ -116,6 +116,26 @@ def drive_deck(header, netlist, top, amplitude_mv, code):
     ]) + "\n"
 
 
+COIL_NS = 16.0
+
+
+def coil_deck(root, header):
+    """The coil alone across a small floating sine; its ladder ties its substrate to ground."""
+    half = SMALL_MV / 2000
+    return "\n".join([
+        "* model: the coil alone, driven across its ports",
+        f".include {header}",
+        f".include {root}/spice/ilona_coil.spice",
+        f".include {root}/spice/ilona_coil_model.spice",
+        "xcoil coilp coiln ilona_coil",
+        f"vcoilp coilp coil_mid sin(0 {half} {DRIVE_HZ})",
+        f"vcoiln coil_mid coiln sin(0 {half} {DRIVE_HZ})",
+        "rmid coil_mid 0 1meg",
+        ".save i(vcoilp)",
+        *recorded_control(f"tran 1p {COIL_NS}n 0 2p", "let coil_a = -i(vcoilp)", "wrdata drive.txt coil_a"),
+    ]) + "\n"
+
+
 TANK_RECORD = recorded_control(f"tran 2p {COMPARE_NS[1]}n 0 5p", "wrdata tank.txt v(tankp) v(tankn)")
 
 
@@ -169,7 +189,18 @@ def drive_currents(folder, header, netlist, top, amplitude_mv, code):
     return result
 
 
-def parameters(folder, header, netlist, top, temp):
+def coil_capacitance(folder, root, header, temp):
+    """The coil's own capacitance across the tank: its quadrature current less its L and R's."""
+    sub = folder / "drive_coil"
+    sub.mkdir(exist_ok=True)
+    run_deck(sub, "drive", coil_deck(root, header))
+    table = waves.read_table(sub / "drive.txt")
+    _, quadrature = tankfit.fundamental(waves.column(table, "time"), waves.column(table, "coil_a"), DRIVE_HZ, DRIVE_PERIODS)
+    measured = quadrature / (2 * 3.141592653589793 * DRIVE_HZ * SMALL_MV / 1000)
+    return measured - tankfit.coil_quadrature_capacitance(DRIVE_HZ, temp)
+
+
+def parameters(folder, header, netlist, top, temp, c_coil):
     """g_neg from the small-signal run, i_lim and c_fixed at the amplitude the transistors reach."""
     amplitudes = [mv / 1000 for mv in AMPLITUDES_MV]
     runs = [drive_currents(folder, header, netlist, top, mv, 0) for mv in AMPLITUDES_MV]
@@ -180,8 +211,9 @@ def parameters(folder, header, netlist, top, temp):
         print(f"# {mv} mV: core {record['core'][0] * 1e3:.3f} mS {record['core'][1] * 1e15:.1f} fF, "
               f"load {record['load'][0] * 1e3:.3f} mS {record['load'][1] * 1e15:.1f} fF", file=sys.stderr)
 
-    # the amplitude where the core's gain meets the coil's and the load's loss at the middle sensor value
-    loss = [tankfit.coil_conductance(tankfit.resonance(c + SENSOR_MID, temp), temp) + g
+    # the amplitude where the core's gain meets the coil's and the load's loss at the middle sensor
+    # value; the coil's own capacitance sits in the model's coil, not in c_fixed
+    loss = [tankfit.coil_conductance(tankfit.resonance(c + c_coil + SENSOR_MID, temp), temp) + g
             for c, g in zip(capacitance, load_g)]
     amplitude = tankfit.balance(amplitudes, [-g for g in core_g], loss)
 
@@ -191,7 +223,7 @@ def parameters(folder, header, netlist, top, temp):
 
     # start-up: small signal at 1.2 pF and full code, the array's switch loss included
     full = drive_currents(folder, header, netlist, top, SMALL_MV, FULL_CODE)
-    f_start = tankfit.resonance(full["core"][1] + full["load"][1] + SENSOR_HI, temp)
+    f_start = tankfit.resonance(full["core"][1] + full["load"][1] + c_coil + SENSOR_HI, temp)
     parallel_ohms = 1 / (tankfit.coil_conductance(f_start, temp) + full["load"][0])
     return {
         "g_neg": g_neg, "i_lim": i_lim, "c_fixed": c_fixed, "amplitude": amplitude,
@@ -215,7 +247,9 @@ def main(argv=None):
     core, rest = split_top((root / TOP).read_text())
     top = {"core": core, "rest": rest, "ibias": bias_current((root / FIXTURE).read_text())}
 
-    found = parameters(folder, header, netlist, top, temp)
+    c_coil = coil_capacitance(folder, root, header, temp)
+    print(f"c_coil_ff = {c_coil * 1e15:.4g}")
+    found = parameters(folder, header, netlist, top, temp, c_coil)
     print(f"# settled amplitude {found['amplitude'] * 1e3:.0f} mV, describing-function misfit "
           f"{found['misfit'] * 100:.1f}%, tank at start-up {found['parallel_ohms']:.1f} ohm "
           f"at {found['f_start'] / 1e9:.4f} GHz", file=sys.stderr)

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -263,6 +264,44 @@ def count_cuts(path):
     if index is None:
         return 0
     return sum(db.Region(top.begin_shapes_rec(index)).merged().count() for top in layout.top_cells())
+
+
+# THE COIL'S OWN EXTRACTION
+
+def port_capacitances(text, cell="ilona_coil"):
+    """Capacitance of P and N to ground and between them in the coil's extracted netlist, fF."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", text)
+    if not body:
+        raise CoilError(f"the netlist has no .subckt {cell} with two ports")
+    first, second, lines = body.group(1).lower(), body.group(2).lower(), body.group(3).splitlines()
+    if not any("inductor2" in line.lower().split()[1:] for line in lines):
+        raise CoilError(f"the {cell} in the netlist holds no inductor2")
+    found = {"c_p_sub_ff": 0.0, "c_n_sub_ff": 0.0, "c_pn_ff": 0.0}
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        if len(words) < 4:
+            raise CoilError(f"cannot read the capacitor '{line.strip()}'")
+        value = spice_number(words[3])
+        nodes = {words[1].lower(), words[2].lower()}
+        if nodes == {first, "0"}:
+            found["c_p_sub_ff"] += value * 1e15
+        elif nodes == {second, "0"}:
+            found["c_n_sub_ff"] += value * 1e15
+        elif nodes == {first, second}:
+            found["c_pn_ff"] += value * 1e15
+    return found
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "": 1.0}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"(?i)c?=?([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnau]?)f?", word)
+    if not match:
+        raise CoilError(f"cannot read the value {word!r}")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
 
 
 # LADDER

@@ -90,6 +90,14 @@ def coil_conductance(frequency, temp, henry=HENRY):
     return ohms / (ohms ** 2 + reactance ** 2)
 
 
+def coil_quadrature_capacitance(frequency, temp, henry=HENRY):
+    """The coil's series L and R seen as a capacitance, -L / (R^2 + (w L)^2): a coil's measured
+    quadrature current less this leaves the coil's own capacitance."""
+    ohms = waves.coil_resistance(temp)
+    reactance = 2 * math.pi * frequency * henry
+    return -henry / (ohms ** 2 + reactance ** 2)
+
+
 def resonance(capacitance, temp, henry=HENRY):
     """Frequency of the coil with its series R against capacitance."""
     ohms = waves.coil_resistance(temp)

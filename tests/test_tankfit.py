@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from ilona import bench, tankfit
+from ilona import bench, tankfit, waves
 
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
@@ -121,3 +121,21 @@ def test_bias_current_comes_from_the_fixture():
 def test_split_top_refuses_garbled_top_level(text):
     with pytest.raises(bench.BenchError):
         model.split_top(text)
+
+
+def test_coil_quadrature_capacitance_leaves_the_coil_capacitance():
+    # a coil of 1.8 nH and R(T) beside 25 fF, driven at 2.45 GHz: the fit's quadrature over w
+    frequency, temp, henry, own = 2.45e9, 27.0, 1.8e-9, 25e-15
+    omega = 2 * math.pi * frequency
+    admittance = 1 / complex(waves.coil_resistance(temp), omega * henry) + 1j * omega * own
+    measured = admittance.imag / omega
+    assert measured - tankfit.coil_quadrature_capacitance(frequency, temp) == pytest.approx(own, rel=1e-9)
+    assert tankfit.coil_quadrature_capacitance(frequency, temp) == pytest.approx(-1 / (omega ** 2 * henry), rel=0.02)
+    assert tankfit.coil_quadrature_capacitance(frequency, 85.0) != tankfit.coil_quadrature_capacitance(frequency, -40.0)
+
+
+def test_coil_deck_drives_the_coil_alone():
+    deck = model.coil_deck(ROOT, "header.spice")
+    assert "spice/ilona_coil.spice" in deck and "spice/ilona_coil_model.spice" in deck
+    assert "xcoil coilp coiln ilona_coil" in deck
+    assert "ilona_tank" not in deck
