@@ -12,9 +12,10 @@ The gm cell, the tail and the offset array are drawn in Magic and simulated from
 netlists (capacitance only). The buffers and the prescaler are schematics with the kit's estimated
 wire loads. The routes between cells carry the kit's estimated capacitance and the resistance of
 their planned length, and the series resistance of the drawn tank paths (array buses and feeds,
-the gm cell's straps and cuts) is computed from the layout and placed in the top level. The tank coil enters as
-a lumped 1.8 nH model with the Q of 10 that the coil calculator gives. The counter is RTL,
-co-simulated with the transistors and taken through the kit's stock OpenROAD flow.
+the gm cell's straps and cuts) is computed from the layout and placed in the top level. The tank coil is
+drawn in KLayout and enters as a ladder of the specification's 1.8 nH and its Q of 10, with the
+drawn spiral's capacitance along its length. The counter is RTL, co-simulated with the transistors
+and taken through the kit's stock OpenROAD flow.
 
 Block diagram
 -------------
@@ -82,7 +83,7 @@ Supply VDD and VDDD                     1.08 to 1.32 V, 1.2 V typical
 Temperature                             -40 to 85 C
 IBIAS                                   120 uA
 Sensor capacitance, differential        0.8 to 1.2 pF
-Tank coil                               1.8 nH, 2.71 ohm series at 27 C (Q 10 at 2.4 GHz)
+Tank coil                               1.8 nH, 2.71 ohm series at 27 C (Q 10 at 2.4 GHz), drawn
 Load on CLKDIV                          10 fF (the counter's clock input and its wire)
 clk_ref                                 50 MHz, asynchronous to CLKDIV
 ======================================  =============================================
@@ -504,6 +505,43 @@ same run's bench records.
 
    The offset array: the fixed pair and four bits, symmetric about the tank axis.
 
+Tank coil
+---------
+
+The coil is an octagonal spiral on TopMetal2 with a TopMetal1 underpass, drawn by
+``layout/ilona_coil.py``. Its inductance is the project's own partial-inductance sum over the
+drawn GDS, leads and underpass included, and the coil calculator's expressions are held against
+it. The figures below are the ``coil`` bench's (``signoff/ilona_coil.toml``), which takes them from
+the drawn GDS and so gives the same figures at every corner.
+
+=========================================  ==========================================
+Quantity                                   Value
+=========================================  ==========================================
+Turns, width, spacing                      3, 15 um, 5 um
+Outer diameter across flats                216 um (276 um with the IND marker)
+Partial-inductance sum                     1.801 nH
+Current sheet, modified Wheeler, monomial  1.875, 1.852, 1.865 nH
+DC resistance of the drawn metal, 27 C     1.32 ohm
+Skin-effect estimate at 2.4 GHz            2.57 ohm
+Capacitance to substrate                   189 fF (93 fF toward P, 96 fF toward N)
+Between turns, underpass beneath turns     28.8 fF, 10.5 fF
+Differential, as the tank sees it          21.8 fF (ladder's energy), 22.7 fF (sine drive)
+=========================================  ==========================================
+
+Every simulation takes the specification's 1.8 nH and 2.714 ohm with 3800 ppm/K, split over a
+16-section ladder that carries the drawn spiral's capacitance along its length, since the
+voltage falls from one port to the other along the turns. A lumped pi at the ports would put
+about twice the differential capacitance across the tank. The skin-effect estimate leaves out
+the proximity effect and substrate loss, which the specification's Q of 10 covers with 6% to
+spare. The capacitance comes from the kit's extraction coefficients. Magic's own extraction of
+the coil finds 84 fF to substrate, its area term alone, since its rules give no fringe over the
+PWell block. The coil is placed with nothing but its leads inside the IND marker.
+
+.. figure:: plots/ilona_coil.png
+
+   The tank coil: three turns of TopMetal2 in the IND marker, the TopMetal1 underpass (pale) from
+   the inner end to port N's lead, and ports P and N at the bottom edge.
+
 Tank model
 ----------
 
@@ -691,8 +729,10 @@ Limitations
   in the top level, because signoff can't simulate a cell netlist that carries them in segments.
 - The tail delivers more than its programmed current where it has room: up to 1.21 times at ff
   devices, wcs passives, 1.32 V and 85 C, where the circuit draws 6.9 mA (crossings record).
-- The tank coil is a lumped model. The spiral is not drawn, and its Q comes from the calculator's
-  design value, not from an extraction.
+- The tank coil's inductance is the project's own partial-inductance sum over the drawn spiral,
+  and its series resistance is the specification's design value for a Q of 10. No field solver
+  is available here, so neither is an electromagnetic extraction, and the drawn coil's loss is
+  an estimate from its metal and the skin effect.
 - ngspice has no periodic noise analysis. The phase noise and every resolution figure derived
   from it are estimates from ``.noise`` and the coil's Q (Leeson).
 - The count bench runs one gate of one reference period at each corner. Longer gates are

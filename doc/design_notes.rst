@@ -308,6 +308,117 @@ The typical column comes from ``.ci/run`` of commit 8473655 (``model``, ``array`
 circuit. The rest of the load is what the model's load drive measures beyond the three parts
 named, within the rounding of the benches.
 
+Tank coil
+---------
+
+The coil is drawn by ``layout/ilona_coil.py``, a KLayout Python script that writes one cell. It is
+an octagonal TopMetal2 spiral of three turns, 15 um wide at 5 um spacing and 216 um across flats
+at the outer edge. The inner end lands through 49 TopVia2 cuts on a TopMetal1 underpass of the
+same width, which runs straight down under the turns to port N's lead. Both leads leave the
+bottom edge of an IND marker drawn 30 um beyond the spiral, as the kit's own inductors have it,
+with the device name, the kit's inductor pins (LA, LB) at the marker's edge, a PWell block and
+every fill block inside it. The ports P and N are labelled on the leads 3 um outside the marker.
+
+We drew the turns at 5 um rather than 2 um (H7). TopMetal2 lines wider than 5 um want 5 um beside
+them over runs above 50 um (TM2.bR). The kit's deck waives that rule inside IND, but
+``ilona/rules.py`` waives nothing, so at 5 um neither check needs an exemption. Every vertex lies
+on the 5 nm grid with every edge at a multiple of 45 degrees. Each edge is drawn as a line whose
+constant lies on the grid, so a diagonal trace comes out up to 3.5 nm narrower than 15 um, and
+successive diagonal turns step in by 20 um times the square root of 2 rounded up, so no gap comes
+out under 5 um.
+
+Inductance
+~~~~~~~~~~
+
+``ilona/peec.py`` sums partial inductances (Greenhouse) over the drawn polygons read back from
+the GDS, leads, underpass and via junctions included. Each trace is split into 8 filaments across
+its width, filaments of one bar couple at their geometric mean distance, parallel filaments by
+Grover's closed form and angled ones by Neumann's integral. Its tests hold it to closed forms for
+a bar, parallel and meeting filaments, a square loop and a 64-sided loop. On the fifteen measured
+square spirals of Mohan et al. it runs 2.3% below the measurements on average, 14 of 15 within
+10% (mean absolute 5.7%). Inductor 9 misses by 26%, as the calculator's expressions do (the row
+as read from the reference is the likely fault), and stands as a listed miss.
+
+The sum sized the coil. With filaments at their centre distance the sum did not converge (1.782,
+1.796 and 1.810 nH at 4, 8 and 16 filaments); with the geometric mean distance it agrees within
+0.1% from 4 to 16 filaments (1.8017, 1.8009 and 1.8006 nH at 216 um).
+
+=======================================  ==========  ==========  ==========
+Outer diameter across flats (um)         215         216         217
+=======================================  ==========  ==========  ==========
+Partial-inductance sum (nH)              1.7847      1.8009      1.8170
+=======================================  ==========  ==========  ==========
+
+The calculator's ``size`` (``python3 -m ilona.spiral size --target-nh 1.8``) now sizes at 5 um
+spacing and returns n = 3, w = 15 um and d_out = 211.5 um (1.797 nH by the current sheet). For
+the drawn 216 um octagon the calculator's three expressions give 1.8751 nH (current sheet),
+1.8516 nH (modified Wheeler) and 1.8654 nH (monomial), 2.8 to 4.1% above the sum. The rows
+coil_inductance and coil_calculator hold the two (``signoff/ilona_coil.toml``).
+
+Resistance
+~~~~~~~~~~
+
+The drawn metal has 1.315 ohm at 27 C (TopMetal2 at 11 mohm/sq, TopMetal1 at 18 mohm/sq, two
+fields of 49 TopVia2 cuts at 1.1 ohm each, SG13G2 Process Specification, sections 2.13 and 2.14).
+With the skin effect at 2.4 GHz (1.87 um in TopMetal2, current taken as flowing in a layer
+delta (1 - exp(-t / delta)) thick) it is 2.57 ohm. The specification's coil carries 2.714 ohm for
+a Q of 10, which leaves 0.15 ohm (6%) for the proximity effect between turns and for substrate
+loss, which the estimate leaves out. The model keeps the specification's 2.714 ohm and its
+3800 ppm/K.
+
+Capacitance
+~~~~~~~~~~~
+
+The voltage falls from +V/2 to -V/2 along the spiral, so a lumped pi (half the substrate
+capacitance at each port) would put about twice the differential capacitance across the tank
+that the spiral presents (M11). ``ilona/coil.py`` cuts the drawn traces into 2 um pieces and
+gives each piece its capacitance from the kit's Magic extraction coefficients: area and fringe to
+substrate, sidewall to the turn beside it on the same layer, and TopMetal2 over TopMetal1 where
+the underpass passes beneath the turns. Each piece joins the nearest node of a 16-section ladder
+of the specification's L and R, written by ``make coil-model`` as ``spice/ilona_coil_model.spice``
+(a test holds the committed file to the drawn coil). The capacitors are the kit's cparasitic, so
+they follow its capacitance corners as the MIMs do.
+
+=============================================  ===========
+Coil capacitance (fF, nominal)                 drawn coil
+=============================================  ===========
+to substrate, whole spiral                     188.7
+between neighbouring turns                     28.8
+underpass beneath the turns                    10.5
+differential, ladder's energy, 16 sections     21.75
+differential, sine drive of the ladder         22.67
+=============================================  ===========
+
+The differential figure from the ladder's stored energy falls from 23.3 to 21.4 fF between 4 and
+64 sections, so 16 sections stand about 2% high. The sine drive is the ``margin`` bench's drive
+of the coil alone at 2.45 GHz (``signoff sim signoff/ilona.toml margin --corner typ_1p20V_27C``),
+which also sees the ladder's own frequency dependence.
+
+Magic extracts the whole coil as one net, P and N joined, at 83.7 fF to substrate. That is the
+area term alone. Under the PWell block Magic's rules find no substrate beside the traces and give
+no fringe, while we count the kit's fringe on both edges of every trace. The fringe beside a
+turn is partly shielded by its neighbour, so our 188.7 fF is an upper bound. Overstating the
+coil's capacitance lowers the frequency, which is the safe side for code 0's floor, and trim has
+3 LSB to spare at the top.
+
+The array's fixed pair pays for the coil. It went from 12.94 to 12.66 um a side, which takes
+21.6 fF off the differential tank by the kit's MIM model. Code 0 at 1.0 pF at M1's crossing
+(fs devices, wcs passives, 1.32 V, -40 C) reads 2.4410 GHz with the coil in, against 2.4406 GHz
+before, and 2.5031 GHz at typical against 2.5023 GHz (``signoff sim`` of ``main`` at each, commit
+43a28a3).
+
+The coil's own sign-off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit has no model for its inductor and Magic can't extract one, so the coil is signed off in
+``signoff/ilona_coil.toml`` on its own extraction. The kit's KLayout LVS deck recognises the
+drawing as an inductor2 and reads its sizes from the outline: w = 15 um, s = 5 um, nr_r = 2 from
+its count of TopMetal2 pieces (the spiral with port P's lead, and port N's lead), and d = 146 um,
+the outer width less the traces of nr_r turns. ``spice/ilona_coil.spice`` copies those readings.
+The coil's own extraction is that device with the spiral's capacitance to substrate lumped at the
+nearer port (93.0 and 95.7 fF). signoff needs it to hold at least half of Magic's capacitance, and
+no bench simulates it. The ladder stands for the device in every simulation.
+
 Tank model
 ----------
 
@@ -693,6 +804,21 @@ Failures met
 - RX at 2.8 kohm lifted ``tail_ratio`` at the slow corner but ran the mirror to 1.34 times at ff
   devices, wcs passives and 85 C, where code 0 fell toward 2.43 GHz. RX stayed at 2.5 kohm and
   VB went down instead (design review, K2).
+- The coil's first drawing left its inner end's via pad 2 um from the last step inward (TM2.b,
+  two markers in the kit's deck). The clearance had been worked out for the end's upper corner
+  but not its lower one. The script now places the steps inward from the room that both the
+  lead and the inner pad need, and refuses a geometry that leaves none.
+- The coil's ports first had their labels inside the IND marker, and LVS found no label on
+  them, because the kit's deck takes all metal inside IND for the device. The leads now run 3 um
+  past the marker, with the labels there and the inductor pins across its edge.
+- ``ilona/rules.py`` found four TM2.bR spaces of 4.999 um between diagonal turns, where the
+  diagonal edges had been rounded to the grid. Successive diagonal turns now step in by the
+  pitch times the square root of 2 rounded up, and edge lines round toward their centre line.
+- signoff took no figure from the first ``coil`` bench, since a command bench that names a cell
+  must read ``$SIGNOFF_NETLIST``. The bench now reads the coil's port capacitances from it.
+- With the coil's capacitance inside the coil, the ``margin`` bench's start-up frequency missed
+  it and stood about 0.45% high, which overstated the margin by about 1%. The bench now drives
+  the coil alone and adds its capacitance (22.7 fF at typical).
 
 Counter
 -------

@@ -457,14 +457,18 @@ crossings`` at commit 2fdc6f2) unless another run is named.
      - The planned spiral (s = 2 um) breaks TopMetal2's wide-line spacing over its runs, which the
        kit's deck waives only inside its IND marker.
      - medium
-     - Taken by the next step, the drawn coil.
-     - ``spiral_layout`` in ``signoff/pending``.
+     - The coil is drawn at 5 um spacing, so neither the kit's deck nor the project's rule
+       script waives anything, and the calculator's sizing now works at 5 um.
+     - Rows wide_metal_spacing (0 violations) and the kit's DRC in ``signoff/ilona_coil.toml``;
+       the planted fault coil_turn_spacing (2 um turns) fails coil_inductance.
    * - H8
      - A partial-inductance sum gives the planned coil about 1.70 nH against 1.80 nH by the
        current sheet, and 2% of L is worth about 47 fF.
      - medium
-     - Taken by the next step: the drawn coil sized by the project's own sum.
-     - ``spiral_layout`` in ``signoff/pending``.
+     - The project's own sum (``ilona/peec.py``) over the drawn GDS, leads and underpass
+       included, sized the coil to 216 um across, where it gives 1.8009 nH.
+     - Row coil_inductance (1.782 to 1.818 nH) and row coil_calculator (the current sheet within
+       8% of the sum, 4.1%) in ``signoff/ilona_coil.toml``; ``tests/test_peec.py``.
    * - H9
      - The calculator ended in a traceback for ``size --freq-ghz 1e-300`` and returned -0.685 ohm
        at -400 C.

@@ -246,14 +246,18 @@ def _panel_rule(order):
     return square / (square + rest), weights * u * (1 - u) / (square + rest) ** 2
 
 
-def neumann_mutual_nh(a_start, a_end, b_start, b_end, order=ORDER):
-    """Mutual of two straight filaments by Neumann's integral, for any arrangement but overlap."""
+def _filament_rows(a_start, a_end, b_start, b_end):
+    """Ends, vectors and lengths of each filament pair, one pair a row."""
     a0, a1, b0, b1 = (np.atleast_2d(np.asarray(value, dtype=float)) for value in (a_start, a_end, b_start, b_end))
     a0, a1, b0, b1 = (np.array(value) for value in np.broadcast_arrays(a0, a1, b0, b1))
     va = a1 - a0
     vb = b1 - b0
-    la = np.linalg.norm(va, axis=1)
-    lb = np.linalg.norm(vb, axis=1)
+    return a0, a1, b0, b1, va, vb, np.linalg.norm(va, axis=1), np.linalg.norm(vb, axis=1)
+
+
+def neumann_mutual_nh(a_start, a_end, b_start, b_end, order=ORDER):
+    """Mutual of two straight filaments by Neumann's integral, for any arrangement but overlap."""
+    a0, a1, b0, b1, va, vb, la, lb = _filament_rows(a_start, a_end, b_start, b_end)
     cosine = np.einsum("ij,ij->i", va, vb) / (la * lb)
 
     # Panel ends as fractions of a
@@ -290,12 +294,7 @@ def filament_mutual_nh(a_start, a_end, b_start, b_end, order=ORDER):
     Parallel pairs use the closed form, perpendicular ones are zero, pairs that share an end
     use the closed form for filaments meeting at a point, and the rest go to the quadrature.
     """
-    a0, a1, b0, b1 = (np.atleast_2d(np.asarray(value, dtype=float)) for value in (a_start, a_end, b_start, b_end))
-    a0, a1, b0, b1 = (np.array(value) for value in np.broadcast_arrays(a0, a1, b0, b1))
-    va = a1 - a0
-    vb = b1 - b0
-    la = np.linalg.norm(va, axis=1)
-    lb = np.linalg.norm(vb, axis=1)
+    a0, a1, b0, b1, va, vb, la, lb = _filament_rows(a_start, a_end, b_start, b_end)
     ua = va / la[:, None]
     ub = vb / lb[:, None]
     cosine = np.einsum("ij,ij->i", ua, ub)

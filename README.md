@@ -4,8 +4,9 @@ ILONA-Tank is a hard-macro LC oscillator for IHP SG13G2 that turns a capacitive 
 humidity sensor of 0.8 to 1.2 pF into a frequency between 2.33 and 2.53 GHz. The sensor sits
 across the differential tank of a complementary cross-coupled core with a filtered PMOS tail,
 built on 1.2 V `sg13_lv` devices. A TSPC prescaler divides the tank by 16 for an on-chip
-counter, so frequency noise, and not the divider, sets the smallest capacitance step that can be
-resolved.
+counter. At a 1 ms gate one count is about 29 aF at 1.0 pF, several hundred times the 0.05 aF
+that the oscillator's phase noise would allow, so the count's quantisation, and not the noise,
+sets the smallest capacitance step that can be resolved (datasheet, capacitance resolution).
 
 ```
  VDD ──┬──────────────────────────────────────────────┐ VDDD ──┐
@@ -16,7 +17,7 @@ resolved.
  ilona_gm  PMOS pair, cross-coupled through cap_cmim     │        │
            NMOS pair, DC cross-coupled (sets the CM)     │        │
          TANKP ─────────────────────────── TANKN         │        │
-           │  ilona_coil 1.8 nH, 2.7 ohm (Q 10)  │       │        │
+           │  ilona_coil, drawn, 1.8 nH (Q 10)   │       │        │
            │  ilona_array fixed + 4 bits ◄── B0..B3      │        │
            │  sensor 0.8-1.2 pF (outside)        │       │        │
            ▼                                     ▼       │        │
@@ -117,9 +118,8 @@ capacitors, and trim brings it into the band. The worst crossing figures are 2.4
 at 1.0 pF, 1.338 pF of fixed capacitance, a start-up margin of 2.22, pushing of 45.3 MHz/V and a
 `tail_ratio` of 0.911.
 
-Two items stand in `signoff/pending`, which CI prints: the spiral coil drawn in KLayout and held
-against the calculator (later work), and the array's buses in segments between its bits, which
-signoff can't simulate inside a cell's netlist, so the top level carries them as one
+One item stands in `signoff/pending`, which CI prints: the array's buses in segments between its
+bits, which signoff can't simulate inside a cell's netlist, so the top level carries them as one
 current-weighted resistor a side.
 
 ## Use
@@ -135,7 +135,8 @@ plot scripts import are installed once with
     make test       # the tests, which .ci/run calls
     make sweep      # tuning bench at typical: frequency over 0.8 to 1.2 pF, span, fixed capacitance
     make signoff    # the whole sign-off of the oscillator
-    make plots      # pictures of the drawn cells in doc/plots/
+    make coil-model # the coil's ladder model, from the drawn coil (committed; a test holds it current)
+    make plots      # pictures of the drawn cells and the coil in doc/plots/
     make crossings  # every whole-circuit and drawn-block bench at the crossings of the ranges (doc/crossings.rst)
     make codes      # every offset code over the sensor range on the tank model, each corner
     make datasheet-plots RUN=build/signoff/ilona   # the datasheet's curves from one sign-off run
@@ -156,16 +157,18 @@ matplotlib and the klayout module, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells (`ilona_gm`, `ilona_tail`, `ilona_array`, `ilona_buffer`, `ilona_prescaler`) |
-| `spice/` | top level `ilona_tank` and the coil model |
+| `spice/` | top level `ilona_tank`, the drawn coil as the kit's LVS deck reads it, and its ladder model (`ilona_coil_model.spice`, written by `make coil-model`) |
 | `model/` | Verilog-A tank model, compiled by OpenVAF |
 | `rtl/` | the counter in SystemVerilog |
 | `flow/` | the counter's design configuration for the stock OpenROAD flow |
-| `layout/` | Magic scripts of the drawn cells, the EXTBlock and finger-merging steps, the array's bus split for runs outside signoff (`split_bus.py`), the picture script |
+| `layout/` | Magic scripts of the drawn cells, the coil's KLayout script (`ilona_coil.py`), the EXTBlock and finger-merging steps, the array's bus split for runs outside signoff (`split_bus.py`), the picture script |
 | `benches/` | ngspice testbenches and command benches |
-| `ilona/` | coil calculator (`spiral.py`), tank path resistance (`tankres.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`), model parameters (`tankfit.py`), counter check (`count.py`), resolution estimate (`resolution.py`) |
+| `ilona/` | coil calculator (`spiral.py`), partial-inductance sum over the drawn coil (`peec.py`), the drawn coil's geometry, resistance and ladder model (`coil.py`), tank path resistance (`tankres.py`), waveform measurements (`waves.py`), own rule measurement (`rules.py`), model parameters (`tankfit.py`), counter check (`count.py`), resolution estimate (`resolution.py`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list; `crossings/` and `extract/` hold configurations that CI does not run |
 | `doc/` | datasheet, design notes, design review, crossings record, plots and their scripts |
 | `tests/` | pytest tests, with `cases/` written by a script here, `fixtures/` typed in from published work and `faults/`, the deliberate bugs that signoff applies to a copy |
 
 The coil calculator sizes the tank coil as an octagonal TopMetal2 spiral:
-`python3 -m ilona.spiral size --target-nh 1.8`.
+`python3 -m ilona.spiral size --target-nh 1.8`. The drawn coil is held to 1.8 nH by the
+project's own partial-inductance sum over its GDS (`python3 -m ilona.peec
+build/layout/ilona_coil.gds`), and to the calculator by the rows of `signoff/ilona_coil.toml`.
