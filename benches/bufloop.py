@@ -14,6 +14,7 @@ from ilona.bench import BenchError, run_ngspice  # noqa: E402
 BUFFER = "ilona_buffer"
 PRESCALER = "ilona_prescaler"
 LOOP_COPY = "ilona_buffer_loop"
+CLOCK_GATES = "ilona_clock_gates"
 BREAK_NODE = "loop_break"
 LOOPS = ["XRFB", "XRFB2"]  # preamplifier and first inverter, each self-biased through its resistor
 
@@ -71,6 +72,29 @@ def loop_copy(netlist, resistor="XRFB"):
     lines[index + 1:index + 1] = [f"vloopinj {BREAK_NODE} {driver} dc 0 ac {{vac}}",
                                   f"iloopinj 0 {driver} dc 0 ac {{iac}}"]
     return "\n".join(lines), driver.lower()
+
+
+def clock_gates(netlist):
+    """The prescaler's clock-input devices alone, each with drain, source and body on its body's
+    rail. The small-signal decks load each buffer with these rather than with the prescaler,
+    whose latches have no steady state at the buffer's self-biased mid level."""
+    lines = subckt_text(netlist, PRESCALER).split("\n")
+    ports = lines[0].split()[2:]
+    clock = next((port for port in ports if port.lower() == "clk"), None)
+    if clock is None:
+        raise BenchError(f"{PRESCALER} has no CLK port")
+    gates = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and words[2].lower() == "clk":
+            body = words[4]
+            gates.append(" ".join([words[0], body, clock, body, body, *words[5:]]))
+    if not gates:
+        raise BenchError(f"no device of {PRESCALER} takes CLK at its gate")
+    rails = [port for port in ports if port.lower() in ("vdd", "vss")]
+    if len(rails) != 2 or any(gate.split()[1] not in rails for gate in gates):
+        raise BenchError(f"the clock-input devices of {PRESCALER} must sit on its VDD and VSS ports")
+    return "\n".join([f".subckt {CLOCK_GATES} {rails[0]} {clock} {rails[1]}", *gates, f".ends {CLOCK_GATES}"])
 
 
 # LOOP GAIN
@@ -164,14 +188,15 @@ def deck_head(title, header, netlist):
 
 def loop_deck(folder, header, netlist, copy_text, driver, tag):
     lines = deck_head("bufloop: loop gain and input capacitance", header, netlist) + [copy_text, "",
+        clock_gates(Path(netlist).read_text()), "",
         "vdd vdd 0 {vdd}",
         f"vcmv srcv 0 dc {COMMON_MODE}", f"rsv srcv inv {SOURCE_OHMS}",
-        f"xbufv vdd inv outv 0 {LOOP_COPY} vac=1 iac=0", f"xdivv vdd outv divv 0 {PRESCALER}", f"clv divv 0 {CLOCK_LOAD}",
+        f"xbufv vdd inv outv 0 {LOOP_COPY} vac=1 iac=0", f"xgatesv vdd outv 0 {CLOCK_GATES}",
         f"vcmi srci 0 dc {COMMON_MODE}", f"rsi srci ini {SOURCE_OHMS}",
-        f"xbufi vdd ini outi 0 {LOOP_COPY} vac=0 iac=1", f"xdivi vdd outi divi 0 {PRESCALER}", f"cli divi 0 {CLOCK_LOAD}",
+        f"xbufi vdd ini outi 0 {LOOP_COPY} vac=0 iac=1", f"xgatesi vdd outi 0 {CLOCK_GATES}",
         "vddc vddc 0 {vdd}",
         f"vcmc srcc 0 dc {COMMON_MODE} ac 1", f"rsc srcc inc {SOURCE_OHMS}",
-        f"xbufc vddc inc outc 0 {BUFFER}", f"xdivc vdd outc divc 0 {PRESCALER}", f"clc divc 0 {CLOCK_LOAD}",
+        f"xbufc vddc inc outc 0 {BUFFER}", f"xgatesc vdd outc 0 {CLOCK_GATES}",
         ".control", "set num_threads=1", "op",
         "let buf_dc_ua = -1e6 * i(vddc)", "print buf_dc_ua",
         "ac dec 40 1e6 1e11",

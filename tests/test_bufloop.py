@@ -190,3 +190,35 @@ def test_second_loop_is_broken_at_its_own_resistor():
     assert driver == "o2"
     assert "XRFB2 loop_break IN2 VSS rppd" in text
     assert "XRFB O1 IN1 VSS rppd" in text
+
+
+# CLOCK-INPUT LOAD
+
+PRESCALER_GATES = """.subckt ilona_prescaler VDD CLK OUT VSS
+XMP2_1 A1 CLK N1_1 VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMP3_1 B1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+XMN3_1 N2_1 CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMN9_1 OUT Q4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_clock_gates_copy_only_the_clock_inputs():
+    text = bufloop.clock_gates(PRESCALER_GATES)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ilona_clock_gates VDD CLK VSS"
+    assert lines[1:-1] == ["XMP2_1 VDD CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+                           "XMP3_1 VDD CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+                           "XMN3_1 VSS CLK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1"]
+    assert lines[-1] == ".ends ilona_clock_gates"
+
+
+@pytest.mark.parametrize("text, message", [
+    (PRESCALER_GATES.replace(" CLK ", " CK "), "no CLK port|no device"),
+    (PRESCALER_GATES.replace("A1 CLK", "A1 Q1").replace("B1 CLK", "B1 Q1").replace("N2_1 CLK", "N2_1 Q1"), "no device"),
+    (PRESCALER_GATES.replace("N1_1 VDD sg13", "N1_1 NW sg13"), "VDD and VSS"),
+    ("* nothing\n", "no subcircuit"),
+])
+def test_clock_gates_refuse_an_odd_prescaler(text, message):
+    with pytest.raises(bufloop.BenchError, match=message):
+        bufloop.clock_gates(text)
