@@ -45,7 +45,7 @@ build/layout/ilona_coil.gds: layout/ilona_coil.py
 	python3 layout/ilona_coil.py $@
 
 # The coil's own extraction for its sign-off (the kit's device and its capacitance as a pi)
-build/extracted/ilona_coil.spice: build/layout/ilona_coil.gds ilona/coil.py ilona/peec.py
+build/extracted/ilona_coil.spice: build/layout/ilona_coil.gds spice/ilona_coil.spice ilona/coil.py ilona/peec.py
 	python3 -m ilona.coil $< --extracted $@
 
 # The coil's ladder model, committed beside its generator; a test holds it to the drawn coil

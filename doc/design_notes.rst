@@ -312,7 +312,7 @@ Tank coil
 ---------
 
 The coil is drawn by ``layout/ilona_coil.py``, a KLayout Python script that writes one cell. It is
-an octagonal TopMetal2 spiral of three turns, 15 um wide at 5 um spacing and 216 um across flats
+an octagonal TopMetal2 spiral of three turns, 15 um wide at 5 um spacing and 222.2 um across flats
 at the outer edge. The inner end lands through 49 TopVia2 cuts on a TopMetal1 underpass of the
 same width, which runs straight down under the turns to port N's lead. Both leads leave the
 bottom edge of an IND marker drawn 30 um beyond the spiral, as the kit's own inductors have it,
@@ -331,40 +331,50 @@ Inductance
 ~~~~~~~~~~
 
 ``ilona/peec.py`` sums partial inductances (Greenhouse) over the drawn polygons read back from
-the GDS, leads, underpass and via junctions included. Each trace is split into 8 filaments across
-its width, filaments of one bar couple at their geometric mean distance, parallel filaments by
-Grover's closed form and angled ones by Neumann's integral. Its tests hold it to closed forms for
-a bar, parallel and meeting filaments, a square loop and a 64-sided loop. On the fifteen measured
-square spirals of Mohan et al. it runs 2.3% below the measurements on average, 14 of 15 within
-10% (mean absolute 5.7%). Inductor 9 misses by 26%, as the calculator's expressions do (the row
-as read from the reference is the likely fault), and stands as a listed miss.
+the GDS, leads, underpass and via junctions included. Each trace is split into filaments across
+its width and through its thickness, filaments of one bar couple at their geometric mean
+distance, parallel filaments by Grover's closed form and angled ones by Neumann's integral. Its
+tests hold it to closed forms for a bar, parallel and meeting filaments, a square loop and a
+64-sided loop. On the fifteen measured square spirals of Mohan et al. the sum with an even
+current runs 2.3% below the measurements on average, 14 of 15 within 10% (mean absolute 5.7%).
+Inductor 9 misses by 26%, as the calculator's expressions do, and stands as a listed miss.
 
-The sum sized the coil. With filaments at their centre distance the sum did not converge (1.782,
-1.796 and 1.810 nH at 4, 8 and 16 filaments); with the geometric mean distance it agrees within
-0.1% from 4 to 16 filaments (1.8017, 1.8009 and 1.8006 nH at 216 um).
+We first sized the coil with an even current in every filament, which gave 1.8009 nH at 216 um.
+That is the inductance at DC. At the tank's frequency the current crowds toward the inner edges
+of the turns, and a solve of the filament currents at 2.4 GHz (each bar's filaments in parallel
+between its end planes, each with its own resistance) gave that coil 1.699 nH, 5.6% low. About
+0.8% of that is already there at DC, where the mitred bars' shorter inner filaments take more of
+the current, and the rest comes from the skin and proximity effects. Since every simulation takes
+the specification's 1.8 nH at the tank's frequency, the coil is now sized by the solve at 2.4 GHz.
+The solve is settled within 0.12% at 8 by 2 filaments a bar (1.6992 nH against 1.6973 nH at 24 by
+6 at 216 um).
 
 =======================================  ==========  ==========  ==========
-Outer diameter across flats (um)         215         216         217
+Outer diameter across flats (um)         216         222         222.5
 =======================================  ==========  ==========  ==========
-Partial-inductance sum (nH)              1.7847      1.8009      1.8170
+Even current (nH)                        1.8009      1.8985      1.9067
+Solved at 2.4 GHz (nH)                   1.6992      1.7978      1.8060
 =======================================  ==========  ==========  ==========
 
-The calculator's ``size`` (``python3 -m ilona.spiral size --target-nh 1.8``) now sizes at 5 um
-spacing and returns n = 3, w = 15 um and d_out = 211.5 um (1.797 nH by the current sheet). For
-the drawn 216 um octagon the calculator's three expressions give 1.8751 nH (current sheet),
-1.8516 nH (modified Wheeler) and 1.8654 nH (monomial), 2.8 to 4.1% above the sum. The rows
-coil_inductance and coil_calculator hold the two (``signoff/ilona_coil.toml``).
+At 222.2 um the solve gives 1.8011 nH at 2.4 GHz (1.8049 at 2.2 GHz and 1.7978 at 2.6 GHz), and
+the even current 1.9018 nH. The calculator's ``size`` (``python3 -m ilona.spiral size
+--target-nh 1.8``) now sizes at 5 um spacing and returns n = 3, w = 15 um and d_out = 211.5 um
+(1.797 nH by the current sheet). For the drawn octagon its three expressions give 1.9839 nH
+(current sheet), 1.9627 nH (modified Wheeler) and 1.9759 nH (monomial), 3.2 to 4.3% above the sum
+with an even current, which they stand for. The rows coil_inductance (the solve at 2.4 GHz) and
+coil_calculator (the current sheet against the even-current sum) hold the two
+(``signoff/ilona_coil.toml``).
 
 Resistance
 ~~~~~~~~~~
 
-The drawn metal has 1.315 ohm at 27 C (TopMetal2 at 11 mohm/sq, TopMetal1 at 18 mohm/sq, two
-fields of 49 TopVia2 cuts at 1.1 ohm each, SG13G2 Process Specification, sections 2.13 and 2.14).
-With the skin effect at 2.4 GHz (1.87 um in TopMetal2, current taken as flowing in a layer
-delta (1 - exp(-t / delta)) thick) it is 2.57 ohm. The specification's coil carries 2.714 ohm for
-a Q of 10, which leaves 0.15 ohm (6%) for the proximity effect between turns and for substrate
-loss, which the estimate leaves out. The model keeps the specification's 2.714 ohm and its
-3800 ppm/K.
+The drawn metal and its cuts have 1.351 ohm at DC and 27 C (TopMetal2 at 11 mohm/sq, TopMetal1 at
+18 mohm/sq, two fields of 49 TopVia2 cuts at 1.1 ohm each, SG13G2 Process Specification,
+sections 2.13 and 2.14). The same solve gives 2.135 ohm at 2.4 GHz, of which 0.045 ohm is the
+cuts; the metal's share is about 3% low at 8 by 2 filaments and settles near 2.15 ohm. The
+specification's coil carries 2.714 ohm for a Q of 10, which leaves about 0.55 ohm (20%) for
+substrate and dielectric loss, which the solve leaves out. The model keeps the specification's
+2.714 ohm and its 3800 ppm/K.
 
 Capacitance
 ~~~~~~~~~~~
@@ -374,38 +384,37 @@ capacitance at each port) would put about twice the differential capacitance acr
 that the spiral presents (M11). ``ilona/coil.py`` cuts the drawn traces into 2 um pieces and
 gives each piece its capacitance from the kit's Magic extraction coefficients: area and fringe to
 substrate, sidewall to the turn beside it on the same layer, and TopMetal2 over TopMetal1 where
-the underpass passes beneath the turns. Each piece joins the nearest node of a 16-section ladder
-of the specification's L and R, written by ``make coil-model`` as ``spice/ilona_coil_model.spice``
-(a test holds the committed file to the drawn coil). The capacitors are the kit's cparasitic, so
-they follow its capacitance corners as the MIMs do.
+the underpass passes beneath the turns. The voltage along the coil follows its inductance, not
+its length, since the leads and the underpass carry about half the inductance per micrometre of
+the turns. Each bar therefore takes its row sum of the partial-inductance matrix as its share,
+and each piece joins the nearest node of a 16-section ladder of the specification's L and R,
+written by ``make coil-model`` as ``spice/ilona_coil_model.spice`` (a test holds the committed
+file to the drawn coil). The capacitors are the kit's cparasitic, so they follow its capacitance
+corners as the MIMs do.
 
 =============================================  ===========
 Coil capacitance (fF, nominal)                 drawn coil
 =============================================  ===========
-to substrate, whole spiral                     188.7
-between neighbouring turns                     28.8
+to substrate, whole spiral                     194.4
+between neighbouring turns                     30.1
 underpass beneath the turns                    10.5
-differential, ladder's energy, 16 sections     21.75
-differential, sine drive of the ladder         22.67
+differential, ladder's energy, 16 sections     24.4
 =============================================  ===========
 
-The differential figure from the ladder's stored energy falls from 23.3 to 21.4 fF between 4 and
-64 sections, so 16 sections stand about 2% high. The sine drive is the ``margin`` bench's drive
-of the coil alone at 2.45 GHz (``signoff sim signoff/ilona.toml margin --corner typ_1p20V_27C``),
-which also sees the ladder's own frequency dependence.
+The differential figure from the ladder's stored energy falls from 27.7 to 24.1 fF between 4 and
+256 sections, so 16 sections stand about 1% high.
 
-Magic extracts the whole coil as one net, P and N joined, at 83.7 fF to substrate. That is the
-area term alone. Under the PWell block Magic's rules find no substrate beside the traces and give
-no fringe, while we count the kit's fringe on both edges of every trace. The fringe beside a
-turn is partly shielded by its neighbour, so our 188.7 fF is an upper bound. Overstating the
-coil's capacitance lowers the frequency, which is the safe side for code 0's floor, and trim has
-3 LSB to spare at the top.
+Magic extracts the whole coil as one net, P and N joined. With the kit's fill-block layers in
+place (datatype 23 over the IND marker) it finds only the area term, because it reads those
+layers as obstructions that shield the traces' fringe. On a copy without them it finds 174.9 fF.
+Our 194.4 fF counts the kit's full fringe on both edges of every trace, while a trace edge 5 um
+from its neighbour keeps only part of its fringe to substrate, so our figure is 11% above
+Magic's. The ``coil`` bench runs that extraction of a copy, and the row coil_capacitance_magic
+holds our figure between 1.0 and 1.2 times Magic's. Overstating the coil's capacitance lowers the
+frequency, which is the safe side for code 0's floor.
 
-The array's fixed pair pays for the coil. It went from 12.94 to 12.66 um a side, which takes
-21.6 fF off the differential tank by the kit's MIM model. Code 0 at 1.0 pF at M1's crossing
-(fs devices, wcs passives, 1.32 V, -40 C) reads 2.4410 GHz with the coil in, against 2.4406 GHz
-before, and 2.5031 GHz at typical against 2.5023 GHz (``signoff sim`` of ``main`` at each, commit
-43a28a3).
+The array's fixed pair pays for the coil. It went from 12.94 to 12.62 um a side, which takes
+24.6 fF off the differential tank by the kit's MIM model, against the coil's 24.4 fF.
 
 The coil's own sign-off
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -413,11 +422,12 @@ The coil's own sign-off
 The kit has no model for its inductor and Magic can't extract one, so the coil is signed off in
 ``signoff/ilona_coil.toml`` on its own extraction. The kit's KLayout LVS deck recognises the
 drawing as an inductor2 and reads its sizes from the outline: w = 15 um, s = 5 um, nr_r = 2 from
-its count of TopMetal2 pieces (the spiral with port P's lead, and port N's lead), and d = 146 um,
+its count of TopMetal2 pieces (the spiral with port P's lead, and port N's lead), and d = 152.2 um,
 the outer width less the traces of nr_r turns. ``spice/ilona_coil.spice`` copies those readings.
 The coil's own extraction is that device with the spiral's capacitance to substrate lumped at the
-nearer port (93.0 and 95.7 fF). signoff needs it to hold at least half of Magic's capacitance, and
-no bench simulates it. The ladder stands for the device in every simulation.
+nearer port (96.8 and 97.7 fF). signoff needs it to hold at least half of Magic's capacitance,
+and no bench simulates it. The ladder stands for the device in every simulation. The deck's
+nr_r counts pieces, not turns, so LVS does not see a turn too few; the row coil_inductance does.
 
 Tank model
 ----------
@@ -818,7 +828,18 @@ Failures met
   must read ``$SIGNOFF_NETLIST``. The bench now reads the coil's port capacitances from it.
 - With the coil's capacitance inside the coil, the ``margin`` bench's start-up frequency missed
   it and stood about 0.45% high, which overstated the margin by about 1%. The bench now drives
-  the coil alone and adds its capacitance (22.7 fF at typical).
+  the coil alone and adds its capacitance.
+- The coil was first sized to 1.8 nH with an even current, at 216 um. A fresh review solved the
+  filament currents at 2.4 GHz and found it 4 to 6% low there, enough for trim to run out of codes
+  at the fastest crossing. The sum now solves the currents at 2.4 GHz and the coil is 222.2 um
+  across (tank coil, above).
+- The first ladder placed its nodes by length, and counted the inner end's own via pad as an
+  underpass crossing (0 fF at 16 sections but 6 fF at 256) and the via junctions as TopMetal2.
+  The nodes now follow the inductance, and junctions take no capacitance of their own.
+- The bufloop bench's small-signal decks lost their operating point at sf devices, bcs passives,
+  1.08 V and 85 C, a crossing new to the record (M10). They loaded each buffer with a whole
+  prescaler, whose latches have no steady state at the buffer's mid level. They now load it with
+  a copy of the prescaler's clock-input devices.
 
 Counter
 -------

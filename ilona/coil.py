@@ -2,7 +2,9 @@
 
 import argparse
 import math
+import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -60,17 +62,37 @@ def length(bar):
     return math.hypot(*vector(bar))
 
 
-def starts(bars):
-    """Distance along the coil from port P to the start of each bar."""
-    found, total = [], 0.0
-    for bar in bars:
-        found.append(total)
-        total += length(bar)
-    return found, total
+@dataclass
+class Position:
+    """Where a point of a bar lies along the coil, as a fraction of the coil's inductance from P."""
+    starts: list
+    scales: list
+    total: float
+    sections: int
+
+    def node(self, index, distance):
+        position = self.starts[index] + self.scales[index] * distance
+        return min(self.sections, max(0, round(position / self.total * self.sections)))
 
 
-def node_at(position, total, sections):
-    return min(sections, max(0, round(position / total * sections)))
+def path_along(bars, sections, shares=None):
+    """The coil's voltage falls along it in proportion to inductance, so each bar takes its share of
+    the partial-inductance matrix (its row sum), spread evenly over its length."""
+    if shares is None:
+        shares = peec.partial_matrix_nh(bars).sum(axis=1)
+    if len(shares) != len(bars) or any(not share > 0 for share in shares):
+        raise CoilError("every bar needs a share of the inductance above zero")
+    starts, total = [], 0.0
+    for share in shares:
+        starts.append(total)
+        total += float(share)
+    return Position(starts, [float(share) / length(bar) for share, bar in zip(shares, bars)], total, sections)
+
+
+def planar(bar):
+    """A trace, not one of the vertical bars that stand for a via junction."""
+    (x0, y0, _), (x1, y1, _) = bar.start, bar.end
+    return math.hypot(x1 - x0, y1 - y0) > 1e-6
 
 
 # SUBSTRATE
@@ -92,21 +114,22 @@ def crossing_area(upper, lower):
     return (first & second).area() * dbu * dbu
 
 
-def substrate_capacitors(bars, places, total, sections):
+def substrate_capacitors(bars, path):
     found = []
-    for bar, start in zip(bars, places):
+    for index, bar in enumerate(bars):
+        if not planar(bar):
+            continue
         layer = layer_of(bar)
         run = length(bar)
         per_um = (AREA[layer] * bar.width + 2 * FRINGE[layer]) * 1e-18
         # TopMetal1 shields the TopMetal2 above it from the substrate
         shielded = 0.0
         if layer == "TopMetal2":
-            shielded = sum(crossing_area(bar, other) for other in bars if layer_of(other) == "TopMetal1")
+            shielded = sum(crossing_area(bar, other) for other in bars if planar(other) and layer_of(other) == "TopMetal1")
         pieces = max(1, math.ceil(run / PIECE_UM))
         for k in range(pieces):
-            position = start + (k + 0.5) * run / pieces
             farads = per_um * run / pieces - AREA[layer] * 1e-18 * shielded / pieces
-            found.append(Capacitor(node_at(position, total, sections), "sub", farads, "substrate"))
+            found.append(Capacitor(path.node(index, (k + 0.5) * run / pieces), "sub", farads, "substrate"))
     return found
 
 
@@ -117,13 +140,13 @@ def parallel(first, second):
     return abs(ax * by - ay * bx) < 1e-6 * length(first) * length(second)
 
 
-def sidewall_capacitors(bars, places, total, sections):
+def sidewall_capacitors(bars, path):
     """Facing edges of parallel traces on one layer, cut in pieces, each joined to its nearest nodes."""
     found = []
     for i, first in enumerate(bars):
         for j in range(i + 1, len(bars)):
             second = bars[j]
-            if layer_of(first) != layer_of(second) or not parallel(first, second):
+            if not (planar(first) and planar(second)) or layer_of(first) != layer_of(second) or not parallel(first, second):
                 continue
             run = length(first)
             ux, uy, _ = (v / run for v in vector(first))
@@ -143,23 +166,39 @@ def sidewall_capacitors(bars, places, total, sections):
             for piece in range(pieces):
                 here = low + (piece + 0.5) * (high - low) / pieces
                 there = (here - along[0]) / (along[1] - along[0]) * second_run
-                a = node_at(places[i] + here, total, sections)
-                b = node_at(places[j] + there, total, sections)
+                a = path.node(i, here)
+                b = path.node(j, there)
                 if a != b:
                     found.append(Capacitor(a, b, per_um * (high - low) / pieces, "turns"))
     return found
 
 
-def crossing_capacitors(bars, places, total, sections):
-    """TopMetal1 under TopMetal2 where the underpass passes beneath the turns."""
+def junction_pads(bars):
+    """The squares where a via junction joins TopMetal2 to TopMetal1, which are one node."""
+    pads = db.Region()
+    for bar in bars:
+        if not planar(bar):
+            half = bar.width / 2 + 1.0
+            x, y, _ = bar.start
+            pads.insert(db.DBox(x - half, y - half, x + half, y + half).to_itype(0.001))
+    return pads
+
+
+def crossing_capacitors(bars, path):
+    """TopMetal1 under TopMetal2 where the underpass passes beneath the turns, but not where the
+    two are joined through a via junction."""
     found = []
+    pads = junction_pads(bars)
     for i, upper in enumerate(bars):
         for j, lower in enumerate(bars):
-            if layer_of(upper) != "TopMetal2" or layer_of(lower) != "TopMetal1" or parallel(upper, lower):
+            if not (planar(upper) and planar(lower)) or layer_of(upper) != "TopMetal2" or layer_of(lower) != "TopMetal1":
                 continue
-            area = crossing_area(upper, lower)
-            if area <= 0:
+            if parallel(upper, lower):
                 continue
+            overlap = db.Region(footprint(upper).to_itype(0.001)) & db.Region(footprint(lower).to_itype(0.001))
+            if overlap.is_empty() or not overlap.interacting(pads).is_empty():
+                continue
+            area = overlap.area() * 1e-6
             (ux, uy, _), (lx, ly, _) = vector(upper), vector(lower)
             sine = abs(ux * ly - uy * lx) / (length(upper) * length(lower))
             fringe = 2 * lower.width / sine * OVERLAP_FRINGE_UPPER + 2 * upper.width / sine * OVERLAP_FRINGE_LOWER
@@ -170,8 +209,8 @@ def crossing_capacitors(bars, places, total, sections):
             det = ux * -ly + lx * uy
             t = ((x1 - x0) * -ly + lx * (y1 - y0)) / det
             u = (ux * (y1 - y0) - uy * (x1 - x0)) / det
-            a = node_at(places[i] + t * length(upper), total, sections)
-            b = node_at(places[j] + u * length(lower), total, sections)
+            a = path.node(i, t * length(upper))
+            b = path.node(j, u * length(lower))
             if a != b:
                 found.append(Capacitor(a, b, farads, "crossing"))
     return found
@@ -241,20 +280,26 @@ def drawn_spiral(bars):
     return spiral.Spiral("octagonal", turns(body), right - left, widths[len(widths) // 2], smallest_gap(body))
 
 
-def resistance(bars, cuts, temp_c=27.0, freq_hz=None):
-    """Series resistance of the drawn metal and its TopVia2 cuts, at DC or with the skin effect."""
+def via_ohms(bars, cuts):
+    """The TopVia2 cuts of every junction of TopMetal1 and TopMetal2, each junction's cuts in parallel."""
+    junctions = 2 * sum(1 for bar in bars if planar(bar) and layer_of(bar) == "TopMetal1")
+    if not junctions:
+        return 0.0
+    if cuts < junctions:
+        raise CoilError(f"{cuts} TopVia2 cuts for {junctions} junctions of TopMetal1 and TopMetal2")
+    return junctions * TOPVIA2_OHM / (cuts / junctions)
+
+
+def resistance(bars, cuts, temp_c=27.0):
+    """DC resistance of the drawn metal, by its squares, and of its TopVia2 cuts."""
     ohms = 0.0
     for bar in bars:
+        if not planar(bar):
+            continue
         layer = layer_of(bar)
         metal = spiral.Metal(sheet_mohm=SHEET_MOHM[layer], thickness_um=THICKNESS_UM[layer], tc_ppm=TC_PPM[layer])
-        thickness = metal.thickness_um if freq_hz is None else spiral.effective_thickness_um(freq_hz, metal, temp_c)
-        ohms += spiral.resistivity(metal, temp_c) * length(bar) / (bar.width * thickness * 1e-6)
-    junctions = 2 * sum(1 for bar in bars if layer_of(bar) == "TopMetal1")
-    if junctions:
-        if cuts < junctions:
-            raise CoilError(f"{cuts} TopVia2 cuts for {junctions} junctions of TopMetal1 and TopMetal2")
-        ohms += junctions * TOPVIA2_OHM / (cuts / junctions)
-    return ohms
+        ohms += spiral.resistivity(metal, temp_c) * length(bar) / (bar.width * metal.thickness_um * 1e-6)
+    return ohms + via_ohms(bars, cuts)
 
 
 def count_cuts(path):
@@ -304,18 +349,63 @@ def spice_number(word):
     return float(match.group(1)) * SCALES[match.group(2).lower()]
 
 
+# MAGIC'S OWN FIGURE
+
+FILL_BLOCK_DATATYPE = 23
+MAGIC_RC = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def magic_substrate_ff(path, folder, pdk_root=None):
+    """The coil's capacitance to substrate as Magic extracts it, from a copy without the fill
+    blocks. Magic reads the kit's fill-block layers as obstructions that shield the traces' fringe,
+    so with them in place it finds the area term alone."""
+    pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    rc = pdk_root / MAGIC_RC
+    if not rc.is_file():
+        raise CoilError(f"no Magic start-up file at {rc}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CoilError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise CoilError(f"{path}: {len(tops)} top cells, not one")
+    for index in list(layout.layer_indexes()):
+        if layout.get_info(index).datatype == FILL_BLOCK_DATATYPE:
+            layout.delete_layer(index)
+    layout.write(str(folder / "coil.gds"))
+    script = "\n".join([
+        "gds read coil.gds", f"load {tops[0].name}", "select top cell", "extract do local",
+        "extract no resistance", "extract all", "ext2spice cthresh 0", "ext2spice -o coil.spice",
+        "quit -noprompt"]) + "\n"
+    (folder / "extract.tcl").write_text(script)
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
+    netlist = folder / "coil.spice"
+    if done.returncode or not netlist.is_file():
+        raise CoilError(f"Magic did not extract the coil (exit {done.returncode}); see {folder}")
+    values = [spice_number(words[3]) for words in map(str.split, netlist.read_text().splitlines())
+              if len(words) > 3 and words[0][:1] in "Cc"]
+    if not values:
+        raise CoilError(f"Magic found no capacitance in {netlist}")
+    return sum(values) * 1e15
+
+
 # LADDER
 
-def ladder(bars, sections=SECTIONS):
+def ladder(bars, sections=SECTIONS, shares=None):
     if not bars:
         raise CoilError("the coil has no bars")
     if int(sections) != sections or sections < 2:
         raise CoilError(f"sections must be a whole number from 2, got {sections}")
     sections = int(sections)
-    places, total = starts(bars)
-    return (substrate_capacitors(bars, places, total, sections)
-            + sidewall_capacitors(bars, places, total, sections)
-            + crossing_capacitors(bars, places, total, sections)), sections
+    path = path_along(bars, sections, shares)
+    return (substrate_capacitors(bars, path)
+            + sidewall_capacitors(bars, path)
+            + crossing_capacitors(bars, path)), sections
 
 
 def merged(capacitors):
@@ -387,6 +477,16 @@ def model_text(capacitors, sections, source):
     return "\n".join(lines) + "\n"
 
 
+def device_sizes(text, cell="ilona_coil"):
+    """The sizes of the inductor2 in the coil's schematic, as the kit's LVS deck reads them."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", text)
+    lines = [line.split() for line in body.group(1).splitlines()] if body else []
+    found = [words[words.index("inductor2") + 1:] for words in lines if "inductor2" in words[1:]]
+    if len(found) != 1 or not found[0]:
+        raise CoilError(f"the schematic needs one inductor2 with its sizes in .subckt {cell}")
+    return " ".join(found[0])
+
+
 def extracted_text(capacitors, sections, parameters):
     """The coil's own extraction for its sign-off: the kit's device and the spiral's capacitance to
     substrate lumped at the nearer port. No whole-circuit bench simulates it, since a pi puts
@@ -408,20 +508,21 @@ def main(argv=None):
     parser.add_argument("--sections", type=int, default=SECTIONS)
     parser.add_argument("--model", help="write the ladder model here")
     parser.add_argument("--extracted", help="write the coil's own extraction here")
-    parser.add_argument("--parameters", default="w=15u s=5u d=146u nr_r=2",
-                        help="the inductor2 sizes as the kit's LVS deck reads them")
+    parser.add_argument("--schematic", default="spice/ilona_coil.spice",
+                        help="the coil's schematic, whose inductor2 sizes the extraction repeats")
     arguments = parser.parse_args(argv)
     try:
         bars = peec.read_coil(arguments.gds)
         capacitors, sections = ladder(bars, arguments.sections)
-    except (peec.PeecError, CoilError) as error:
+        if arguments.model:
+            Path(arguments.model).write_text(model_text(capacitors, sections, arguments.gds))
+        if arguments.extracted:
+            sizes = device_sizes(Path(arguments.schematic).read_text())
+            Path(arguments.extracted).parent.mkdir(parents=True, exist_ok=True)
+            Path(arguments.extracted).write_text(extracted_text(capacitors, sections, sizes))
+    except (peec.PeecError, CoilError, OSError) as error:
         print(f"ilona.coil: {error}", file=sys.stderr)
         return 2
-    if arguments.model:
-        Path(arguments.model).write_text(model_text(capacitors, sections, arguments.gds))
-    if arguments.extracted:
-        Path(arguments.extracted).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.extracted).write_text(extracted_text(capacitors, sections, arguments.parameters))
     for name, value in figures(capacitors, sections).items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -207,11 +207,18 @@ def side_by_side_gmd(width, thickness, distance):
 
     At distance 0 this is a rectangle's own mean distance from itself (0.447 of a square's side).
     """
-    width, thickness, distance = np.broadcast_arrays(*(np.asarray(value, dtype=float)
-                                                       for value in (width, thickness, distance)))
+    return rectangle_gmd(width, thickness, distance, 0.0)
+
+
+def rectangle_gmd(width, thickness, across_width, across_thickness):
+    """Geometric mean distance between two equal, aligned rectangles whose centres are offset by
+    across_width and across_thickness."""
+    width, thickness, dx, dy = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in
+                                                     (width, thickness, across_width, across_thickness)))
     total = np.zeros(width.shape)
-    for shift, weight in ((distance + width, 1.0), (distance, -2.0), (distance - width, 1.0)):
-        total = total + weight * 2 * (_log_moment(shift, thickness) - _log_moment(shift, np.zeros(width.shape)))
+    for x_shift, x_weight in ((width, 1.0), (0.0, -2.0), (-width, 1.0)):
+        for y_shift, y_weight in ((thickness, 1.0), (0.0, -2.0), (-thickness, 1.0)):
+            total = total + x_weight * y_weight * _log_moment(dx + x_shift, dy + y_shift)
     return np.exp(total / (width * thickness) ** 2)
 
 
@@ -337,70 +344,134 @@ def filament_mutual_nh(a_start, a_end, b_start, b_end, order=ORDER):
     return result if np.ndim(a_start) > 1 else result[0]
 
 
-def split_filaments(bars, count):
-    """Start, end, width direction, width, thickness and bar of every filament, count across each bar."""
-    starts, ends, normals, widths, thicknesses, owners = [], [], [], [], [], []
+@dataclass
+class Filaments:
+    starts: np.ndarray  # (x, y, z) um, one row a filament
+    ends: np.ndarray
+    normals: np.ndarray  # across the width
+    binormals: np.ndarray  # across the thickness
+    widths: np.ndarray
+    thicknesses: np.ndarray
+    owners: np.ndarray  # bar index
+
+    @property
+    def lengths(self):
+        return np.linalg.norm(self.ends - self.starts, axis=1)
+
+
+def is_via(bar):
+    return math.hypot(*bar.direction[:2]) <= 1e-9
+
+
+def mesh(bars, across=8, through=1):
+    """Filaments of every bar, across by through over its section, with the mitres cut into them.
+
+    A via bar is split across x only.
+    """
+    rows = {name: [] for name in ("starts", "ends", "normals", "binormals", "widths", "thicknesses", "owners")}
     for index, bar in enumerate(bars):
         u = np.array(bar.direction)
-        if math.hypot(u[0], u[1]) > 1e-9:
-            normal = np.array([-u[1], u[0], 0.0]) / math.hypot(u[0], u[1])
+        if is_via(bar):
+            normal = np.array([1.0, 0.0, 0.0])
+            layers = 1
         else:
-            normal = np.array([1.0, 0.0, 0.0])  # a via bar is split across x
-        for k in range(count):
-            offset = ((k + 0.5) / count - 0.5) * bar.width
-            starts.append(np.array(bar.start) + offset * normal + offset * bar.start_cut * u)
-            ends.append(np.array(bar.end) + offset * normal + offset * bar.end_cut * u)
-            normals.append(normal)
-            widths.append(bar.width / count)
-            thicknesses.append(bar.thickness)
-            owners.append(index)
-    starts = np.array(starts)
-    ends = np.array(ends)
-    if np.any(np.einsum("ij,ij->i", ends - starts, ends - starts) <= 0):
+            normal = np.array([-u[1], u[0], 0.0]) / math.hypot(u[0], u[1])
+            layers = through
+        binormal = np.cross(u, normal)
+        for j in range(layers):
+            rise = ((j + 0.5) / layers - 0.5) * bar.thickness
+            for k in range(across):
+                offset = ((k + 0.5) / across - 0.5) * bar.width
+                shift = offset * normal + rise * binormal
+                rows["starts"].append(np.array(bar.start) + shift + offset * bar.start_cut * u)
+                rows["ends"].append(np.array(bar.end) + shift + offset * bar.end_cut * u)
+                rows["normals"].append(normal)
+                rows["binormals"].append(binormal)
+                rows["widths"].append(bar.width / across)
+                rows["thicknesses"].append(bar.thickness / layers)
+                rows["owners"].append(index)
+    filaments = Filaments(**{name: np.array(values) for name, values in rows.items()})
+    if np.any(filaments.lengths <= 0):
         raise PeecError("a filament has no length, because a bar is shorter than its mitres")
-    return starts, ends, np.array(normals), np.array(widths), np.array(thicknesses), np.array(owners)
+    return filaments
 
 
-def partial_matrix_nh(bars, filaments=8, order=ORDER):
-    """Partial inductance between every two bars, signed by their current directions.
+def split_filaments(bars, count):
+    """Start, end, width direction, width, thickness and bar of every filament, count across each bar."""
+    found = mesh(bars, count)
+    return found.starts, found.ends, found.normals, found.widths, found.thicknesses, found.owners
 
-    Each filament's own term is the bar formula at its own width. Parallel filaments of equal
-    section that lie side by side across their width, as within one bar or between neighbouring
-    turns, are coupled at the geometric mean distance of their two rectangles instead of the
-    distance between their centres. With the centre distance, filaments narrower than they are
-    thick couple like thin tapes, and the sum grows with the filament count without settling
-    (for the coil at the defaults, by 1.6% from 4 to 16 filaments). The mean distance settles it.
+
+def _check_count(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = math.nan
+    if not math.isfinite(number) or number != int(number) or number < 1:
+        raise PeecError(f"{name} must be a whole number from 1, got {value!r}")
+    return int(number)
+
+
+def _mutual_pairs(filaments, order):
+    """Upper-triangle pairs of filaments and their mutuals.
+
+    Parallel filaments of equal, aligned section are coupled at the geometric mean distance of
+    their two rectangles instead of the distance between their centres. That holds for the
+    filaments of one bar, beside each other or stacked, and for those of neighbouring turns. With
+    the centre distance, filaments narrower than they are thick couple like thin tapes, and the
+    sum grows with the filament count without settling (for the coil at the defaults, by 1.6% from
+    4 to 16 filaments). The mean distance settles it.
     """
-    bars = list(bars)
-    if not bars:
-        raise PeecError("no bars")
-    if int(filaments) != filaments or filaments < 1:
-        raise PeecError(f"filaments must be a whole number from 1, got {filaments}")
-    filaments = int(filaments)
-    starts, ends, normals, widths, thicknesses, owners = split_filaments(bars, filaments)
-    matrix = np.zeros((len(bars), len(bars)))
-
-    lengths = np.linalg.norm(ends - starts, axis=1)
-    np.add.at(matrix, (owners, owners), bar_self_nh(lengths, widths, thicknesses))
-
+    starts, ends = filaments.starts, filaments.ends
+    lengths = filaments.lengths
     first, second = np.triu_indices(len(starts), 1)
     mutual = filament_mutual_nh(starts[first], ends[first], starts[second], ends[second], order)
 
-    # Side by side
+    # Equal sections side by side
     axis = (ends[first] - starts[first]) / lengths[first, None]
     cosine = np.einsum("ij,ij->i", axis, (ends[second] - starts[second]) / lengths[second, None])
     shift = starts[second] - starts[first]
     along = np.einsum("ij,ij->i", shift, axis)
     across = shift - along[:, None] * axis
+    normals = filaments.normals
+    widths, thicknesses = filaments.widths, filaments.thicknesses
     beside = ((np.abs(np.abs(cosine) - 1) < PARALLEL_TOLERANCE)
-              & (np.linalg.norm(np.cross(across, normals[first]), axis=1) < TOUCH_TOLERANCE)
+              & (np.abs(np.abs(np.einsum("ij,ij->i", normals[first], normals[second])) - 1) < PARALLEL_TOLERANCE)
               & np.isclose(widths[first], widths[second]) & np.isclose(thicknesses[first], thicknesses[second]))
     if beside.any():
         one, other = first[beside], second[beside]
         low = np.where(cosine[beside] > 0, along[beside], along[beside] - lengths[other])
-        distance = side_by_side_gmd(widths[one], thicknesses[one], np.linalg.norm(across[beside], axis=1))
+        distance = rectangle_gmd(widths[one], thicknesses[one],
+                                 np.einsum("ij,ij->i", across[beside], normals[one]),
+                                 np.einsum("ij,ij->i", across[beside], filaments.binormals[one]))
         mutual[beside] = np.sign(cosine[beside]) * parallel_mutual_nh(lengths[one], lengths[other], low, distance)
+    return first, second, mutual
 
+
+def filament_matrix_nh(filaments, order=ORDER):
+    """Partial inductance between every two filaments, signed by their current directions.
+
+    Each filament's own term is the bar formula at its own section.
+    """
+    matrix = np.diag(bar_self_nh(filaments.lengths, filaments.widths, filaments.thicknesses))
+    first, second, mutual = _mutual_pairs(filaments, order)
+    matrix[first, second] = mutual
+    matrix[second, first] = mutual
+    return matrix
+
+
+def partial_matrix_nh(bars, filaments=8, order=ORDER):
+    """Partial inductance between every two bars, signed by their current directions, with each
+    bar's current spread evenly over filaments across its width."""
+    bars = list(bars)
+    if not bars:
+        raise PeecError("no bars")
+    filaments = _check_count("filaments", filaments)
+    found = mesh(bars, filaments)
+    owners = found.owners
+    matrix = np.zeros((len(bars), len(bars)))
+    np.add.at(matrix, (owners, owners), bar_self_nh(found.lengths, found.widths, found.thicknesses))
+    first, second, mutual = _mutual_pairs(found, order)
     np.add.at(matrix, (owners[first], owners[second]), mutual)
     np.add.at(matrix, (owners[second], owners[first]), mutual)
     return matrix / filaments ** 2
@@ -408,6 +479,127 @@ def partial_matrix_nh(bars, filaments=8, order=ORDER):
 
 def inductance_nh(bars, filaments=8, order=ORDER):
     return float(partial_matrix_nh(bars, filaments, order).sum())
+
+
+# IMPEDANCE
+# SG13G2 Process Specification, section 2.13: sheet resistance (ohm/sq) and its temperature
+# coefficient (1/K) about 27 C. Times the thickness of section 2.16, it gives the resistivity.
+SHEET = {"TopMetal2": (0.011, 3800e-6), "TopMetal1": (0.018, 3700e-6)}
+NOMINAL_C = 27.0
+
+
+def resistivity_ohm_um(bar, temp_c=NOMINAL_C):
+    """Resistivity of a planar bar's metal, told by its thickness."""
+    for name, _, thickness in METALS.values():
+        if abs(bar.thickness - thickness) < 1e-6:
+            sheet, coefficient = SHEET[name]
+            scale = 1 + coefficient * (temp_c - NOMINAL_C)
+            if scale <= 0:
+                raise PeecError(f"{temp_c:g} C is below the range of {name}'s temperature coefficient")
+            return sheet * thickness * scale
+    raise PeecError(f"bar from {bar.start} is {bar.thickness:g} um thick, the thickness of neither top metal")
+
+
+def _check_number(name, value, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise PeecError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(number) or (positive and number <= 0):
+        raise PeecError(f"{name} must be a {'positive ' if positive else ''}finite number, got {value!r}")
+    return number
+
+
+class Network:
+    """Filaments in parallel within each bar and the bars in series, each bar end one node.
+
+    The filaments of a via bar keep the even spread and no resistance, because the resistance of
+    the cuts, counted elsewhere, sets their current. Each via bar is therefore one element of the
+    solve, and every other filament is its own element.
+
+    Each bar stays one piece, with nodes only at the drawn bends and via junctions. A node plane
+    lets the current cross the width at no cost. In a straight bar with square ends the filaments
+    are all alike, so a plane changes nothing, but in a mitred bar the inner filaments are the
+    shorter ones. A plane cut into such a bar lets the current move onto them next to the corner
+    and back off in the middle, which the trace cannot do for free, and the inductance then falls
+    without settling as the pieces get shorter.
+    """
+
+    def __init__(self, bars, temp_c=NOMINAL_C, width_filaments=8, thickness_filaments=2, order=ORDER):
+        self.bars = list(bars)
+        if not self.bars:
+            raise PeecError("no bars")
+        self.temp_c = _check_number("temperature", temp_c)
+        self.width_filaments = _check_count("width filaments", width_filaments)
+        self.thickness_filaments = _check_count("thickness filaments", thickness_filaments)
+        self.filaments = found = mesh(self.bars, self.width_filaments, self.thickness_filaments)
+        full = filament_matrix_nh(found, order)
+
+        # Elements
+        via = np.array([is_via(self.bars[owner]) for owner in found.owners])
+        free = np.flatnonzero(~via)
+        via_bars = sorted(set(found.owners[via].tolist()))
+        groups = np.empty(len(found.owners), dtype=int)
+        groups[free] = np.arange(len(free))
+        weights = np.ones(len(found.owners))
+        for number, bar in enumerate(via_bars):
+            members = via & (found.owners == bar)
+            groups[members] = len(free) + number
+            weights[members] = 1 / members.sum()
+        count = len(free) + len(via_bars)
+        columns = np.zeros((count, len(found.owners)))
+        np.add.at(columns, groups, full * weights[:, None])
+        self.inductance_nh = np.zeros((count, count))
+        np.add.at(self.inductance_nh.T, groups, columns.T * weights[:, None])
+        self.groups, self.weights = groups, weights
+        self.owners = np.concatenate([found.owners[free], np.array(via_bars, dtype=int)])
+
+        # Resistance
+        rho = np.array([resistivity_ohm_um(self.bars[owner], self.temp_c) for owner in found.owners[free]])
+        self.resistance_ohm = np.zeros(count)
+        self.resistance_ohm[:len(free)] = rho * found.lengths[free] / (found.widths[free] * found.thicknesses[free])
+
+    def solve(self, freq_hz):
+        """Impedance from the first bar's start to the last bar's end (ohm) and the current of
+        every filament, with 1 A in every bar."""
+        omega = 2 * math.pi * _check_number("frequency", freq_hz, positive=True)
+        count, bars = len(self.owners), len(self.bars)
+        incidence = np.zeros((count, bars))
+        incidence[np.arange(count), self.owners] = 1.0
+        system = np.zeros((count + bars, count + bars), dtype=complex)
+        system[:count, :count] = 1j * omega * 1e-9 * self.inductance_nh
+        system[np.arange(count), np.arange(count)] += self.resistance_ohm
+        system[:count, count:] = -incidence
+        system[count:, :count] = incidence.T
+        right = np.concatenate([np.zeros(count), np.ones(bars)])
+        solution = np.linalg.solve(system, right)
+        currents = solution[:count][self.groups] * self.weights
+        return complex(solution[count:].sum()), currents
+
+    def impedance_ohm(self, freq_hz):
+        return self.solve(freq_hz)[0]
+
+    def dc_currents(self):
+        """Current of every element with 1 A in every bar, shared as the conductances."""
+        metal = self.resistance_ohm > 0
+        conductance = np.where(metal, 1 / np.where(metal, self.resistance_ohm, 1.0), 0.0)
+        total = np.bincount(self.owners, conductance, len(self.bars))
+        return np.where(metal, conductance / np.where(total > 0, total, 1.0)[self.owners], 1.0)
+
+    def dc(self):
+        """Inductance (nH) and resistance (ohm) at DC.
+
+        The shorter inner filaments of a mitred bar take more than their share of its current, so
+        both come out under the uniform-current sum and the centre-line square count (for the
+        drawn coil by 0.8% and 0.4%).
+        """
+        currents = self.dc_currents()
+        resistance = float(np.sum(self.resistance_ohm * currents ** 2))
+        return float(currents @ self.inductance_nh @ currents), resistance
+
+
+def impedance_ohm(bars, freq_hz, temp_c=NOMINAL_C, width_filaments=8, thickness_filaments=2):
+    return Network(bars, temp_c, width_filaments, thickness_filaments).impedance_ohm(freq_hz)
 
 
 # RIBBONS
@@ -724,24 +916,46 @@ def coil_inductance_nh(path, filaments=8):
     return inductance_nh(read_coil(path), filaments)
 
 
+def coil_impedance(path, freq_hz, temp_c=NOMINAL_C, width_filaments=8, thickness_filaments=2):
+    """Inductance (nH) and series resistance (ohm) of the coil in a GDS at freq_hz."""
+    frequency = _check_number("frequency", freq_hz, positive=True)
+    impedance = impedance_ohm(read_coil(path), frequency, temp_c, width_filaments, thickness_filaments)
+    return impedance.imag / (2 * math.pi * frequency) * 1e9, impedance.real
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ilona.peec",
-                                     description="Partial-inductance sum of the coil in a GDS file.")
+                                     description="Partial-inductance sum and impedance of the coil in a GDS file.")
     parser.add_argument("gds")
-    parser.add_argument("--filaments", type=int, default=8, help="filaments across each bar's width")
+    parser.add_argument("--filaments", default="8", help="filaments across each bar's width")
+    parser.add_argument("--thickness-filaments", default="2", help="filaments through each bar's thickness")
+    parser.add_argument("--freq-ghz", default="2.4", help="frequency of the impedance")
+    parser.add_argument("--temp-c", default=str(NOMINAL_C), help="metal temperature")
     arguments = parser.parse_args(argv)
     try:
+        filaments = _check_count("filaments", arguments.filaments)
+        frequency = _check_number("frequency", arguments.freq_ghz, positive=True)
         bars = read_coil(arguments.gds)
-        inductance = inductance_nh(bars, arguments.filaments)
+        inductance = inductance_nh(bars, filaments)
+        network = Network(bars, arguments.temp_c, filaments, arguments.thickness_filaments)
+        impedance = network.impedance_ohm(frequency * 1e9)
+        l_dc, r_dc = network.dc()
     except PeecError as error:
         print(f"peec: {error}", file=sys.stderr)
         return 2
     print(f"l_drawn_nh = {inductance:.4f}")
     print(f"bars = {len(bars)}")
-    print(f"filaments = {arguments.filaments}")
+    print(f"filaments = {filaments}")
     print(f"length_um = {sum(bar.length for bar in bars):.3f}")
+    print(f"thickness_filaments = {network.thickness_filaments}")
+    print(f"temp_c = {network.temp_c:g}")
+    print(f"freq_ghz = {frequency:g}")
+    print(f"l_dc_nh = {l_dc:.4f}")
+    print(f"r_dc_ohm = {r_dc:.4f}")
+    print(f"l_ac_nh = {impedance.imag / (2 * math.pi * frequency):.4f}")
+    print(f"r_ac_ohm = {impedance.real:.4f}")
     return 0
 
 

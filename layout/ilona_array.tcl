@@ -4,7 +4,7 @@
 
 set bus_inner 30.5   ;# inner edge of each tank bus
 set bus_width 3.5
-set fixed_side 12.66
+set fixed_side 12.62
 set bit_side {5.95 8.35 11.79 16.64}
 set bk_x {-2.6 -3.4 3.4 2.6}   ;# B0..B3 lines on Metal4
 set vss_x -1.255

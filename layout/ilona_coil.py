@@ -9,7 +9,7 @@ import klayout.db as db
 
 # GEOMETRY (um)
 TURNS = 3
-D_OUT = 216.0        # across flats, outer edge of the outer turn
+D_OUT = 222.2        # across flats, outer edge of the outer turn
 WIDTH = 15.0
 SPACE = 5.0          # TM2.bR wants 5 um beside lines wider than 5 um over 50 um of run
 MARKER_MARGIN = 30.0  # IND marker beyond the outer turn, as the kit's own inductors draw it
@@ -112,7 +112,8 @@ def centre_line(turns, d_out, width, space, lead_bottom):
     """Port P's lead, then every turn counter-clockwise, each stepping inward on the bottom side."""
     pitch = width + space
     mitre = width / 2 * math.tan(math.pi / 8)
-    radii = [snap(d_out / 2 - width / 2 - k * pitch) for k in range(turns)]
+    outer = snap(d_out / 2 - width / 2)
+    radii = [snap(outer - k * pitch) for k in range(turns)]
     # Diagonal turns step in by pitch sqrt 2 rounded up to the grid, so no gap comes out under space
     diagonal_step = math.ceil(pitch * math.sqrt(2) / GRID - 1e-9) * GRID
     diagonals = [snap(snap(radii[0] * math.sqrt(2)) - k * diagonal_step) for k in range(turns)]

@@ -13,11 +13,11 @@ xarray ARRAY_TANKP ARRAY_TANKN B0 B1 B2 B3 VDD VSS ilona_array
 
 * The array's buses, fixed-pair straps and bit feeds can't be split inside its extracted netlist
 * (design notes, tank series resistance), so they stand here as one resistor a side that loses
-* what they lose at 1.2 pF and full code: 0.0363 ohm weighted over the array's share of the tank
-* current, 0.213 ohm a side (array_side_ohm of ilona/tankres.py). TopMetal1 and TopMetal2 take
+* what they lose at 1.2 pF and full code: 0.0362 ohm weighted over the array's share of the tank
+* current, 0.214 ohm a side (array_side_ohm of ilona/tankres.py). TopMetal1 and TopMetal2 take
 * 3700 ppm/K.
-xfeed_arrayp TANKP ARRAY_TANKP Rparasitic R=0.213 TC1=3.7e-3
-xfeed_arrayn TANKN ARRAY_TANKN Rparasitic R=0.213 TC1=3.7e-3
+xfeed_arrayp TANKP ARRAY_TANKP Rparasitic R=0.214 TC1=3.7e-3
+xfeed_arrayn TANKN ARRAY_TANKN Rparasitic R=0.214 TC1=3.7e-3
 
 * WIRING BETWEEN CELLS
 * The drawn cells carry their own extracted wiring. These are the routes between them as

@@ -129,7 +129,8 @@ def test_resistance_of_straight_bars():
     assert ohms == pytest.approx(expected, rel=1e-6)
     hot = coil.resistance(bars[:1], cuts=0, temp_c=127.0)
     assert hot == pytest.approx(0.11 * (1 + 3800e-6 * 100), rel=1e-6)
-    assert coil.resistance(bars[:1], cuts=0, freq_hz=2.4e9) > 1.5 * 0.11
+    assert coil.via_ohms(bars, cuts=20) == pytest.approx(2 * coil.TOPVIA2_OHM / 10)
+    assert coil.via_ohms(bars[:1], cuts=0) == 0.0
 
 
 def test_resistance_needs_cuts_for_every_junction():
@@ -192,11 +193,14 @@ def test_bench_prints_every_figure(drawn):
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    for name in ("l_drawn_nh", "l_current_sheet_nh", "l_wheeler_nh", "l_monomial_nh", "calc_diff_pct",
-                 "r_dc_ohm", "c_p_sub_ff", "c_n_sub_ff", "c_diff_ff"):
+    for name in ("l_drawn_nh", "l_uniform_nh", "l_current_sheet_nh", "l_wheeler_nh", "l_monomial_nh",
+                 "calc_diff_pct", "r_dc_ohm", "r_ac_ohm", "c_p_sub_ff", "c_n_sub_ff", "c_diff_ff",
+                 "c_sub_magic_ff", "c_sub_over_magic"):
         assert math.isfinite(float(values[name]))
-    drawn_nh, sheet_nh = float(values["l_drawn_nh"]), float(values["l_current_sheet_nh"])
-    assert float(values["calc_diff_pct"]) == pytest.approx(100 * (sheet_nh - drawn_nh) / drawn_nh, abs=0.01)
+    uniform_nh, sheet_nh = float(values["l_uniform_nh"]), float(values["l_current_sheet_nh"])
+    assert float(values["calc_diff_pct"]) == pytest.approx(100 * (sheet_nh - uniform_nh) / uniform_nh, abs=0.01)
+    assert 0.9 < float(values["l_drawn_nh"]) / uniform_nh < 0.99
+    assert float(values["r_ac_ohm"]) > float(values["r_dc_ohm"])
     script = load_layout_script()
     octagon = spiral.Spiral("octagonal", script.TURNS, script.D_OUT, script.WIDTH, script.SPACE)
     assert sheet_nh == pytest.approx(spiral.current_sheet_nh(octagon), rel=1e-3)
@@ -237,3 +241,71 @@ def test_port_capacitances_by_pair():
 def test_garbled_extraction_fails(text, message):
     with pytest.raises(coil.CoilError, match=message):
         coil.port_capacitances(text)
+
+
+# INDUCTANCE-WEIGHTED POSITIONS AND VIA JUNCTIONS
+
+def test_positions_follow_the_inductance_share():
+    bars = [metal2((0, 0), (100, 0)), metal2((100, 0), (200, 0))]
+    even = coil.path_along(bars, 8, shares=[1.0, 1.0])
+    weighted = coil.path_along(bars, 8, shares=[1.0, 3.0])
+    assert even.node(0, 100.0) == 4
+    assert weighted.node(0, 100.0) == 2
+    assert weighted.node(1, 50.0) == 5
+    with pytest.raises(coil.CoilError, match="share"):
+        coil.path_along(bars, 8, shares=[1.0, 0.0])
+    with pytest.raises(coil.CoilError, match="share"):
+        coil.path_along(bars, 8, shares=[1.0])
+
+
+def test_via_bars_take_no_capacitance():
+    via = peec.Bar((100, 0, TOP2), (100, 0, TOP1), 10.0, 10.0)
+    bars = [metal2((0, 0), (100, 0)), via, metal1((100, 0), (100, 100))]
+    found = coil.figures(*coil.ladder(bars, 8, shares=[1.0, 0.1, 1.0]))
+    expected = (3.233 * 10 + 2 * 31.175) * 100 + (5.649 * 10 + 2 * 37.383) * 100
+    assert found["c_sub_ff"] * 1e3 == pytest.approx(expected - 3.233 * 10 * 5, rel=0.02)
+    assert found["c_crossing_ff"] == 0
+
+
+def test_crossing_ignores_the_via_junction(drawn):
+    bars = peec.read_coil(drawn)
+    shares = peec.partial_matrix_nh(bars).sum(axis=1)
+    coarse = coil.figures(*coil.ladder(bars, 16, shares))
+    fine = coil.figures(*coil.ladder(bars, 256, shares))
+    assert coarse["c_crossing_ff"] == pytest.approx(fine["c_crossing_ff"], rel=1e-9)
+    per_crossing = (12.965 * 15 * 15 + 2 * 15 * 44.735 + 2 * 15 * 33.071) * 1e-3
+    assert fine["c_crossing_ff"] == pytest.approx(2 * per_crossing, rel=0.01)
+
+
+def test_every_diameter_on_the_grid_draws():
+    script = load_layout_script()
+    for step in range(0, 401, 7):
+        script.draw(d_out=round(script.D_OUT + step * script.GRID, 3))
+
+
+# MAGIC'S FIGURE
+
+def test_magic_finds_the_fringe_without_fill_blocks(drawn, tmp_path):
+    found = coil.magic_substrate_ff(drawn, tmp_path / "magic")
+    ladder = coil.figures(*coil.ladder(peec.read_coil(drawn)))["c_sub_ff"]
+    assert 0.8 * ladder < found < ladder
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(tmp_path / "magic" / "coil.gds"))
+    assert all(layout.get_info(index).datatype != 23 for index in layout.layer_indexes())
+
+
+def test_magic_figure_fails_clearly(tmp_path, drawn):
+    with pytest.raises(coil.CoilError, match="not a readable layout"):
+        (tmp_path / "junk.gds").write_text("not a layout")
+        coil.magic_substrate_ff(tmp_path / "junk.gds", tmp_path / "a")
+    with pytest.raises(coil.CoilError, match="no Magic start-up file"):
+        coil.magic_substrate_ff(drawn, tmp_path / "b", pdk_root=tmp_path / "nokit")
+
+
+def test_device_sizes_come_from_the_schematic():
+    assert coil.device_sizes((ROOT / "spice" / "ilona_coil.spice").read_text()).startswith("w=15u s=5u d=")
+    with pytest.raises(coil.CoilError, match="one inductor2"):
+        coil.device_sizes(".subckt ilona_coil P N\nR1 P N 1\n.ends\n")
+    with pytest.raises(coil.CoilError, match="one inductor2"):
+        coil.device_sizes(".subckt ilona_coil P N\nXL1 P N 0 inductor2\n.ends\n")

@@ -373,6 +373,287 @@ def test_command_line(drawn_coil):
     assert 1.0 < float(found["l_drawn_nh"]) < 3.0
 
 
+# IMPEDANCE
+
+RHO_TOPMETAL2 = 0.011 * 3.0  # ohm um
+RHO_TOPMETAL1 = 0.018 * 2.0
+MU0_H_PER_M = 4e-7 * math.pi
+
+
+def top2_bar(start, end, width=15.0, thickness=3.0):
+    return Bar((*start, Z_TOPMETAL2), (*end, Z_TOPMETAL2), width, thickness)
+
+
+def inductance_and_resistance(impedance, freq_hz):
+    return impedance.imag / (2 * math.pi * freq_hz) * 1e9, impedance.real
+
+
+def skin_frequency_hz(rho_ohm_um, depth_um):
+    return rho_ohm_um * 1e-6 / (math.pi * MU0_H_PER_M * (depth_um * 1e-6) ** 2)
+
+
+def reversed_bars(bars):
+    return [Bar(bar.end, bar.start, bar.width, bar.thickness, bar.end_cut, bar.start_cut) for bar in reversed(bars)]
+
+
+def cut_into_pieces(bars, pieces):
+    found = []
+    for bar in bars:
+        start, end = np.array(bar.start), np.array(bar.end)
+        points = [tuple(start + (end - start) * k / pieces) for k in range(pieces + 1)]
+        for k in range(pieces):
+            found.append(Bar(points[k], points[k + 1], bar.width, bar.thickness,
+                             bar.start_cut if k == 0 else 0.0, bar.end_cut if k == pieces - 1 else 0.0))
+    return found
+
+
+def test_rectangle_mean_distance_in_both_directions():
+    nodes, weights = np.polynomial.legendre.leggauss(40)
+
+    def brute(width, thickness, dx, dy):
+        x, y = np.meshgrid((nodes + 1) / 2 * width, (nodes + 1) / 2 * thickness, indexing="ij")
+        weight = np.outer(weights, weights).ravel() / 4
+        x, y = x.ravel(), y.ravel()
+        distance = np.hypot(x[:, None] - x[None, :] - dx, y[:, None] - y[None, :] - dy)
+        return math.exp(np.sum(weight[:, None] * weight[None, :] * np.log(distance)))
+
+    # The quadrature reaches 1e-5 where the rectangles share an edge
+    for dx, dy in ((1.875, 1.5), (0.0, 1.5), (5.0, -3.0)):
+        assert peec.rectangle_gmd(1.875, 1.5, dx, dy) == pytest.approx(brute(1.875, 1.5, dx, dy), rel=1e-5)
+    assert peec.rectangle_gmd(2.0, 1.0, 3.0, 0.0) == pytest.approx(peec.side_by_side_gmd(2.0, 1.0, 3.0), rel=1e-12)
+
+
+def test_resistivity_by_layer_and_temperature():
+    top2, top1 = top2_bar((0, 0), (100, 0)), Bar((0, 0, Z_TOPMETAL1), (100, 0, Z_TOPMETAL1), 15.0, 2.0)
+    assert peec.resistivity_ohm_um(top2) == pytest.approx(RHO_TOPMETAL2, rel=1e-12)
+    assert peec.resistivity_ohm_um(top1) == pytest.approx(RHO_TOPMETAL1, rel=1e-12)
+    assert peec.resistivity_ohm_um(top2, 85.0) == pytest.approx(RHO_TOPMETAL2 * (1 + 3800e-6 * 58), rel=1e-12)
+    assert peec.resistivity_ohm_um(top1, -40.0) == pytest.approx(RHO_TOPMETAL1 * (1 - 3700e-6 * 67), rel=1e-12)
+    hot = peec.impedance_ohm([top2], 1e3, temp_c=85.0).real
+    assert hot == pytest.approx(RHO_TOPMETAL2 * (1 + 3800e-6 * 58) * 100 / 45, rel=1e-6)
+
+
+# LOW FREQUENCY
+# At 1 kHz the solve must give the DC network: each bar's filaments share its current as their
+# conductances. In a straight bar that is the even spread, so the solve gives the uniform-current
+# sum and rho l / (w t). A mitred end makes the inner filaments shorter, which pulls current
+# inward by an amount in (w / l)^2, under 0.1% for arms of 13 widths.
+
+L_SHAPE = [(0.0, 0.0), (200.0, 0.0), (200.0, 200.0)]
+DC_MISSES = {
+    "coil": "At DC the current leans toward the short inner filaments of the coil's mitred bars, most "
+            "of all along the inner turn and in the two 5.8 um bars at the ends of the spiral, which "
+            "puts L 0.8% under the uniform sum and R 0.4% under the square count.",
+}
+
+
+def centre_line_ohm(bars):
+    return sum(peec.resistivity_ohm_um(bar) * bar.length / (bar.width * bar.thickness)
+               for bar in bars if not peec.is_via(bar))
+
+
+def low_frequency_case(name, request):
+    if name == "straight bar":
+        return [top2_bar((0, 0), (200, 0))]
+    if name == "mitred bend":
+        return peec.polyline_bars(L_SHAPE, 15.0, 3.0, Z_TOPMETAL2)
+    return peec.read_coil(request.getfixturevalue("drawn_coil"))
+
+
+@pytest.mark.parametrize("name", ["straight bar", "mitred bend",
+                                  pytest.param("coil", marks=pytest.mark.xfail(strict=True, reason=DC_MISSES["coil"]))])
+def test_low_frequency_gives_uniform_sum(name, request):
+    bars = low_frequency_case(name, request)
+    inductance, resistance = inductance_and_resistance(peec.impedance_ohm(bars, 1e3), 1e3)
+    assert inductance == pytest.approx(peec.inductance_nh(bars, 8), rel=1e-3)
+    assert resistance == pytest.approx(centre_line_ohm(bars), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["straight bar", "mitred bend", "coil"])
+def test_low_frequency_gives_dc_network(name, request):
+    bars = low_frequency_case(name, request)
+    network = peec.Network(bars)
+    inductance, resistance = inductance_and_resistance(network.impedance_ohm(1e3), 1e3)
+    l_dc, r_dc = network.dc()
+    assert inductance == pytest.approx(l_dc, rel=1e-4)
+    assert resistance == pytest.approx(r_dc, rel=1e-4)
+    # Within 1.5% of the uniform sum and 1% of the square count even for the coil
+    assert inductance == pytest.approx(peec.inductance_nh(bars, 8), rel=0.015)
+    assert resistance == pytest.approx(centre_line_ohm(bars), rel=0.01)
+
+
+def test_mitred_arms_against_fan_resistance():
+    # With a 90 degree mitre at one end, an arm's filaments run l + y for y across the width, so
+    # in parallel they give rho / (t ln((l + w/2) / (l - w/2))).
+    arm, width = 100.0, 15.0
+    bars = peec.polyline_bars([(0, 0), (arm, 0), (arm, arm)], width, 3.0, Z_TOPMETAL2)
+    fan = 2 * RHO_TOPMETAL2 / (3.0 * math.log((arm + width / 2) / (arm - width / 2)))
+    resistance = peec.impedance_ohm(bars, 1e3).real
+    assert resistance == pytest.approx(fan, rel=1e-3)
+    assert resistance < 0.999 * centre_line_ohm(bars)
+
+
+def test_ring_against_annulus():
+    # A 64-sided ring's mitred bars give every filament a length in proportion to its radius,
+    # as in an annulus, 2 pi rho / (t ln(r2 / r1)), times n tan(pi / n) / pi for the polygon.
+    apothem, width, sides = 50.0, 15.0, 64
+    corner = apothem / math.cos(math.pi / sides)
+    points = [(corner * math.cos(2 * math.pi * k / sides), corner * math.sin(2 * math.pi * k / sides))
+              for k in range(sides)]
+    bars = peec.polyline_bars(points, width, 3.0, Z_TOPMETAL2, closed=True)
+    annulus = 2 * math.pi * RHO_TOPMETAL2 / (3.0 * math.log((apothem + width / 2) / (apothem - width / 2)))
+    expected = annulus * sides * math.tan(math.pi / sides) / math.pi
+    assert peec.impedance_ohm(bars, 1e3, thickness_filaments=1).real == pytest.approx(expected, rel=1e-3)
+
+
+# SKIN EFFECT
+# A long 3 um square TopMetal2 bar. Once the skin depth delta is far under the side a, the
+# current follows the surface charge of the bar held at one potential. The DC section's own mean
+# distance is 0.447 a and that of the surface current is the square's logarithmic capacity,
+# Gamma(1/4)^2 a / (4 pi^1.5) = 0.590 a, so the inductance falls by 2 l ln(0.590 / 0.447) in
+# 1e-4 nH/um. The skin layer keeps an inductance of R / omega, because a good conductor's
+# surface impedance has equal real and imaginary parts. For a round wire the same steps give
+# mu0 l / (8 pi), 11% less than for the square.
+
+SQUARE_SIDE_UM = 3.0
+SQUARE_LENGTH_UM = 300.0
+
+
+@pytest.fixture(scope="module")
+def square_bar():
+    bar = top2_bar((0, 0), (SQUARE_LENGTH_UM, 0), SQUARE_SIDE_UM, SQUARE_SIDE_UM)
+    return peec.Network([bar], width_filaments=24, thickness_filaments=24)
+
+
+def test_square_bar_rises_and_falls_with_frequency():
+    bar = top2_bar((0, 0), (SQUARE_LENGTH_UM, 0), SQUARE_SIDE_UM, SQUARE_SIDE_UM)
+    network = peec.Network([bar], width_filaments=8, thickness_filaments=8)
+    frequencies = [1e3, 1e8, 1e9, 2.4e9, 1e10, 3e10, 1e11]
+    found = [inductance_and_resistance(network.impedance_ohm(f), f) for f in frequencies]
+    inductances, resistances = zip(*found)
+    assert all(b < a for a, b in zip(inductances, inductances[1:]))
+    assert all(b > a for a, b in zip(resistances, resistances[1:]))
+
+
+def test_square_bar_skin_resistance(square_bar):
+    # The skin layer around the perimeter, with the corners counted once, is 4 delta (a - delta)
+    # in area. The square's current crowds into its corners, which puts the solve above that.
+    side, depth = SQUARE_SIDE_UM, SQUARE_SIDE_UM / 12
+    frequency = skin_frequency_hz(RHO_TOPMETAL2, depth)
+    _, r_dc = square_bar.dc()
+    ratio = square_bar.impedance_ohm(frequency).real / r_dc
+    estimate = side * side / (4 * depth * (side - depth))
+    assert estimate < ratio < 1.25 * estimate
+
+
+def test_square_bar_internal_inductance(square_bar):
+    side, depth = SQUARE_SIDE_UM, SQUARE_SIDE_UM / 12
+    frequency = skin_frequency_hz(RHO_TOPMETAL2, depth)
+    l_dc, _ = square_bar.dc()
+    impedance = square_bar.impedance_ohm(frequency)
+    l_ac, r_ac = inductance_and_resistance(impedance, frequency)
+    fall = l_dc - (l_ac - r_ac / (2 * math.pi * frequency) * 1e9)
+    capacity = math.gamma(0.25) ** 2 / (4 * math.pi ** 1.5) * side
+    own = peec.side_by_side_gmd(side, side, 0.0)
+    assert fall == pytest.approx(2e-4 * SQUARE_LENGTH_UM * math.log(capacity / own), rel=0.03)
+    assert fall == pytest.approx(MU0_NH_PER_UM * SQUARE_LENGTH_UM / (8 * math.pi), rel=0.15)
+
+
+# PROXIMITY
+
+def test_hairpin_crowds_to_facing_edges():
+    bars = [top2_bar((0, 0), (200, 0)), top2_bar((200, 20), (0, 20))]
+    network = peec.Network(bars)
+    impedance, currents = network.solve(2.4e9)
+    l_ac, r_ac = inductance_and_resistance(impedance, 2.4e9)
+    l_dc, r_dc = network.dc()
+    assert l_ac < 0.95 * l_dc
+    assert r_ac > 1.2 * r_dc
+
+    filaments = network.filaments
+    across = (filaments.starts[:, 1] + filaments.ends[:, 1]) / 2
+    for bar, other_y in ((0, 20.0), (1, 0.0)):
+        mine = filaments.owners == bar
+        y, current = across[mine], currents[mine]
+        centre = np.mean(y)
+        toward = np.sign(other_y - centre)
+        assert np.sum(current) == pytest.approx(1.0, abs=1e-9)
+        assert toward * (np.sum(y * current.real) - centre) > 0.5
+        near = np.abs(current[y == (np.max(y) if toward > 0 else np.min(y))]).sum()
+        far = np.abs(current[y == (np.min(y) if toward > 0 else np.max(y))]).sum()
+        assert near > 1.5 * far
+
+
+# PIECES
+
+@pytest.mark.parametrize("pieces", [2, 3])
+def test_node_planes_in_straight_bars_change_nothing(pieces):
+    for bars in ([top2_bar((0, 0), (200, 0))], [top2_bar((0, 0), (200, 0)), top2_bar((200, 20), (0, 20))]):
+        whole = peec.impedance_ohm(bars, 2.4e9)
+        cut = peec.impedance_ohm(cut_into_pieces(bars, pieces), 2.4e9)
+        assert cut.imag == pytest.approx(whole.imag, rel=1e-3)
+        assert cut.real == pytest.approx(whole.real, rel=1e-3)
+
+
+def test_node_planes_in_mitred_bars_lower_the_inductance():
+    # Halves of a regular octagon's side are mirror images, so a plane at the middle moves no
+    # current. Quarters are not, and the current crosses to the short inner filaments for free.
+    radius = 90.0
+    points = [(radius * math.cos(math.pi / 8 + k * math.pi / 4), radius * math.sin(math.pi / 8 + k * math.pi / 4))
+              for k in range(8)]
+    bars = peec.polyline_bars(points, 15.0, 3.0, Z_TOPMETAL2, closed=True)
+    whole = peec.impedance_ohm(bars, 2.4e9).imag
+    assert peec.impedance_ohm(cut_into_pieces(bars, 2), 2.4e9).imag == pytest.approx(whole, rel=1e-3)
+    assert peec.impedance_ohm(cut_into_pieces(bars, 4), 2.4e9).imag < 0.995 * whole
+
+
+# THE DRAWN COIL AT 2.4 GHZ
+
+@pytest.fixture(scope="module")
+def drawn_network(drawn_coil):
+    return peec.Network(peec.read_coil(drawn_coil))
+
+
+def test_drawn_coil_impedance(drawn_coil, drawn_network):
+    l_ac, r_ac = peec.coil_impedance(drawn_coil, 2.4e9)
+    assert (l_ac, r_ac) == pytest.approx(inductance_and_resistance(drawn_network.impedance_ohm(2.4e9), 2.4e9),
+                                         rel=1e-9)
+    l_drawn = peec.coil_inductance_nh(drawn_coil)
+    assert 0.90 * l_drawn < l_ac < 0.99 * l_drawn
+    _, r_dc = drawn_network.dc()
+    assert r_ac > 1.2 * r_dc
+
+
+def test_drawn_coil_either_way_and_mirrored(drawn_coil, drawn_network, tmp_path):
+    expected = drawn_network.impedance_ohm(2.4e9)
+    assert peec.impedance_ohm(reversed_bars(drawn_network.bars), 2.4e9) == pytest.approx(expected, rel=1e-6)
+
+    layout = db.Layout()
+    layout.read(str(drawn_coil))
+    layout.top_cell().transform(db.DTrans(db.DTrans.M90))
+    mirrored = tmp_path / "mirrored.gds"
+    layout.write(str(mirrored))
+    assert peec.impedance_ohm(peec.read_coil(mirrored), 2.4e9) == pytest.approx(expected, rel=1e-6)
+
+
+def test_drawn_coil_filament_counts_settle(drawn_network):
+    # The defaults against 16 by 3
+    l_default, _ = inductance_and_resistance(drawn_network.impedance_ohm(2.4e9), 2.4e9)
+    fine = peec.Network(drawn_network.bars, width_filaments=16, thickness_filaments=3)
+    l_fine, _ = inductance_and_resistance(fine.impedance_ohm(2.4e9), 2.4e9)
+    assert l_default == pytest.approx(l_fine, rel=0.003)
+
+
+def test_impedance_command_line(drawn_coil):
+    result = subprocess.run([sys.executable, "-m", "ilona.peec", str(drawn_coil), "--freq-ghz", "2.2"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    found = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(found["freq_ghz"]) == 2.2 and int(found["filaments"]) == 8
+    assert 0.9 < float(found["l_ac_nh"]) / float(found["l_drawn_nh"]) < 0.99
+    assert float(found["r_ac_ohm"]) > float(found["r_dc_ohm"]) > 0
+
+
 # BROKEN INPUT
 
 def test_missing_file(tmp_path):
@@ -484,3 +765,34 @@ def test_measured_spread():
           f"largest absolute {np.abs(values).max():.2f}%")
     assert len(errors) == 15
     assert sum(abs(value) <= MEASURED_BOUND_PCT for value in values) >= 12
+
+
+@pytest.mark.parametrize("frequency", [0.0, -2.4e9, math.nan, math.inf, "abc", None])
+def test_impedance_refuses_bad_frequency(frequency):
+    with pytest.raises(PeecError, match="frequency"):
+        peec.impedance_ohm([top2_bar((0, 0), (100, 0))], frequency)
+
+
+@pytest.mark.parametrize("counts", [(0, 2), (8, 0), (1.5, 2), ("x", 2), (8, -1)])
+def test_impedance_refuses_bad_filament_counts(counts):
+    with pytest.raises(PeecError, match="filaments"):
+        peec.impedance_ohm([top2_bar((0, 0), (100, 0))], 2.4e9, width_filaments=counts[0],
+                           thickness_filaments=counts[1])
+
+
+def test_impedance_refuses_unknown_metal_and_temperature():
+    with pytest.raises(PeecError, match="neither top metal"):
+        peec.impedance_ohm([top2_bar((0, 0), (100, 0), thickness=1.0)], 2.4e9)
+    with pytest.raises(PeecError, match="temperature"):
+        peec.impedance_ohm([top2_bar((0, 0), (100, 0))], 2.4e9, temp_c="warm")
+
+
+@pytest.mark.parametrize("arguments", [["--freq-ghz", "abc"], ["--freq-ghz", "0"], ["--freq-ghz", "-1"],
+                                       ["--freq-ghz", "nan"], ["--filaments", "0"],
+                                       ["--thickness-filaments", "0"], ["--filaments", "2.5"]])
+def test_impedance_command_line_errors(drawn_coil, arguments):
+    result = subprocess.run([sys.executable, "-m", "ilona.peec", str(drawn_coil), *arguments],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1 and result.stderr.startswith("peec: ")

@@ -14,10 +14,10 @@ C {iopin.sym} -900 -250 0 0 {name=p6 lab=B3}
 C {iopin.sym} -900 -220 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -900 -190 0 0 {name=p8 lab=VSS}
 T {FIXED PAIR} -700 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=C1 model=cap_cmim w=12.66e-6 l=12.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 -400 0 0 {name=C1 model=cap_cmim w=12.62e-6 l=12.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -600 -430 0 0 {name=l1 lab=TANKP}
 C {lab_pin.sym} -600 -370 0 0 {name=l2 lab=TANKN}
-C {sg13g2_pr/cap_cmim.sym} -600 -200 0 0 {name=C2 model=cap_cmim w=12.66e-6 l=12.66e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 -200 0 0 {name=C2 model=cap_cmim w=12.62e-6 l=12.62e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -600 -230 0 0 {name=l3 lab=TANKN}
 C {lab_pin.sym} -600 -170 0 0 {name=l4 lab=TANKP}
 T {0.25 pF each, anti-parallel\nso both tank nodes carry\none bottom plate} -560 -330 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 out = sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("ilona_array.sch")
-CFIX = float(sys.argv[2]) if len(sys.argv) > 2 else 12.66   # um, fixed pair side
+CFIX = float(sys.argv[2]) if len(sys.argv) > 2 else 12.62   # um, fixed pair side
 CBIT = [float(x) for x in sys.argv[3].split(',')] if len(sys.argv) > 3 else [5.95, 8.35, 11.79, 16.64]
 W0 = float(sys.argv[4]) if len(sys.argv) > 4 else 14
 W0 = int(W0) if W0 == int(W0) else W0
