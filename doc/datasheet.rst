@@ -510,32 +510,33 @@ Tank coil
 
 The coil is an octagonal spiral on TopMetal2 with a TopMetal1 underpass, drawn by
 ``layout/ilona_coil.py``. Its inductance is the project's own partial-inductance sum over the
-drawn GDS, leads and underpass included, and the coil calculator's expressions are held against
-it. The figures below are the ``coil`` bench's (``signoff/ilona_coil.toml``), which takes them from
-the drawn GDS and so gives the same figures at every corner.
+drawn GDS, leads and underpass included, with the filament currents solved at 2.4 GHz, and the
+coil calculator's expressions are held against the same sum with an even current. The figures
+below are the ``coil`` bench's (``signoff/ilona_coil.toml``), which takes them from the drawn GDS,
+so they are the same at every corner.
 
 =========================================  ==========================================
 Quantity                                   Value
 =========================================  ==========================================
 Turns, width, spacing                      3, 15 um, 5 um
-Outer diameter across flats                216 um (276 um with the IND marker)
-Partial-inductance sum                     1.801 nH
-Current sheet, modified Wheeler, monomial  1.875, 1.852, 1.865 nH
-DC resistance of the drawn metal, 27 C     1.32 ohm
-Skin-effect estimate at 2.4 GHz            2.57 ohm
-Capacitance to substrate                   189 fF (93 fF toward P, 96 fF toward N)
-Between turns, underpass beneath turns     28.8 fF, 10.5 fF
-Differential, as the tank sees it          21.8 fF (ladder's energy), 22.7 fF (sine drive)
+Outer diameter across flats                222.2 um (282.2 um with the IND marker)
+Inductance at 2.4 GHz                      1.801 nH (1.805 at 2.2 GHz, 1.798 at 2.6 GHz)
+Inductance with an even current            1.902 nH
+Current sheet, modified Wheeler, monomial  1.984, 1.963, 1.976 nH
+Resistance of the drawn metal and cuts     1.35 ohm at DC, 2.14 ohm at 2.4 GHz (27 C)
+Capacitance to substrate                   194 fF (97 fF toward P, 98 fF toward N)
+Between turns, underpass beneath turns     30.1 fF, 10.5 fF
+Differential, as the tank sees it          24.4 fF
 =========================================  ==========================================
 
 Every simulation takes the specification's 1.8 nH and 2.714 ohm with 3800 ppm/K, split over a
-16-section ladder that carries the drawn spiral's capacitance along its length, since the
-voltage falls from one port to the other along the turns. A lumped pi at the ports would put
-about twice the differential capacitance across the tank. The skin-effect estimate leaves out
-the proximity effect and substrate loss, which the specification's Q of 10 covers with 6% to
-spare. The capacitance comes from the kit's extraction coefficients. Magic's own extraction of
-the coil finds 84 fF to substrate, its area term alone, since its rules give no fringe over the
-PWell block. The coil is placed with nothing but its leads inside the IND marker.
+16-section ladder that carries the drawn spiral's capacitance along it, since the voltage falls
+from one port to the other along the turns. A lumped pi at the ports would put about twice the
+differential capacitance across the tank. The drawn metal's 2.14 ohm at 2.4 GHz leaves out
+substrate loss, which the specification's Q of 10 covers with about 0.55 ohm to spare. The
+capacitance comes from the kit's extraction coefficients, 11% above Magic's own extraction of the
+coil (175 fF to substrate), since we count the full fringe beside every edge. The coil is placed
+with nothing but its leads inside the IND marker.
 
 .. figure:: plots/ilona_coil.png
 

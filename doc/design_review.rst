@@ -542,3 +542,167 @@ stable), start-up and the enable step (16.5 to 31.5 ns, under 2.1 mV), pushing w
 record (58.9 MHz/V at the worst crossing), trim's reach (3 LSB spare at the fastest case), span
 and steps, device stress (1.31 V), the model (0.80% at the slow corner) and an estimate of CI's
 time (about 16 minutes on 8 cores).
+
+Review of the tank margins, and of the plan for sleep mode and the model with pins
+---------------------------------------------------------------------------------
+
+The macro of commit 1a04ce8 was rebuilt and signed off from a clean clone, its start-up waveforms
+and netlists were read, and its benches were run at crossings and mismatch draws outside the
+project's record. One fresh reviewer then read the plan for sleep mode and for the model with the
+macro's pins, with the specification and the circuit. Each finding below was checked against the
+files or a run before it was kept. M1, M2, M10 and M11 are met by the drawn coil's step; the
+others belong to the plan's next step (sleep mode and the model with pins) and have no test yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - The frequency plan's tightest crossing was not in the record: fs devices, wcs passives,
+       1.32 V and -40 C give 1.3546 pF of fixed capacitance and 2.4406 GHz for code 0 at 1.0 pF,
+       about 20 fF above the 2.43 GHz floor, which the coil and the drawn cells spend.
+     - high
+     - The record gains sf and fs devices at 1.32 V, -40 C, wcs and at 1.08 V, 85 C, bcs. The
+       coil's capacitance is paid for there by cutting the array's fixed pair.
+     - Every bench of ``make crossings`` at those four crossings (crossings record).
+   * - M2
+     - The README said that frequency noise, not the divider, sets the smallest capacitance
+       step; at a 1 ms gate one count is about 29 aF and the noise allows about 0.05 aF.
+     - medium
+     - The README now says that the count's quantisation sets it.
+     - The README's opening, beside the datasheet's resolution table.
+   * - M3
+     - The datasheet gives the supply current at the typical corner only, while the macro draws
+       up to 6.9 mA at ff devices, wcs passives, 1.32 V and 85 C.
+     - medium
+     - Planned: the supply current at every corner in the datasheet and a row of the project's
+       own, supply_current_max (7.7 mA at the three corners).
+     - None yet.
+   * - M4
+     - The noise bench's noise factor rose from 5.9 to 7.6 and nothing says which source grew.
+     - low
+     - Planned: the noise bench prints each contributor's share.
+     - None yet.
+   * - M5
+     - In sleep the filter resistor would feed VDD into the IBIAS pin (1.14 uA into the bench's
+       1 Mohm), over the 1 uA limit.
+     - high
+     - Planned: a series switch between the IBIAS pin and the diode's node opens with PD.
+     - None yet (sleep_current, planned).
+   * - M6
+     - Wake-up is limited by the bias sink slewing the filter node (about 135 ns), and a window
+       sized from the diode's 20 ns leaves the tail starved.
+     - high
+     - Planned: a fast-charge window of at least 300 ns, reset by PD, with a switch well under
+       1 kohm.
+     - None yet (wake_time, planned).
+   * - M7
+     - The TSPC prescaler's dynamic nodes leak to mid-rail in a long sleep and conduct against the
+       keepers.
+     - high
+     - Planned: PD forces the buffer's output low and presets every stage.
+     - None yet (a 20 us sleep record at the fast corner, planned).
+   * - M8
+     - Long sleep and wake-up benches at every corner would push CI past its budget.
+     - high
+     - Planned: sleep benches start from the operating point, wake-up records of at most
+       400 ns, the mode sequence once at typical.
+     - CI's wall time in each closing note.
+   * - M9
+     - With VDD at 1.08 V and VDDD at 1.32 V, a header in VDDD driven by PD from VDD leaks about
+       20 uA at the fast corner.
+     - medium
+     - Planned: in VDDD, PD turns devices off only through a gate at VSS or a level shifter.
+     - None yet (a split-supply sleep run, planned).
+   * - M10
+     - The buffer's small-signal decks loaded each buffer with a whole prescaler, whose latches
+       have no steady state at the buffer's mid level, and with another mismatch seed one sample
+       at the slow corner gave no value. The same deck also failed at sf devices, bcs passives,
+       1.08 V and 85 C, a crossing that M1 brought into the record.
+     - medium
+     - The small-signal decks load each buffer with a copy of the prescaler's clock-input
+       devices, taken from its netlist. The division runs keep the whole prescaler.
+     - ``bufloop`` at the slow corner with seed 11, all 8 samples measured (145 to 180 mV,
+       design notes); ``bufloop`` at every crossing (crossings record); ``tests/test_bufloop.py``.
+   * - M11
+     - The coil's capacitance as a lumped pi overstates what the tank sees by about twice, and
+       Magic extracts the spiral as one net.
+     - high
+     - The ladder model carries the drawn spiral's capacitance along it, with its nodes placed by
+       inductance, and the array's fixed pair is cut by the coil's 24.4 fF.
+     - ``tuning``, ``main``, ``trim`` and ``margin`` at M1's crossing and at the fastest
+       crossings with the coil in (crossings record); ``tests/test_coil.py`` holds the committed
+       model to the drawn coil.
+
+Review of the drawn coil
+------------------------
+
+The drawn coil, its inductance sum, its ladder model, its sign-off configuration and the array's
+cut (commits 43a28a3 and 34469ab) went to one fresh reviewer with the specification and the plan.
+The reviewer rebuilt the tree in a clone, signed off the coil's configuration, ran Magic on
+copies of the coil, ran nine single-bench simulations (``tuning`` at two crossings, ``trim`` and a
+code-15 ``tuning`` with the coil's L lowered in a copy, ``tuning`` with the ladder and with a
+lumped coil, and ``noise``), and wrote filament solves of its own. The whole of CI was not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The coil was sized to 1.8 nH with an even current in every filament, the DC inductance.
+       Solved at 2.4 GHz the current crowds and the 216 um coil gives about 1.70 nH. With the
+       coil's L lowered to 1.76 nH in a copy, trim at sf devices, bcs passives, 1.08 V and 85 C
+       stops at code 15 with 2.4351 GHz; at 1.70 nH, with 2.4787 GHz, and 0.8 pF then lies at
+       2.588 GHz. Nothing in CI would have caught it.
+     - high
+     - ``ilona/peec.py`` solves the filament currents at a frequency, and the coil is sized to
+       1.8 nH at 2.4 GHz (222.2 um across, 1.8011 nH; 1.9018 nH with an even current). The fixed
+       pair was re-cut for the larger coil.
+     - Row coil_inductance on the 2.4 GHz figure; the solve's tests (DC limit, skin effect of a
+       square bar, a hairpin, symmetry); ``trim`` at every crossing (crossings record).
+   * - C2
+     - Magic's figure for the coil (84 fF) is the area term alone because the fill-block layers
+       shield the fringe, not the PWell block as the notes said, so signoff's floor of half of
+       it is weak. Without them Magic finds 169 fF against the ladder's 188 fF.
+     - low
+     - The ``coil`` bench extracts a copy without the fill blocks with Magic, and a row holds the
+       ladder's substrate total between 1.0 and 1.2 times Magic's. The notes were corrected.
+     - Row coil_capacitance_magic (1.111).
+   * - C3
+     - The ladder split L by length, while the leads and underpass carry about half the
+       inductance per micrometre of the turns, so the tank saw about 2 fF more than the ladder.
+     - low
+     - Each bar takes its row sum of the partial-inductance matrix as its share of the ladder.
+     - ``tests/test_coil.py`` (positions by inductance); the coil's c_diff_ff.
+   * - C4
+     - The inner end's own via pad was counted as an underpass crossing (2.3 fF of fringe each
+       for two bars), which only rounding to one node hid at 16 sections, and the via bars got
+       capacitance to substrate as TopMetal2.
+     - low
+     - Crossings inside a via junction's pad and vertical bars take no capacitance.
+     - ``tests/test_coil.py`` (the crossing figure is the same at 16 and 256 sections).
+   * - C5
+     - Trim has 2 LSB to spare at the fastest crossing, not 3, and the layout script refused
+       180 of 2000 grid diameters between 216 and 226 um.
+     - low
+     - The text says what the record gives; the turns' radii are stepped from one snapped
+       radius, and every grid diameter draws.
+     - Crossings record; ``tests/test_coil.py`` (a sweep of diameters).
+
+The reviewer found these sound: an independent filament sum (1.7976 to 1.8009 nH against the
+project's 1.8009 nH at 216 um), the leads', underpass's and vias' partial inductances against a
+hand estimate, the substrate capacitance at the mitred corners, the two real crossings against
+the kit's overlap coefficients, the frequency plan at M1's crossing with the coil in (2.4410 GHz
+and 1.3539 pF), the ladder against a lumped coil (11.9 MHz and 22.6 fF at M1's crossing, against
+21.5 fF cut from the fixed pair), the coil's LVS and planted fault, the changed noise and model
+benches, and CI's time (the ladder costs none).

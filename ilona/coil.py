@@ -37,7 +37,7 @@ PIECE_UM = 2.0
 
 
 class CoilError(ValueError):
-    """A coil that can't be modelled: no bars, a bad section count, an unknown layer."""
+    """A coil that can't be modelled or measured: no bars, a bad section count or share, a missing tool or file."""
 
 
 @dataclass
@@ -107,11 +107,13 @@ def footprint(bar):
                         db.DPoint(x1 - nx, y1 - ny), db.DPoint(x0 - nx, y0 - ny)])
 
 
+def overlap(upper, lower):
+    """Where two bars' footprints overlap, in nm."""
+    return db.Region(footprint(upper).to_itype(0.001)) & db.Region(footprint(lower).to_itype(0.001))
+
+
 def crossing_area(upper, lower):
-    dbu = 0.001
-    first = db.Region(footprint(upper).to_itype(dbu))
-    second = db.Region(footprint(lower).to_itype(dbu))
-    return (first & second).area() * dbu * dbu
+    return overlap(upper, lower).area() * 1e-6
 
 
 def substrate_capacitors(bars, path):
@@ -195,10 +197,10 @@ def crossing_capacitors(bars, path):
                 continue
             if parallel(upper, lower):
                 continue
-            overlap = db.Region(footprint(upper).to_itype(0.001)) & db.Region(footprint(lower).to_itype(0.001))
-            if overlap.is_empty() or not overlap.interacting(pads).is_empty():
+            shared = overlap(upper, lower)
+            if shared.is_empty() or not shared.interacting(pads).is_empty():
                 continue
-            area = overlap.area() * 1e-6
+            area = shared.area() * 1e-6
             (ux, uy, _), (lx, ly, _) = vector(upper), vector(lower)
             sine = abs(ux * ly - uy * lx) / (length(upper) * length(lower))
             fringe = 2 * lower.width / sine * OVERLAP_FRINGE_UPPER + 2 * upper.width / sine * OVERLAP_FRINGE_LOWER
