@@ -3,14 +3,14 @@ Crossings
 
 The three corners of the specification join slow devices with low supply and cold, and fast
 devices with high supply and heat. We also run every bench that carries a whole-circuit row, and
-each drawn block's own bench, at eleven other crossings of process, supply, temperature and
+each drawn block's own bench, at fifteen other crossings of process, supply, temperature and
 passives, skewed devices among them, to find a case that the three corners hide. These runs are
 outside CI.
 
-The record below comes from ``make crossings`` (``JOBS=8``) in a fresh clone of commit 2fdc6f2,
-the tree that CI signed off. Each run is ``signoff sim signoff/crossings/ilona_crossings.toml
-BENCH --corner CORNER --samples 0``, so no mismatch was drawn. The 143 runs took 30 minutes on
-8 cores, beside one other simulation.
+The record below comes from ``make crossings`` (``JOBS=8``) in a fresh clone of commit ab899e1,
+whose circuit is the one that CI signed off, with the drawn coil's ladder in the top level. Each
+run is ``signoff sim signoff/crossings/ilona_crossings.toml BENCH --corner CORNER --samples 0``,
+so no mismatch was drawn. The 195 runs took about 40 minutes on 8 cores.
 
 =====================  =======  ====  =====  =========  ==========
 Corner                 MOS      VDD   Temp   R and C    HBT
@@ -25,6 +25,10 @@ Corner                 MOS      VDD   Temp   R and C    HBT
 ``fs_wcs_1p08V_m40C``  fs       1.08  -40    wcs        wcs
 ``sf_bcs_1p32V_85C``   sf       1.32  85     bcs        bcs
 ``fs_bcs_1p32V_85C``   fs       1.32  85     bcs        bcs
+``fs_wcs_1p32V_m40C``  fs       1.32  -40    wcs        wcs
+``sf_wcs_1p32V_m40C``  sf       1.32  -40    wcs        wcs
+``fs_bcs_1p08V_85C``   fs       1.08  85     bcs        bcs
+``sf_bcs_1p08V_85C``   sf       1.08  85     bcs        bcs
 ``tt_wcs_1p08V_85C``   tt       1.08  85     wcs        wcs
 =====================  =======  ====  =====  =========  ==========
 
@@ -33,41 +37,47 @@ Findings
 
 Every run finished. At every crossing every row that its bench carries was met, with one
 exception, function_typ. The specification holds function_typ at the typical corner alone. Code 0
-at 1.0 pF lies at 2.5454 GHz at ``ss_bcs_1p08V_m40C`` and 2.5509 GHz at ``sf_bcs_1p32V_85C``,
-above 2.53 GHz, because bcs capacitors take 10% off the array's fixed pair. ``trim`` brings both
-into the band, to 2.4281 and 2.4304 GHz at code 12, with 3 LSB to spare. The two misses that the
-earlier record listed (pushing at ``ss_bcs_1p08V_m40C`` and the start-up margin at ff devices,
-wcs passives, 1.08 V and 85 C) are met.
+at 1.0 pF lies at 2.5462 GHz at ``ss_bcs_1p08V_m40C``, 2.5515 GHz at ``sf_bcs_1p32V_85C`` and
+2.5555 GHz at ``sf_bcs_1p08V_85C``, above 2.53 GHz, because bcs capacitors take 10% off the
+array's fixed pair. ``trim`` brings each into the band, to 2.4289, 2.4314 and 2.4257 GHz at codes
+12, 12 and 13 of 15, so trim has 2 LSB to spare at the fastest crossing.
+
+The four crossings with skewed devices at 1.32 V, -40 C, wcs and at 1.08 V, 85 C, bcs are new to
+the record (design review, M1). The first holds the frequency plan's tightest case: with the
+drawn coil in and the array's fixed pair cut for it, code 0 at 1.0 pF is 2.4413 GHz and the fixed
+capacitance 1.3535 pF at ``fs_wcs_1p32V_m40C``. At ``sf_bcs_1p08V_85C`` the buffer's small-signal
+deck lost its operating point in an earlier run of this record, before the deck's load was
+changed (design review, M10); it measures 63.9 degrees now.
 
 The worst figure of each quantity that the frequency plan and the margins are held to:
 
 =======================================  ==============  =====================  ============
 Quantity                                 Target          Worst                  Crossing
 =======================================  ==============  =====================  ============
-Code 0 at 1.0 pF (``main.f_ghz``)        at least 2.43   2.4459 GHz             ff_wcs_1p32V_85C
-Fixed capacitance (``tuning``)           at most 1.4     1.3382 pF              fs_wcs_1p08V_m40C
-Span (``tuning``)                        at least 8      8.43%                  fs_wcs_1p08V_m40C
-Start-up margin (``margin``)             at least 2      2.221                  ss_1p08V_85C
-Pushing (``pushing``)                    at most 80      45.3 MHz/V             ss_bcs_1p08V_m40C
-``tail_ratio`` (``main``)                at least 0.9    0.911                  ss_bcs_1p08V_m40C
-Trimmed frequency (``trim``)             2.33 to 2.53    2.4234 to 2.4340 GHz   ss_1p08V_85C, ff_wcs_1p32V_85C
-Start-up (``startup``)                   at most 150     32.8 ns                ss_1p08V_85C
-Amplitude (``startup``)                  at least 300    582 mV                 ff_1p08V_85C
-Model against transistors (``model``)    at most 1.5     1.03%                  ff_1p32V_m40C
+Code 0 at 1.0 pF (``main.f_ghz``)        at least 2.43   2.4413 GHz             fs_wcs_1p32V_m40C
+Fixed capacitance (``tuning``)           at most 1.4     1.3535 pF              fs_wcs_1p32V_m40C
+Span (``tuning``)                        at least 8      8.36%                  fs_wcs_1p32V_m40C
+Start-up margin (``margin``)             at least 2      2.193                  sf_bcs_1p08V_85C
+Pushing (``pushing``)                    at most 80      45.0 MHz/V             ss_bcs_1p08V_m40C
+``tail_ratio`` (``main``)                at least 0.9    0.912                  ss_bcs_1p08V_m40C
+Trimmed frequency (``trim``)             2.33 to 2.53    2.4234 to 2.4351 GHz   sf_wcs_1p32V_m40C, ff_wcs_1p32V_85C
+Start-up (``startup``)                   at most 150     32.6 ns                ss_1p08V_85C
+Amplitude (``startup``)                  at least 300    581 mV                 ff_1p08V_85C
+Model against transistors (``model``)    at most 1.5     1.00%                  ff_1p32V_m40C
 =======================================  ==============  =====================  ============
 
 The closest cases that are met are these:
 
 * The array's LSB step is 18.06 fF at ``ss_bcs_1p08V_m40C``, against the project's floor of 18 fF.
   It follows the MIM capacitance, so it is least wherever the capacitors are at their best case.
-* ``tail_ratio`` is 0.911 at ``ss_bcs_1p08V_m40C``. Eight mismatch samples there (``signoff sim
-  signoff/crossings/ilona_crossings.toml main --corner ss_bcs_1p08V_m40C --samples 8`` on a copy
-  of the same tree, run apart from the table) gave 0.908 to 0.915.
+* ``tail_ratio`` is 0.912 at ``ss_bcs_1p08V_m40C``.
 * The tail delivers 1.21 times its programmed current at ``ff_wcs_1p32V_85C``, where the whole
   circuit draws 6.91 mA (the supply-current row holds 7 mA at the typical corner).
 * The buffer divides from 180 mV at ``ss_bcs_1p08V_m40C``, against 300 mV.
 * The largest gate voltage is 1.35 V at ``ss_1p32V_m40C`` (limit 1.65 V), and the buffer's least
   phase margin is 62.2 degrees at ``sf_wcs_1p08V_m40C``.
+* The coil's own capacitance across the tank, from the ``margin`` bench's sine drive of the coil
+  alone, is 22.9 fF with bcs passives and 27.8 fF with wcs passives.
 
 Drift, noise and the counter were not run at the crossings.
 
@@ -97,137 +107,185 @@ Summary
      - ``bufloop.min_amp_mv``
      - ``model.err_pct``
    * - ff_1p08V_85C
-     - 2.5173
-     - 2.429
-     - 1.1964
-     - 9.0152
-     - 2.4158
-     - 16.918
-     - 1.062
-     - 22.773
-     - 582.34
+     - 2.5183
+     - 2.4298
+     - 1.1948
+     - 9.0235
+     - 2.4162
+     - 16.663
+     - 1.0621
+     - 22.66
+     - 581.37
      - 40
-     - 0.27694
+     - 0.24944
    * - ff_1p32V_m40C
-     - 2.4936
-     - 2.4269
-     - 1.2554
-     - 8.7612
-     - 5.2952
-     - 33.024
-     - 1.0509
-     - 16.579
-     - 806.73
+     - 2.4946
+     - 2.4278
+     - 1.2538
+     - 8.7622
+     - 5.296
+     - 32.81
+     - 1.0511
+     - 16.359
+     - 806.33
      - 40
-     - 1.0251
+     - 0.99724
    * - ff_wcs_1p32V_85C
-     - 2.4459
-     - 2.434
-     - 1.3243
-     - 8.5303
-     - 2.4649
-     - 18.568
-     - 1.2101
-     - 31.05
-     - 616.62
+     - 2.447
+     - 2.4351
+     - 1.3223
+     - 8.5361
+     - 2.4655
+     - 18.28
+     - 1.2104
+     - 30.897
+     - 615.38
      - 40
-     - 0.38839
+     - 0.35251
+   * - fs_bcs_1p08V_85C
+     - 2.5263
+     - 2.4282
+     - 1.1819
+     - 9.0413
+     - 2.4636
+     - 19.481
+     - 0.9992
+     - 20.638
+     - 637.55
+     - 75
+     - 0.26768
    * - fs_bcs_1p32V_85C
-     - 2.5211
-     - 2.4325
-     - 1.1909
-     - 9.0005
-     - 2.5356
-     - 19.622
-     - 1.0447
-     - 20.806
-     - 658.12
+     - 2.522
+     - 2.4333
+     - 1.1893
+     - 9.0057
+     - 2.536
+     - 19.481
+     - 1.0449
+     - 20.633
+     - 656.66
      - 40
-     - 0.32487
+     - 0.29555
    * - fs_wcs_1p08V_m40C
-     - 2.4491
-     - 2.4258
-     - 1.3382
-     - 8.4325
-     - 4.8293
-     - 37.736
-     - 0.96634
-     - 21.817
-     - 850.1
+     - 2.4498
+     - 2.4266
+     - 1.337
+     - 8.4316
+     - 4.8306
+     - 37.953
+     - 0.96658
+     - 21.509
+     - 849.01
      - 75
-     - 0.89231
+     - 0.87328
+   * - fs_wcs_1p32V_m40C
+     - 2.4413
+     - 2.4298
+     - 1.3535
+     - 8.3597
+     - 5.0343
+     - 37.953
+     - 1.0378
+     - 21.947
+     - 874.92
+     - 40
+     - 0.99458
+   * - sf_bcs_1p08V_85C
+     - 2.5555 (exit 1)
+     - 2.4257
+     - 1.1328
+     - 9.2634
+     - 2.1928
+     - 17.563
+     - 1.0321 (exit 1)
+     - 27.403
+     - 599.2
+     - 75
+     - 0.21635
    * - sf_bcs_1p32V_85C
-     - 2.5509 (exit 1)
-     - 2.4304
-     - 1.1405
-     - 9.227
-     - 2.2717
-     - 18.253
+     - 2.5515 (exit 1)
+     - 2.4314
+     - 1.1394
+     - 9.2127
+     - 2.2721
+     - 17.563
      - 1.0738 (exit 1)
-     - 26.638
-     - 620.29
+     - 26.521
+     - 619.75
      - 40
-     - 0.26905
+     - 0.24299
    * - sf_wcs_1p08V_m40C
-     - 2.4774
-     - 2.4297
-     - 1.2857
-     - 8.6084
-     - 4.4982
-     - 35.246
-     - 1.0016
-     - 24.94
-     - 822.75
+     - 2.4784
+     - 2.4308
+     - 1.2838
+     - 8.6111
+     - 4.4994
+     - 34.84
+     - 1.0017
+     - 24.575
+     - 822.84
      - 75
-     - 0.82769
-   * - ss_1p08V_85C
-     - 2.496
+     - 0.79403
+   * - sf_wcs_1p32V_m40C
+     - 2.4709
      - 2.4234
-     - 1.2349
-     - 8.8137
-     - 2.2208
-     - 23.029
-     - 0.99976
-     - 32.815
-     - 650.95
-     - 110
-     - 0.2499
-   * - ss_1p32V_m40C
-     - 2.4735
-     - 2.426
-     - 1.2933
-     - 8.569
-     - 4.8521
-     - 44.021
-     - 1.0185
-     - 23.005
-     - 917.73
+     - 1.2978
+     - 8.5654
+     - 4.7083
+     - 34.84
+     - 1.067
+     - 24.28
+     - 847.73
      - 40
-     - 0.89487
+     - 0.90016
+   * - ss_1p08V_85C
+     - 2.4969
+     - 2.4242
+     - 1.2333
+     - 8.8196
+     - 2.2214
+     - 22.892
+     - 1.0001
+     - 32.647
+     - 649.6
+     - 110
+     - 0.22091
+   * - ss_1p32V_m40C
+     - 2.4745
+     - 2.4269
+     - 1.2917
+     - 8.5677
+     - 4.8535
+     - 44.094
+     - 1.0185
+     - 22.64
+     - 917.11
+     - 40
+     - 0.8678
    * - ss_bcs_1p08V_m40C
-     - 2.5454 (exit 1)
-     - 2.4281
-     - 1.1659
-     - 9.0917
-     - 4.9207
-     - 45.286
-     - 0.91125 (exit 1)
-     - 16.498
-     - 892.33
+     - 2.5462 (exit 1)
+     - 2.4289
+     - 1.1646
+     - 9.0931
+     - 4.9214
+     - 44.996
+     - 0.91156 (exit 1)
+     - 16.197
+     - 891.94
      - 180
-     - 0.74499
+     - 0.72183
    * - tt_wcs_1p08V_85C
-     - 2.4757
-     - 2.4274
-     - 1.2702
-     - 8.7016
-     - 2.2676
-     - 19.177
-     - 1.0599
-     - 32.65
-     - 618.03
+     - 2.4767
+     - 2.4284
+     - 1.2685
+     - 8.7071
+     - 2.2681
+     - 18.719
+     - 1.0601
+     - 32.483
+     - 616.82
      - 75
-     - 0.28234
+     - 0.25067
 
 ``array``
 ~~~~~~~~~
@@ -240,38 +298,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - lsb met (18.23522), q_full_code met (92.7101)
-     - c_code0_ff 568.28, lsb_ff 18.235, c_code15_ff 845.68, step_min_ff 18.235, step_max_ff 19.34, q_code0 374.94, q_code15 92.71, rp_code0_ohm 43754, rp_code15_ohm 7269.9, q_bit0 34.676, q_bit1 34.841, q_bit2 36.118, q_bit3 37.256
+     - lsb met (18.23523), q_full_code met (90.33034)
+     - c_code0_ff 545.84, lsb_ff 18.235, c_code15_ff 823.25, step_min_ff 18.235, step_max_ff 19.344, q_code0 362.1, q_code15 90.33, rp_code0_ohm 43992, rp_code15_ohm 7276.3, q_bit0 34.676, q_bit1 34.841, q_bit2 36.118, q_bit3 37.255
    * - ff_1p32V_m40C
-     - lsb met (18.36149), q_full_code met (132.1892)
-     - c_code0_ff 567.52, lsb_ff 18.361, c_code15_ff 845.45, step_min_ff 18.361, step_max_ff 19.093, q_code0 353.68, q_code15 132.19, rp_code0_ohm 41328, rp_code15_ohm 10369, q_bit0 68.292, q_bit1 56.087, q_bit2 56.351, q_bit3 58.234
+     - lsb met (18.36149), q_full_code met (128.8461)
+     - c_code0_ff 545.09, lsb_ff 18.361, c_code15_ff 823.03, step_min_ff 18.361, step_max_ff 19.098, q_code0 341.45, q_code15 128.85, rp_code0_ohm 41540, rp_code15_ohm 10382, q_bit0 68.292, q_bit1 56.087, q_bit2 56.351, q_bit3 58.234
    * - ff_wcs_1p32V_85C
-     - lsb met (23.22464), q_full_code met (93.56907)
-     - c_code0_ff 672.06, lsb_ff 23.225, c_code15_ff 1024.1, step_min_ff 23.225, step_max_ff 24.301, q_code0 495.39, q_code15 93.569, rp_code0_ohm 48882, rp_code15_ohm 6058.8, q_bit0 30.955, q_bit1 33.79, q_bit2 36.481, q_bit3 38.414
+     - lsb met (23.22464), q_full_code met (91.1714)
+     - c_code0_ff 644.71, lsb_ff 23.225, c_code15_ff 996.79, step_min_ff 23.225, step_max_ff 24.306, q_code0 479.55, q_code15 91.171, rp_code0_ohm 49326, rp_code15_ohm 6065.5, q_bit0 30.955, q_bit1 33.79, q_bit2 36.481, q_bit3 38.413
+   * - fs_bcs_1p08V_85C
+     - lsb met (18.20007), q_full_code met (89.37512)
+     - c_code0_ff 546.02, lsb_ff 18.2, c_code15_ff 823.25, step_min_ff 18.199, step_max_ff 19.401, q_code0 364.46, q_code15 89.375, rp_code0_ohm 44263, rp_code15_ohm 7199.4, q_bit0 33.593, q_bit1 34.3, q_bit2 35.659, q_bit3 36.771
    * - fs_bcs_1p32V_85C
-     - lsb met (18.32138), q_full_code met (110.6657)
-     - c_code0_ff 568.05, lsb_ff 18.321, c_code15_ff 845.76, step_min_ff 18.321, step_max_ff 19.157, q_code0 359.32, q_code15 110.67, rp_code0_ohm 41948, rp_code15_ohm 8677.1, q_bit0 48.473, q_bit1 43.953, q_bit2 44.866, q_bit3 46.394
+     - lsb met (18.32139), q_full_code met (107.8442)
+     - c_code0_ff 545.61, lsb_ff 18.321, c_code15_ff 823.33, step_min_ff 18.321, step_max_ff 19.162, q_code0 346.93, q_code15 107.84, rp_code0_ohm 42166, rp_code15_ohm 8686.3, q_bit0 48.473, q_bit1 43.953, q_bit2 44.866, q_bit3 46.394
    * - fs_wcs_1p08V_m40C
-     - lsb met (23.08423), q_full_code met (91.05332)
-     - c_code0_ff 672.22, lsb_ff 23.084, c_code15_ff 1023.7, step_min_ff 23.083, step_max_ff 24.555, q_code0 449.29, q_code15 91.053, rp_code0_ohm 44323, rp_code15_ohm 5898.4, q_bit0 30.37, q_bit1 33.665, q_bit2 35.967, q_bit3 37.388
+     - lsb met (23.08424), q_full_code met (88.71742)
+     - c_code0_ff 644.89, lsb_ff 23.084, c_code15_ff 996.36, step_min_ff 23.083, step_max_ff 24.56, q_code0 434.57, q_code15 88.717, rp_code0_ohm 44687, rp_code15_ohm 5904.8, q_bit0 30.37, q_bit1 33.665, q_bit2 35.967, q_bit3 37.387
+   * - fs_wcs_1p32V_m40C
+     - lsb met (23.22649), q_full_code met (111.2415)
+     - c_code0_ff 644.44, lsb_ff 23.226, c_code15_ff 996.47, step_min_ff 23.226, step_max_ff 24.294, q_code0 477.64, q_code15 111.24, rp_code0_ohm 49151, rp_code15_ohm 7403.1, q_bit0 38.531, q_bit1 42.137, q_bit2 45.893, q_bit3 48.65
+   * - sf_bcs_1p08V_85C
+     - lsb met (18.12334), q_full_code met (85.82137)
+     - c_code0_ff 546.48, lsb_ff 18.123, c_code15_ff 823.23, step_min_ff 18.121, step_max_ff 19.504, q_code0 367.28, q_code15 85.821, rp_code0_ohm 44568, rp_code15_ohm 6913.2, q_bit0 31.035, q_bit1 32.555, q_bit2 33.985, q_bit3 35.004
    * - sf_bcs_1p32V_85C
-     - lsb met (18.27286), q_full_code met (110.2558)
-     - c_code0_ff 568.43, lsb_ff 18.273, c_code15_ff 845.77, step_min_ff 18.273, step_max_ff 19.211, q_code0 363.34, q_code15 110.26, rp_code0_ohm 42388, rp_code15_ohm 8644.9, q_bit0 46.595, q_bit1 43.459, q_bit2 44.603, q_bit3 46.137
+     - lsb met (18.27287), q_full_code met (107.4444)
+     - c_code0_ff 545.99, lsb_ff 18.273, c_code15_ff 823.34, step_min_ff 18.273, step_max_ff 19.216, q_code0 350.84, q_code15 107.44, rp_code0_ohm 42611, rp_code15_ohm 8654, q_bit0 46.595, q_bit1 43.459, q_bit2 44.603, q_bit3 46.137
    * - sf_wcs_1p08V_m40C
-     - lsb met (23.00929), q_full_code met (86.53148)
-     - c_code0_ff 672.65, lsb_ff 23.009, c_code15_ff 1023.7, step_min_ff 23.008, step_max_ff 24.651, q_code0 428.37, q_code15 86.531, rp_code0_ohm 42232, rp_code15_ohm 5605.6, q_bit0 29.055, q_bit1 32.18, q_bit2 34.162, q_bit3 35.315
+     - lsb met (23.00929), q_full_code met (84.30697)
+     - c_code0_ff 645.31, lsb_ff 23.009, c_code15_ff 996.33, step_min_ff 23.008, step_max_ff 24.655, q_code0 414.18, q_code15 84.307, rp_code0_ohm 42563, rp_code15_ohm 5611.3, q_bit0 29.055, q_bit1 32.18, q_bit2 34.162, q_bit3 35.315
+   * - sf_wcs_1p32V_m40C
+     - lsb met (23.17863), q_full_code met (110.7713)
+     - c_code0_ff 644.8, lsb_ff 23.179, c_code15_ff 996.48, step_min_ff 23.179, step_max_ff 24.35, q_code0 469.88, q_code15 110.77, rp_code0_ohm 48325, rp_code15_ohm 7371.7, q_bit0 38.193, q_bit1 42.086, q_bit2 45.813, q_bit3 48.461
    * - ss_1p08V_85C
-     - lsb met (22.98047), q_full_code met (72.29083)
-     - c_code0_ff 673.24, lsb_ff 22.98, c_code15_ff 1023.9, step_min_ff 22.98, step_max_ff 24.652, q_code0 428.1, q_code15 72.291, rp_code0_ohm 42168, rp_code15_ohm 4681.8, q_bit0 23.851, q_bit1 26.292, q_bit2 27.816, q_bit3 28.718
+     - lsb met (22.98048), q_full_code met (70.42013)
+     - c_code0_ff 645.9, lsb_ff 22.98, c_code15_ff 996.61, step_min_ff 22.98, step_max_ff 24.656, q_code0 413.93, q_code15 70.42, rp_code0_ohm 42498, rp_code15_ohm 4685.8, q_bit0 23.851, q_bit1 26.292, q_bit2 27.816, q_bit3 28.718
    * - ss_1p32V_m40C
-     - lsb met (23.15234), q_full_code met (112.722)
-     - c_code0_ff 672.33, lsb_ff 23.152, c_code15_ff 1023.8, step_min_ff 23.152, step_max_ff 24.373, q_code0 480.81, q_code15 112.72, rp_code0_ohm 47424, rp_code15_ohm 7301.3, q_bit0 37.806, q_bit1 41.793, q_bit2 45.453, q_bit3 48.009
+     - lsb met (23.15234), q_full_code met (109.8591)
+     - c_code0_ff 645, lsb_ff 23.152, c_code15_ff 996.48, step_min_ff 23.152, step_max_ff 24.378, q_code0 465.33, q_code15 109.86, rp_code0_ohm 47842, rp_code15_ohm 7311, q_bit0 37.806, q_bit1 41.793, q_bit2 45.453, q_bit3 48.009
    * - ss_bcs_1p08V_m40C
-     - lsb met (18.06409), q_full_code met (99.05764)
-     - c_code0_ff 568.89, lsb_ff 18.064, c_code15_ff 845.37, step_min_ff 18.061, step_max_ff 19.604, q_code0 383.8, q_code15 99.058, rp_code0_ohm 44739, rp_code15_ohm 7770.5, q_bit0 34.95, q_bit1 37.373, q_bit2 39.127, q_bit3 40.234
+     - lsb met (18.0641), q_full_code met (96.52108)
+     - c_code0_ff 546.46, lsb_ff 18.064, c_code15_ff 822.95, step_min_ff 18.061, step_max_ff 19.609, q_code0 370.72, q_code15 96.521, rp_code0_ohm 44988, rp_code15_ohm 7777.8, q_bit0 34.95, q_bit1 37.373, q_bit2 39.127, q_bit3 40.234
    * - tt_wcs_1p08V_85C
-     - lsb met (23.05796), q_full_code met (76.49851)
-     - c_code0_ff 672.75, lsb_ff 23.058, c_code15_ff 1024, step_min_ff 23.058, step_max_ff 24.571, q_code0 447.71, q_code15 76.499, rp_code0_ohm 44132, rp_code15_ohm 4954.1, q_bit0 25.132, q_bit1 27.737, q_bit2 29.497, q_bit3 30.585
+     - lsb met (23.05797), q_full_code met (74.52277)
+     - c_code0_ff 645.41, lsb_ff 23.058, c_code15_ff 996.65, step_min_ff 23.058, step_max_ff 24.575, q_code0 433.03, q_code15 74.523, rp_code0_ohm 44493, rp_code15_ohm 4958.6, q_bit0 25.132, q_bit1 27.737, q_bit2 29.497, q_bit3 30.585
 
 ``bufloop``
 ~~~~~~~~~~~
@@ -292,30 +362,42 @@ Summary
    * - ff_wcs_1p32V_85C
      - buffer_stability met (71.55), buffer_sensitivity met (40)
      - pm_xrfb_deg 105.1, pm_xrfb2_deg 71.55, pm_deg 71.55, min_amp_mv 40, cin_ff 35.08, buf_dc_ua 1230.9, buf_idd_ua 1158.7, div_idd_ua 121.2
+   * - fs_bcs_1p08V_85C
+     - buffer_stability met (65.6), buffer_sensitivity met (75)
+     - pm_xrfb_deg 109.87, pm_xrfb2_deg 65.6, pm_deg 65.6, min_amp_mv 75, cin_ff 31.07, buf_dc_ua 800.6, buf_idd_ua 921.7, div_idd_ua 93.4
    * - fs_bcs_1p32V_85C
      - buffer_stability met (66.97), buffer_sensitivity met (40)
      - pm_xrfb_deg 106.5, pm_xrfb2_deg 66.97, pm_deg 66.97, min_amp_mv 40, cin_ff 32.7, buf_dc_ua 1241.6, buf_idd_ua 1257.6, div_idd_ua 114.4
    * - fs_wcs_1p08V_m40C
-     - buffer_stability met (65.19), buffer_sensitivity met (75)
-     - pm_xrfb_deg 106.55, pm_xrfb2_deg 65.19, pm_deg 65.19, min_amp_mv 75, cin_ff 33.99, buf_dc_ua 604.6, buf_idd_ua 805.9, div_idd_ua 97.9
+     - buffer_stability met (65.18), buffer_sensitivity met (75)
+     - pm_xrfb_deg 106.55, pm_xrfb2_deg 65.18, pm_deg 65.18, min_amp_mv 75, cin_ff 33.99, buf_dc_ua 604.6, buf_idd_ua 805.9, div_idd_ua 97.9
+   * - fs_wcs_1p32V_m40C
+     - buffer_stability met (65.31), buffer_sensitivity met (40)
+     - pm_xrfb_deg 103.41, pm_xrfb2_deg 65.31, pm_deg 65.31, min_amp_mv 40, cin_ff 36.14, buf_dc_ua 991.8, buf_idd_ua 1101.5, div_idd_ua 119.7
+   * - sf_bcs_1p08V_85C
+     - buffer_stability met (63.88), buffer_sensitivity met (75)
+     - pm_xrfb_deg 110.9, pm_xrfb2_deg 63.88, pm_deg 63.88, min_amp_mv 75, cin_ff 30.16, buf_dc_ua 732.9, buf_idd_ua 872.2, div_idd_ua 91.9
    * - sf_bcs_1p32V_85C
      - buffer_stability met (65.59), buffer_sensitivity met (40)
      - pm_xrfb_deg 107.13, pm_xrfb2_deg 65.59, pm_deg 65.59, min_amp_mv 40, cin_ff 31.81, buf_dc_ua 1170.1, buf_idd_ua 1209.8, div_idd_ua 113.7
    * - sf_wcs_1p08V_m40C
-     - buffer_stability met (62.17), buffer_sensitivity met (75)
-     - pm_xrfb_deg 107.35, pm_xrfb2_deg 62.17, pm_deg 62.17, min_amp_mv 75, cin_ff 32.98, buf_dc_ua 549, buf_idd_ua 768.1, div_idd_ua 96.8
+     - buffer_stability met (62.16), buffer_sensitivity met (75)
+     - pm_xrfb_deg 107.35, pm_xrfb2_deg 62.16, pm_deg 62.16, min_amp_mv 75, cin_ff 32.98, buf_dc_ua 549, buf_idd_ua 768.1, div_idd_ua 96.8
+   * - sf_wcs_1p32V_m40C
+     - buffer_stability met (64.13), buffer_sensitivity met (40)
+     - pm_xrfb_deg 103.82, pm_xrfb2_deg 64.13, pm_deg 64.13, min_amp_mv 40, cin_ff 35.16, buf_dc_ua 932.1, buf_idd_ua 1066, div_idd_ua 118.6
    * - ss_1p08V_85C
-     - buffer_stability met (65.79), buffer_sensitivity met (110)
-     - pm_xrfb_deg 109.69, pm_xrfb2_deg 65.79, pm_deg 65.79, min_amp_mv 110, cin_ff 31.37, buf_dc_ua 575.8, buf_idd_ua 740.5, div_idd_ua 92.6
+     - buffer_stability met (65.78), buffer_sensitivity met (110)
+     - pm_xrfb_deg 109.69, pm_xrfb2_deg 65.78, pm_deg 65.78, min_amp_mv 110, cin_ff 31.37, buf_dc_ua 575.8, buf_idd_ua 740.5, div_idd_ua 92.6
    * - ss_1p32V_m40C
-     - buffer_stability met (64.54), buffer_sensitivity met (40)
-     - pm_xrfb_deg 103.98, pm_xrfb2_deg 64.54, pm_deg 64.54, min_amp_mv 40, cin_ff 34.71, buf_dc_ua 836.8, buf_idd_ua 1034.5, div_idd_ua 116.6
+     - buffer_stability met (64.53), buffer_sensitivity met (40)
+     - pm_xrfb_deg 103.98, pm_xrfb2_deg 64.53, pm_deg 64.53, min_amp_mv 40, cin_ff 34.71, buf_dc_ua 836.8, buf_idd_ua 1034.5, div_idd_ua 116.6
    * - ss_bcs_1p08V_m40C
-     - buffer_stability met (70.3), buffer_sensitivity met (180)
-     - pm_xrfb_deg 109.21, pm_xrfb2_deg 70.3, pm_deg 70.3, min_amp_mv 180, cin_ff 30.82, buf_dc_ua 571.6, buf_idd_ua 808.8, div_idd_ua 91.3
+     - buffer_stability met (69.93), buffer_sensitivity met (180)
+     - pm_xrfb_deg 109.21, pm_xrfb2_deg 69.93, pm_deg 69.93, min_amp_mv 180, cin_ff 30.82, buf_dc_ua 571.6, buf_idd_ua 808.8, div_idd_ua 91.3
    * - tt_wcs_1p08V_85C
-     - buffer_stability met (65.38), buffer_sensitivity met (75)
-     - pm_xrfb_deg 108.94, pm_xrfb2_deg 65.38, pm_deg 65.38, min_amp_mv 75, cin_ff 32.24, buf_dc_ua 673.7, buf_idd_ua 804.4, div_idd_ua 96.1
+     - buffer_stability met (65.37), buffer_sensitivity met (75)
+     - pm_xrfb_deg 108.94, pm_xrfb2_deg 65.37, pm_deg 65.37, min_amp_mv 75, cin_ff 32.24, buf_dc_ua 673.7, buf_idd_ua 804.4, div_idd_ua 96.1
 
 ``division``
 ~~~~~~~~~~~~
@@ -329,37 +411,49 @@ Summary
      - Figures
    * - ff_1p08V_85C
      - none
-     - f_ghz 2.2848, f_tank_ghz 2.2848, div_err_pct 0.0014205, amp_mv 579.53, idd_ma 5.9981
+     - f_ghz 2.2855, f_tank_ghz 2.2854, div_err_pct 0.0015681, amp_mv 578.55, idd_ma 5.9992
    * - ff_1p32V_m40C
      - none
-     - f_ghz 2.2697, f_tank_ghz 2.2697, div_err_pct 0.0016063, amp_mv 804.63, idd_ma 6.5601
+     - f_ghz 2.2705, f_tank_ghz 2.2705, div_err_pct 0.00036648, amp_mv 804.24, idd_ma 6.5611
    * - ff_wcs_1p32V_85C
      - none
-     - f_ghz 2.2016, f_tank_ghz 2.2016, div_err_pct 0.0022691, amp_mv 613.03, idd_ma 6.8666
+     - f_ghz 2.2024, f_tank_ghz 2.2024, div_err_pct 0.0026911, amp_mv 611.76, idd_ma 6.8677
+   * - fs_bcs_1p08V_85C
+     - none
+     - f_ghz 2.2927, f_tank_ghz 2.2927, div_err_pct 0.0010746, amp_mv 635.05, idd_ma 5.7139
    * - fs_bcs_1p32V_85C
      - none
-     - f_ghz 2.2884, f_tank_ghz 2.2884, div_err_pct 0.0025958, amp_mv 655.86, idd_ma 6.4977
+     - f_ghz 2.2891, f_tank_ghz 2.2891, div_err_pct 0.0024597, amp_mv 654.39, idd_ma 6.4991
    * - fs_wcs_1p08V_m40C
      - none
-     - f_ghz 2.2087, f_tank_ghz 2.2091, div_err_pct 0.021455, amp_mv 846.4, idd_ma 5.4113
+     - f_ghz 2.2094, f_tank_ghz 2.2097, div_err_pct 0.021006, amp_mv 845.31, idd_ma 5.4131
+   * - fs_wcs_1p32V_m40C
+     - none
+     - f_ghz 2.2029, f_tank_ghz 2.2031, div_err_pct 0.012758, amp_mv 871.72, idd_ma 6.1744
+   * - sf_bcs_1p08V_85C
+     - none
+     - f_ghz 2.3138, f_tank_ghz 2.3138, div_err_pct 0.0081069, amp_mv 590.87, idd_ma 5.7412
    * - sf_bcs_1p32V_85C
      - none
-     - f_ghz 2.31, f_tank_ghz 2.3099, div_err_pct 0.0083555, amp_mv 612.56, idd_ma 6.5199
+     - f_ghz 2.3107, f_tank_ghz 2.3105, div_err_pct 0.009304, amp_mv 612.01, idd_ma 6.5214
    * - sf_wcs_1p08V_m40C
      - none
-     - f_ghz 2.2301, f_tank_ghz 2.2304, div_err_pct 0.0057786, amp_mv 811.51, idd_ma 5.4798
+     - f_ghz 2.2309, f_tank_ghz 2.2312, div_err_pct 0.0059855, amp_mv 811.68, idd_ma 5.4811
+   * - sf_wcs_1p32V_m40C
+     - none
+     - f_ghz 2.2248, f_tank_ghz 2.225, div_err_pct 0.0059682, amp_mv 837.18, idd_ma 6.2361
    * - ss_1p08V_85C
      - none
-     - f_ghz 2.2402, f_tank_ghz 2.2401, div_err_pct 0.008997, amp_mv 641.86, idd_ma 5.398
+     - f_ghz 2.2408, f_tank_ghz 2.2408, div_err_pct 0.0089413, amp_mv 640.55, idd_ma 5.3993
    * - ss_1p32V_m40C
      - none
-     - f_ghz 2.2272, f_tank_ghz 2.2274, div_err_pct 0.01526, amp_mv 909.24, idd_ma 6.0285
+     - f_ghz 2.228, f_tank_ghz 2.2282, div_err_pct 0.014474, amp_mv 908.69, idd_ma 6.0297
    * - ss_bcs_1p08V_m40C
      - none
-     - f_ghz 2.3102, f_tank_ghz 2.3103, div_err_pct 0.00062872, amp_mv 886.89, idd_ma 5.3164
+     - f_ghz 2.3109, f_tank_ghz 2.311, div_err_pct 8.8273e-06, amp_mv 886.54, idd_ma 5.3186
    * - tt_wcs_1p08V_85C
      - none
-     - f_ghz 2.2248, f_tank_ghz 2.2249, div_err_pct 0.0029047, amp_mv 610.89, idd_ma 5.6939
+     - f_ghz 2.2255, f_tank_ghz 2.2255, div_err_pct 0.0028225, amp_mv 609.68, idd_ma 5.6949
 
 ``gm_cell``
 ~~~~~~~~~~~
@@ -380,16 +474,28 @@ Summary
    * - ff_wcs_1p32V_85C
      - gm_negative_conductance met (-12.5434)
      - vtail_mv 692.2, vcm_mv 395.58, g_diff_ms -12.543, b_diff_ms 8.0121
+   * - fs_bcs_1p08V_85C
+     - gm_negative_conductance met (-12.5198)
+     - vtail_mv 796.1, vcm_mv 420.08, g_diff_ms -12.52, b_diff_ms 7.7942
    * - fs_bcs_1p32V_85C
      - gm_negative_conductance met (-12.5198)
      - vtail_mv 796.1, vcm_mv 420.08, g_diff_ms -12.52, b_diff_ms 7.7942
    * - fs_wcs_1p08V_m40C
      - gm_negative_conductance met (-16.4404)
      - vtail_mv 837.59, vcm_mv 470.77, g_diff_ms -16.44, b_diff_ms 8.0625
+   * - fs_wcs_1p32V_m40C
+     - gm_negative_conductance met (-16.4404)
+     - vtail_mv 837.59, vcm_mv 470.77, g_diff_ms -16.44, b_diff_ms 8.0625
+   * - sf_bcs_1p08V_85C
+     - gm_negative_conductance met (-11.7846)
+     - vtail_mv 735.66, vcm_mv 470.21, g_diff_ms -11.785, b_diff_ms 7.7258
    * - sf_bcs_1p32V_85C
      - gm_negative_conductance met (-11.7846)
      - vtail_mv 735.66, vcm_mv 470.21, g_diff_ms -11.785, b_diff_ms 7.7258
    * - sf_wcs_1p08V_m40C
+     - gm_negative_conductance met (-15.7177)
+     - vtail_mv 782.12, vcm_mv 520.02, g_diff_ms -15.718, b_diff_ms 8.001
+   * - sf_wcs_1p32V_m40C
      - gm_negative_conductance met (-15.7177)
      - vtail_mv 782.12, vcm_mv 520.02, g_diff_ms -15.718, b_diff_ms 8.001
    * - ss_1p08V_85C
@@ -416,38 +522,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - function_typ met (2.51735), supply_current met (6.0169), device_stress met (0.9949156), tail_headroom met (361.2105), tail_ratio met (1.061991)
-     - tail_v 0.71879, core_supply_a -0.0039954, ibias_v 0.61403, tail_vsd_mv 361.21, tail_ratio 1.062, vstress_max_v 0.99492, f_ghz 2.5173, f_tank_ghz 2.5174, div_err_pct 0.00090431, amp_mv 640.52, idd_ma 6.0169
+     - function_typ met (2.51826), supply_current met (6.01799), device_stress met (0.9941289), tail_headroom met (361.5417), tail_ratio met (1.062122)
+     - tail_v 0.71846, core_supply_a -0.0039958, ibias_v 0.61403, tail_vsd_mv 361.54, tail_ratio 1.0621, vstress_max_v 0.99413, f_ghz 2.5183, f_tank_ghz 2.5183, div_err_pct 0.00058596, amp_mv 639.59, idd_ma 6.018
    * - ff_1p32V_m40C
-     - function_typ met (2.49364), supply_current met (6.5981), device_stress met (1.276958), tail_headroom met (518.7586), tail_ratio met (1.050861)
-     - tail_v 0.80124, core_supply_a -0.0039614, ibias_v 0.81721, tail_vsd_mv 518.76, tail_ratio 1.0509, vstress_max_v 1.277, f_ghz 2.4936, f_tank_ghz 2.4937, div_err_pct 0.0044834, amp_mv 842.81, idd_ma 6.5981
+     - function_typ met (2.49457), supply_current met (6.59913), device_stress met (1.277395), tail_headroom met (518.9543), tail_ratio met (1.051101)
+     - tail_v 0.80105, core_supply_a -0.0039623, ibias_v 0.81721, tail_vsd_mv 518.95, tail_ratio 1.0511, vstress_max_v 1.2774, f_ghz 2.4946, f_tank_ghz 2.4946, div_err_pct 0.0057218, amp_mv 842.44, idd_ma 6.5991
    * - ff_wcs_1p32V_85C
-     - function_typ met (2.4459), supply_current met (6.90612), device_stress met (1.230675), tail_headroom met (562.3351), tail_ratio met (1.210141)
-     - tail_v 0.75766, core_supply_a -0.0045445, ibias_v 0.84267, tail_vsd_mv 562.34, tail_ratio 1.2101, vstress_max_v 1.2307, f_ghz 2.4459, f_tank_ghz 2.4459, div_err_pct 0.0039724, amp_mv 684.66, idd_ma 6.9061
+     - function_typ met (2.44695), supply_current met (6.90722), device_stress met (1.23007), tail_headroom met (562.8399), tail_ratio met (1.210376)
+     - tail_v 0.75716, core_supply_a -0.0045454, ibias_v 0.84267, tail_vsd_mv 562.84, tail_ratio 1.2104, vstress_max_v 1.2301, f_ghz 2.447, f_tank_ghz 2.447, div_err_pct 0.0077678, amp_mv 683.41, idd_ma 6.9072
+   * - fs_bcs_1p08V_85C
+     - function_typ met (2.52628), supply_current met (5.72146), device_stress met (1.07413), tail_headroom met (285.2334), tail_ratio met (0.9992014)
+     - tail_v 0.79477, core_supply_a -0.003764, ibias_v 0.5425, tail_vsd_mv 285.23, tail_ratio 0.9992, vstress_max_v 1.0741, f_ghz 2.5263, f_tank_ghz 2.5263, div_err_pct 0.0038382, amp_mv 704.6, idd_ma 5.7215
    * - fs_bcs_1p32V_85C
-     - function_typ met (2.52106), supply_current met (6.53198), device_stress met (1.231924), tail_headroom met (512.5035), tail_ratio met (1.044694)
-     - tail_v 0.8075, core_supply_a -0.0039377, ibias_v 0.78226, tail_vsd_mv 512.5, tail_ratio 1.0447, vstress_max_v 1.2319, f_ghz 2.5211, f_tank_ghz 2.5211, div_err_pct 0.00097528, amp_mv 724.36, idd_ma 6.532
+     - function_typ met (2.52201), supply_current met (6.53346), device_stress met (1.231598), tail_headroom met (513.0542), tail_ratio met (1.044919)
+     - tail_v 0.80695, core_supply_a -0.0039386, ibias_v 0.78226, tail_vsd_mv 513.05, tail_ratio 1.0449, vstress_max_v 1.2316, f_ghz 2.522, f_tank_ghz 2.522, div_err_pct 0.0011235, amp_mv 722.82, idd_ma 6.5335
    * - fs_wcs_1p08V_m40C
-     - function_typ met (2.44906), supply_current met (5.39548), device_stress met (1.238526), tail_headroom met (212.887), tail_ratio met (0.966344)
-     - tail_v 0.86711, core_supply_a -0.0036431, ibias_v 0.5056, tail_vsd_mv 212.89, tail_ratio 0.96634, vstress_max_v 1.2385, f_ghz 2.4491, f_tank_ghz 2.4494, div_err_pct 0.023133, amp_mv 902.1, idd_ma 5.3955
+     - function_typ met (2.44978), supply_current met (5.39759), device_stress met (1.2373), tail_headroom met (213.3648), tail_ratio met (0.9665766)
+     - tail_v 0.86664, core_supply_a -0.003644, ibias_v 0.5056, tail_vsd_mv 213.36, tail_ratio 0.96658, vstress_max_v 1.2373, f_ghz 2.4498, f_tank_ghz 2.4501, div_err_pct 0.022723, amp_mv 900.89, idd_ma 5.3976
+   * - fs_wcs_1p32V_m40C
+     - function_typ met (2.44128), supply_current met (6.20578), device_stress met (1.293664), tail_headroom met (434.3588), tail_ratio met (1.037823)
+     - tail_v 0.88564, core_supply_a -0.0039114, ibias_v 0.7454, tail_vsd_mv 434.36, tail_ratio 1.0378, vstress_max_v 1.2937, f_ghz 2.4413, f_tank_ghz 2.4415, div_err_pct 0.019231, amp_mv 926.63, idd_ma 6.2058
+   * - sf_bcs_1p08V_85C
+     - function_typ missed (2.55551), supply_current met (5.75958), device_stress met (1.046838), tail_headroom met (321.2599), tail_ratio met (1.03205) (exit 1)
+     - tail_v 0.75874, core_supply_a -0.0038854, ibias_v 0.59037, tail_vsd_mv 321.26, tail_ratio 1.0321, vstress_max_v 1.0468, f_ghz 2.5555, f_tank_ghz 2.5555, div_err_pct 0.0066281, amp_mv 663.4, idd_ma 5.7596
    * - sf_bcs_1p32V_85C
-     - function_typ missed (2.55085), supply_current met (6.56258), device_stress met (1.21563), tail_headroom met (550.9946), tail_ratio met (1.073757) (exit 1)
-     - tail_v 0.76901, core_supply_a -0.0040455, ibias_v 0.83011, tail_vsd_mv 550.99, tail_ratio 1.0738, vstress_max_v 1.2156, f_ghz 2.5509, f_tank_ghz 2.5508, div_err_pct 0.0058992, amp_mv 682.08, idd_ma 6.5626
+     - function_typ missed (2.55151), supply_current met (6.56322), device_stress met (1.214582), tail_headroom met (551.1696), tail_ratio met (1.073775) (exit 1)
+     - tail_v 0.76883, core_supply_a -0.0040456, ibias_v 0.83011, tail_vsd_mv 551.17, tail_ratio 1.0738, vstress_max_v 1.2146, f_ghz 2.5515, f_tank_ghz 2.5517, div_err_pct 0.0049953, amp_mv 681.73, idd_ma 6.5632
    * - sf_wcs_1p08V_m40C
-     - function_typ met (2.47737), supply_current met (5.47284), device_stress met (1.224865), tail_headroom met (242.92), tail_ratio met (1.001608)
-     - tail_v 0.83708, core_supply_a -0.0037731, ibias_v 0.55115, tail_vsd_mv 242.92, tail_ratio 1.0016, vstress_max_v 1.2249, f_ghz 2.4774, f_tank_ghz 2.4777, div_err_pct 0.0081904, amp_mv 866.41, idd_ma 5.4728
+     - function_typ met (2.4784), supply_current met (5.47363), device_stress met (1.225229), tail_headroom met (242.953), tail_ratio met (1.001677)
+     - tail_v 0.83705, core_supply_a -0.0037733, ibias_v 0.55115, tail_vsd_mv 242.95, tail_ratio 1.0017, vstress_max_v 1.2252, f_ghz 2.4784, f_tank_ghz 2.4788, div_err_pct 0.0078686, amp_mv 866.66, idd_ma 5.4736
+   * - sf_wcs_1p32V_m40C
+     - function_typ met (2.47088), supply_current met (6.27203), device_stress met (1.290516), tail_headroom met (467.5559), tail_ratio met (1.067009)
+     - tail_v 0.85244, core_supply_a -0.0040196, ibias_v 0.79094, tail_vsd_mv 467.56, tail_ratio 1.067, vstress_max_v 1.2905, f_ghz 2.4709, f_tank_ghz 2.4711, div_err_pct 0.011508, amp_mv 889.51, idd_ma 6.272
    * - ss_1p08V_85C
-     - function_typ met (2.49595), supply_current met (5.39194), device_stress met (1.172435), tail_headroom met (239.5572), tail_ratio met (0.9997605)
-     - tail_v 0.84044, core_supply_a -0.0037652, ibias_v 0.51582, tail_vsd_mv 239.56, tail_ratio 0.99976, vstress_max_v 1.1724, f_ghz 2.496, f_tank_ghz 2.4959, div_err_pct 0.013291, amp_mv 735.5, idd_ma 5.3919
+     - function_typ met (2.49689), supply_current met (5.39325), device_stress met (1.17145), tail_headroom met (240.0553), tail_ratio met (1.000138)
+     - tail_v 0.83994, core_supply_a -0.0037666, ibias_v 0.51582, tail_vsd_mv 240.06, tail_ratio 1.0001, vstress_max_v 1.1714, f_ghz 2.4969, f_tank_ghz 2.4968, div_err_pct 0.010619, amp_mv 734.2, idd_ma 5.3933
    * - ss_1p32V_m40C
-     - function_typ met (2.4735), supply_current met (6.05427), device_stress met (1.35069), tail_headroom met (392.4211), tail_ratio met (1.018547)
-     - tail_v 0.92758, core_supply_a -0.0038403, ibias_v 0.72306, tail_vsd_mv 392.42, tail_ratio 1.0185, vstress_max_v 1.3507, f_ghz 2.4735, f_tank_ghz 2.4738, div_err_pct 0.020838, amp_mv 968.73, idd_ma 6.0543
+     - function_typ met (2.47446), supply_current met (6.05546), device_stress met (1.350205), tail_headroom met (392.7458), tail_ratio met (1.018479)
+     - tail_v 0.92725, core_supply_a -0.0038401, ibias_v 0.72306, tail_vsd_mv 392.75, tail_ratio 1.0185, vstress_max_v 1.3502, f_ghz 2.4745, f_tank_ghz 2.4748, div_err_pct 0.020651, amp_mv 968.15, idd_ma 6.0555
    * - ss_bcs_1p08V_m40C
-     - function_typ missed (2.54535), supply_current met (5.28321), device_stress met (1.302218), tail_headroom met (178.3966), tail_ratio met (0.9112506) (exit 1)
-     - tail_v 0.9016, core_supply_a -0.0034417, ibias_v 0.48497, tail_vsd_mv 178.4, tail_ratio 0.91125, vstress_max_v 1.3022, f_ghz 2.5454, f_tank_ghz 2.5455, div_err_pct 0.0011924, amp_mv 936.31, idd_ma 5.2832
+     - function_typ missed (2.5462), supply_current met (5.28571), device_stress met (1.301937), tail_headroom met (178.6642), tail_ratio met (0.9115566) (exit 1)
+     - tail_v 0.90134, core_supply_a -0.0034428, ibias_v 0.48497, tail_vsd_mv 178.66, tail_ratio 0.91156, vstress_max_v 1.3019, f_ghz 2.5462, f_tank_ghz 2.5464, div_err_pct 0.00080567, amp_mv 935.97, idd_ma 5.2857
    * - tt_wcs_1p08V_85C
-     - function_typ met (2.47574), supply_current met (5.70145), device_stress met (1.086427), tail_headroom met (292.2), tail_ratio met (1.05989)
-     - tail_v 0.7878, core_supply_a -0.0039859, ibias_v 0.56086, tail_vsd_mv 292.2, tail_ratio 1.0599, vstress_max_v 1.0864, f_ghz 2.4757, f_tank_ghz 2.4759, div_err_pct 0.0086143, amp_mv 694.4, idd_ma 5.7015
+     - function_typ met (2.47673), supply_current met (5.70268), device_stress met (1.085704), tail_headroom met (292.6656), tail_ratio met (1.060088)
+     - tail_v 0.78733, core_supply_a -0.0039867, ibias_v 0.56086, tail_vsd_mv 292.67, tail_ratio 1.0601, vstress_max_v 1.0857, f_ghz 2.4767, f_tank_ghz 2.4769, div_err_pct 0.0085517, amp_mv 693.2, idd_ma 5.7027
 
 ``margin``
 ~~~~~~~~~~
@@ -460,38 +578,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - startup_margin met (2.41585)
-     - g_neg_ms 12.418, i_lim_ma 2.1264, c_fixed_pf 1.1739, startup_margin 2.4158
+     - startup_margin met (2.41618)
+     - c_coil_ff 22.85, g_neg_ms 12.418, i_lim_ma 2.1261, c_fixed_pf 1.1514, startup_margin 2.4162
    * - ff_1p32V_m40C
-     - startup_margin met (5.29523)
-     - g_neg_ms 16.882, i_lim_ma 1.6903, c_fixed_pf 1.2033, startup_margin 5.2952
+     - startup_margin met (5.29595)
+     - c_coil_ff 22.89, g_neg_ms 16.882, i_lim_ma 1.69, c_fixed_pf 1.1809, startup_margin 5.296
    * - ff_wcs_1p32V_85C
-     - startup_margin met (2.46485)
-     - g_neg_ms 13.749, i_lim_ma 2.3972, c_fixed_pf 1.296, startup_margin 2.4649
+     - startup_margin met (2.46549)
+     - c_coil_ff 27.74, g_neg_ms 13.749, i_lim_ma 2.3966, c_fixed_pf 1.2687, startup_margin 2.4655
+   * - fs_bcs_1p08V_85C
+     - startup_margin met (2.46361)
+     - c_coil_ff 22.85, g_neg_ms 12.588, i_lim_ma 2.3236, c_fixed_pf 1.1378, startup_margin 2.4636
    * - fs_bcs_1p32V_85C
-     - startup_margin met (2.53562)
-     - g_neg_ms 12.925, i_lim_ma 2.397, c_fixed_pf 1.1665, startup_margin 2.5356
+     - startup_margin met (2.53597)
+     - c_coil_ff 22.85, g_neg_ms 12.925, i_lim_ma 2.3967, c_fixed_pf 1.1441, startup_margin 2.536
    * - fs_wcs_1p08V_m40C
-     - startup_margin met (4.82928)
-     - g_neg_ms 16.776, i_lim_ma 1.8907, c_fixed_pf 1.2894, startup_margin 4.8293
+     - startup_margin met (4.83057)
+     - c_coil_ff 27.78, g_neg_ms 16.776, i_lim_ma 1.8901, c_fixed_pf 1.2621, startup_margin 4.8306
+   * - fs_wcs_1p32V_m40C
+     - startup_margin met (5.03435)
+     - c_coil_ff 27.78, g_neg_ms 17.367, i_lim_ma 1.9569, c_fixed_pf 1.2732, startup_margin 5.0343
+   * - sf_bcs_1p08V_85C
+     - startup_margin met (2.19278)
+     - c_coil_ff 22.85, g_neg_ms 11.186, i_lim_ma 2.1005, c_fixed_pf 1.0914, startup_margin 2.1928
    * - sf_bcs_1p32V_85C
-     - startup_margin met (2.27175)
-     - g_neg_ms 11.547, i_lim_ma 2.1624, c_fixed_pf 1.1192, startup_margin 2.2717
+     - startup_margin met (2.27206)
+     - c_coil_ff 22.85, g_neg_ms 11.547, i_lim_ma 2.1621, c_fixed_pf 1.0967, startup_margin 2.2721
    * - sf_wcs_1p08V_m40C
-     - startup_margin met (4.49821)
-     - g_neg_ms 15.637, i_lim_ma 1.7378, c_fixed_pf 1.2405, startup_margin 4.4982
+     - startup_margin met (4.49941)
+     - c_coil_ff 27.78, g_neg_ms 15.637, i_lim_ma 1.7372, c_fixed_pf 1.2132, startup_margin 4.4994
+   * - sf_wcs_1p32V_m40C
+     - startup_margin met (4.70828)
+     - c_coil_ff 27.78, g_neg_ms 16.211, i_lim_ma 1.7933, c_fixed_pf 1.2228, startup_margin 4.7083
    * - ss_1p08V_85C
-     - startup_margin met (2.22083)
-     - g_neg_ms 12.29, i_lim_ma 2.4592, c_fixed_pf 1.2132, startup_margin 2.2208
+     - startup_margin met (2.22142)
+     - c_coil_ff 27.74, g_neg_ms 12.29, i_lim_ma 2.4586, c_fixed_pf 1.1859, startup_margin 2.2214
    * - ss_1p32V_m40C
-     - startup_margin met (4.85215)
-     - g_neg_ms 16.638, i_lim_ma 1.9684, c_fixed_pf 1.2453, startup_margin 4.8521
+     - startup_margin met (4.85346)
+     - c_coil_ff 27.78, g_neg_ms 16.638, i_lim_ma 1.9678, c_fixed_pf 1.218, startup_margin 4.8535
    * - ss_bcs_1p08V_m40C
-     - startup_margin met (4.92069)
-     - g_neg_ms 15.596, i_lim_ma 1.7962, c_fixed_pf 1.1263, startup_margin 4.9207
+     - startup_margin met (4.92136)
+     - c_coil_ff 22.89, g_neg_ms 15.596, i_lim_ma 1.7959, c_fixed_pf 1.1039, startup_margin 4.9214
    * - tt_wcs_1p08V_85C
-     - startup_margin met (2.26756)
-     - g_neg_ms 12.599, i_lim_ma 2.3646, c_fixed_pf 1.2468, startup_margin 2.2676
+     - startup_margin met (2.26815)
+     - c_coil_ff 27.74, g_neg_ms 12.599, i_lim_ma 2.3639, c_fixed_pf 1.2195, startup_margin 2.2681
 
 ``model``
 ~~~~~~~~~
@@ -504,38 +634,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - model met (0.276936)
-     - g_neg_ms 12.418, i_lim_ma 2.1264, c_fixed_pf 1.1739, startup_margin 2.4158, err_pct 0.27694
+     - model met (0.249443)
+     - c_coil_ff 22.85, g_neg_ms 12.418, i_lim_ma 2.1261, c_fixed_pf 1.1514, startup_margin 2.4162, err_pct 0.24944
    * - ff_1p32V_m40C
-     - model met (1.02506)
-     - g_neg_ms 16.882, i_lim_ma 1.6903, c_fixed_pf 1.2033, startup_margin 5.2952, err_pct 1.0251
+     - model met (0.997244)
+     - c_coil_ff 22.89, g_neg_ms 16.882, i_lim_ma 1.69, c_fixed_pf 1.1809, startup_margin 5.296, err_pct 0.99724
    * - ff_wcs_1p32V_85C
-     - model met (0.388386)
-     - g_neg_ms 13.749, i_lim_ma 2.3972, c_fixed_pf 1.296, startup_margin 2.4649, err_pct 0.38839
+     - model met (0.352512)
+     - c_coil_ff 27.74, g_neg_ms 13.749, i_lim_ma 2.3966, c_fixed_pf 1.2687, startup_margin 2.4655, err_pct 0.35251
+   * - fs_bcs_1p08V_85C
+     - model met (0.267684)
+     - c_coil_ff 22.85, g_neg_ms 12.588, i_lim_ma 2.3236, c_fixed_pf 1.1378, startup_margin 2.4636, err_pct 0.26768
    * - fs_bcs_1p32V_85C
-     - model met (0.324868)
-     - g_neg_ms 12.925, i_lim_ma 2.397, c_fixed_pf 1.1665, startup_margin 2.5356, err_pct 0.32487
+     - model met (0.295545)
+     - c_coil_ff 22.85, g_neg_ms 12.925, i_lim_ma 2.3967, c_fixed_pf 1.1441, startup_margin 2.536, err_pct 0.29555
    * - fs_wcs_1p08V_m40C
-     - model met (0.892307)
-     - g_neg_ms 16.776, i_lim_ma 1.8907, c_fixed_pf 1.2894, startup_margin 4.8293, err_pct 0.89231
+     - model met (0.873277)
+     - c_coil_ff 27.78, g_neg_ms 16.776, i_lim_ma 1.8901, c_fixed_pf 1.2621, startup_margin 4.8306, err_pct 0.87328
+   * - fs_wcs_1p32V_m40C
+     - model met (0.994583)
+     - c_coil_ff 27.78, g_neg_ms 17.367, i_lim_ma 1.9569, c_fixed_pf 1.2732, startup_margin 5.0343, err_pct 0.99458
+   * - sf_bcs_1p08V_85C
+     - model met (0.216351)
+     - c_coil_ff 22.85, g_neg_ms 11.186, i_lim_ma 2.1005, c_fixed_pf 1.0914, startup_margin 2.1928, err_pct 0.21635
    * - sf_bcs_1p32V_85C
-     - model met (0.269052)
-     - g_neg_ms 11.547, i_lim_ma 2.1624, c_fixed_pf 1.1192, startup_margin 2.2717, err_pct 0.26905
+     - model met (0.242988)
+     - c_coil_ff 22.85, g_neg_ms 11.547, i_lim_ma 2.1621, c_fixed_pf 1.0967, startup_margin 2.2721, err_pct 0.24299
    * - sf_wcs_1p08V_m40C
-     - model met (0.827692)
-     - g_neg_ms 15.637, i_lim_ma 1.7378, c_fixed_pf 1.2405, startup_margin 4.4982, err_pct 0.82769
+     - model met (0.794034)
+     - c_coil_ff 27.78, g_neg_ms 15.637, i_lim_ma 1.7372, c_fixed_pf 1.2132, startup_margin 4.4994, err_pct 0.79403
+   * - sf_wcs_1p32V_m40C
+     - model met (0.900163)
+     - c_coil_ff 27.78, g_neg_ms 16.211, i_lim_ma 1.7933, c_fixed_pf 1.2228, startup_margin 4.7083, err_pct 0.90016
    * - ss_1p08V_85C
-     - model met (0.249905)
-     - g_neg_ms 12.29, i_lim_ma 2.4592, c_fixed_pf 1.2132, startup_margin 2.2208, err_pct 0.2499
+     - model met (0.220908)
+     - c_coil_ff 27.74, g_neg_ms 12.29, i_lim_ma 2.4586, c_fixed_pf 1.1859, startup_margin 2.2214, err_pct 0.22091
    * - ss_1p32V_m40C
-     - model met (0.894872)
-     - g_neg_ms 16.638, i_lim_ma 1.9684, c_fixed_pf 1.2453, startup_margin 4.8521, err_pct 0.89487
+     - model met (0.867801)
+     - c_coil_ff 27.78, g_neg_ms 16.638, i_lim_ma 1.9678, c_fixed_pf 1.218, startup_margin 4.8535, err_pct 0.8678
    * - ss_bcs_1p08V_m40C
-     - model met (0.744993)
-     - g_neg_ms 15.596, i_lim_ma 1.7962, c_fixed_pf 1.1263, startup_margin 4.9207, err_pct 0.74499
+     - model met (0.721832)
+     - c_coil_ff 22.89, g_neg_ms 15.596, i_lim_ma 1.7959, c_fixed_pf 1.1039, startup_margin 4.9214, err_pct 0.72183
    * - tt_wcs_1p08V_85C
-     - model met (0.282336)
-     - g_neg_ms 12.599, i_lim_ma 2.3646, c_fixed_pf 1.2468, startup_margin 2.2676, err_pct 0.28234
+     - model met (0.250669)
+     - c_coil_ff 27.74, g_neg_ms 12.599, i_lim_ma 2.3639, c_fixed_pf 1.2195, startup_margin 2.2681, err_pct 0.25067
 
 ``prescaler``
 ~~~~~~~~~~~~~
@@ -556,18 +698,30 @@ Summary
    * - ff_wcs_1p32V_85C
      - none
      - ta20 1.36e-08, tb20 4.56e-08, ta25 1.1001e-08, tb25 3.6601e-08, ta28 9.8865e-09, tb28 3.2744e-08, idd25 -0.00011128, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 111.28
+   * - fs_bcs_1p08V_85C
+     - none
+     - ta20 1.5513e-08, tb20 4.7513e-08, ta25 1.2612e-08, tb25 3.8212e-08, ta28 1.1368e-08, tb28 3.4225e-08, idd25 -8.5135e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 85.135
    * - fs_bcs_1p32V_85C
      - none
      - ta20 1.5199e-08, tb20 4.7199e-08, ta25 1.2299e-08, tb25 3.7899e-08, ta28 1.1057e-08, tb28 3.3914e-08, idd25 -0.00010498, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 104.98
    * - fs_wcs_1p08V_m40C
      - none
      - ta20 1.5572e-08, tb20 4.7572e-08, ta25 1.2671e-08, tb25 3.8271e-08, ta28 1.1427e-08, tb28 3.4284e-08, idd25 -8.9752e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 89.752
+   * - fs_wcs_1p32V_m40C
+     - none
+     - ta20 1.5185e-08, tb20 4.7185e-08, ta25 1.2285e-08, tb25 3.7885e-08, ta28 1.1042e-08, tb28 3.3899e-08, idd25 -0.00010939, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 109.39
+   * - sf_bcs_1p08V_85C
+     - none
+     - ta20 1.5477e-08, tb20 4.7477e-08, ta25 1.2577e-08, tb25 3.8176e-08, ta28 1.1332e-08, tb28 3.4189e-08, idd25 -8.4131e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 84.131
    * - sf_bcs_1p32V_85C
      - none
      - ta20 1.3175e-08, tb20 4.5175e-08, ta25 1.0676e-08, tb25 3.6276e-08, ta28 6.7471e-09, tb28 2.9604e-08, idd25 -0.00010433, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 104.33
    * - sf_wcs_1p08V_m40C
      - none
      - ta20 1.5535e-08, tb20 4.7535e-08, ta25 1.2634e-08, tb25 3.8234e-08, ta28 1.1391e-08, tb28 3.4248e-08, idd25 -8.8053e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 88.053
+   * - sf_wcs_1p32V_m40C
+     - none
+     - ta20 1.5163e-08, tb20 4.7163e-08, ta25 1.2263e-08, tb25 3.7863e-08, ta28 1.1021e-08, tb28 3.3878e-08, idd25 -0.00010823, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 108.23
    * - ss_1p08V_85C
      - none
      - ta20 1.5774e-08, tb20 4.7774e-08, ta25 1.2869e-08, tb25 3.8469e-08, ta28 1.1622e-08, tb28 3.4479e-08, idd25 -8.4805e-05, ratio_2g0 16, ratio_2g5 16, ratio_2g8 16, fout_2g5_mhz 156.25, idd_2g5_ua 84.805
@@ -592,38 +746,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - pushing met (16.918), division_pushing met (0.00031586)
-     - f_vdd_ghz 2.6387, push_mhz_per_v 16.918, div_err_pct 0.00031586
+     - pushing met (16.6627), division_pushing met (0.000320886)
+     - f_vdd_ghz 2.6397, push_mhz_per_v 16.663, div_err_pct 0.00032089
    * - ff_1p32V_m40C
-     - pushing met (33.0241), division_pushing met (0.00094252)
-     - f_vdd_ghz 2.6104, push_mhz_per_v 33.024, div_err_pct 0.00094252
+     - pushing met (32.8099), division_pushing met (0.0018228)
+     - f_vdd_ghz 2.6114, push_mhz_per_v 32.81, div_err_pct 0.0018228
    * - ff_wcs_1p32V_85C
-     - pushing met (18.5676), division_pushing met (0.000530711)
-     - f_vdd_ghz 2.5571, push_mhz_per_v 18.568, div_err_pct 0.00053071
+     - pushing met (18.28), division_pushing met (0.000446178)
+     - f_vdd_ghz 2.5583, push_mhz_per_v 18.28, div_err_pct 0.00044618
+   * - fs_bcs_1p08V_85C
+     - pushing met (19.4806), division_pushing met (0.000312142)
+     - f_vdd_ghz 2.6484, push_mhz_per_v 19.481, div_err_pct 0.00031214
    * - fs_bcs_1p32V_85C
-     - pushing met (19.6219), division_pushing met (0.000206596)
-     - f_vdd_ghz 2.6424, push_mhz_per_v 19.622, div_err_pct 0.0002066
+     - pushing met (19.4806), division_pushing met (0.000291429)
+     - f_vdd_ghz 2.6435, push_mhz_per_v 19.481, div_err_pct 0.00029143
    * - fs_wcs_1p08V_m40C
-     - pushing met (37.7364), division_pushing met (0.000779697)
-     - f_vdd_ghz 2.5592, push_mhz_per_v 37.736, div_err_pct 0.0007797
+     - pushing met (37.9533), division_pushing met (0.000694128)
+     - f_vdd_ghz 2.5599, push_mhz_per_v 37.953, div_err_pct 0.00069413
+   * - fs_wcs_1p32V_m40C
+     - pushing met (37.9533), division_pushing met (0.0010099)
+     - f_vdd_ghz 2.5502, push_mhz_per_v 37.953, div_err_pct 0.0010099
+   * - sf_bcs_1p08V_85C
+     - pushing met (17.5632), division_pushing met (0.00054953)
+     - f_vdd_ghz 2.6813, push_mhz_per_v 17.563, div_err_pct 0.00054953
    * - sf_bcs_1p32V_85C
-     - pushing met (18.2528), division_pushing met (0.00058042)
-     - f_vdd_ghz 2.6759, push_mhz_per_v 18.253, div_err_pct 0.00058042
+     - pushing met (17.5632), division_pushing met (0.00054953)
+     - f_vdd_ghz 2.6768, push_mhz_per_v 17.563, div_err_pct 0.00054953
    * - sf_wcs_1p08V_m40C
-     - pushing met (35.2461), division_pushing met (0.00220153)
-     - f_vdd_ghz 2.5896, push_mhz_per_v 35.246, div_err_pct 0.0022015
+     - pushing met (34.8398), division_pushing met (0.00121431)
+     - f_vdd_ghz 2.5907, push_mhz_per_v 34.84, div_err_pct 0.0012143
+   * - sf_wcs_1p32V_m40C
+     - pushing met (34.8398), division_pushing met (0.00180095)
+     - f_vdd_ghz 2.582, push_mhz_per_v 34.84, div_err_pct 0.0018009
    * - ss_1p08V_85C
-     - pushing met (23.0293), division_pushing met (0.0010222)
-     - f_vdd_ghz 2.6125, push_mhz_per_v 23.029, div_err_pct 0.0010222
+     - pushing met (22.8925), division_pushing met (0.00104628)
+     - f_vdd_ghz 2.6135, push_mhz_per_v 22.892, div_err_pct 0.0010463
    * - ss_1p32V_m40C
-     - pushing met (44.0212), division_pushing met (0.00112305)
-     - f_vdd_ghz 2.5857, push_mhz_per_v 44.021, div_err_pct 0.0011231
+     - pushing met (44.0944), division_pushing met (0.00124684)
+     - f_vdd_ghz 2.5866, push_mhz_per_v 44.094, div_err_pct 0.0012468
    * - ss_bcs_1p08V_m40C
-     - pushing met (45.2857), division_pushing met (0.000683456)
-     - f_vdd_ghz 2.6689, push_mhz_per_v 45.286, div_err_pct 0.00068346
+     - pushing met (44.996), division_pushing met (0.0011308)
+     - f_vdd_ghz 2.6697, push_mhz_per_v 44.996, div_err_pct 0.0011308
    * - tt_wcs_1p08V_85C
-     - pushing met (19.1769), division_pushing met (0.000443405)
-     - f_vdd_ghz 2.5901, push_mhz_per_v 19.177, div_err_pct 0.00044341
+     - pushing met (18.7188), division_pushing met (0.000587342)
+     - f_vdd_ghz 2.5912, push_mhz_per_v 18.719, div_err_pct 0.00058734
 
 ``startup``
 ~~~~~~~~~~~
@@ -636,38 +802,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - startup met (22.7731), amplitude met (582.335), buffer_startup met (13.0678)
-     - gate_before 0.61397, gate_after 0.61519, tail_step_mv 1.2133, startup_ns 22.773, clk_ns 13.068, amp_mv 582.34, div_err_pct 0.0060897
+     - startup met (22.6596), amplitude met (581.366), buffer_startup met (12.6537)
+     - gate_before 0.61397, gate_after 0.61546, tail_step_mv 1.4882, startup_ns 22.66, clk_ns 12.654, amp_mv 581.37, div_err_pct 0.0066864
    * - ff_1p32V_m40C
-     - startup met (16.5791), amplitude met (806.726), buffer_startup met (9.54426)
-     - gate_before 0.81696, gate_after 0.81928, tail_step_mv 2.32, startup_ns 16.579, clk_ns 9.5443, amp_mv 806.73, div_err_pct 0.0074171
+     - startup met (16.3593), amplitude met (806.332), buffer_startup met (9.1023)
+     - gate_before 0.81696, gate_after 0.82007, tail_step_mv 3.1089, startup_ns 16.359, clk_ns 9.1023, amp_mv 806.33, div_err_pct 0.0066241
    * - ff_wcs_1p32V_85C
-     - startup met (31.05), amplitude met (616.616), buffer_startup met (18.1446)
-     - gate_before 0.84248, gate_after 0.84413, tail_step_mv 1.6501, startup_ns 31.05, clk_ns 18.145, amp_mv 616.62, div_err_pct 0.02644
+     - startup met (30.8968), amplitude met (615.375), buffer_startup met (17.6784)
+     - gate_before 0.84248, gate_after 0.84387, tail_step_mv 1.3905, startup_ns 30.897, clk_ns 17.678, amp_mv 615.38, div_err_pct 0.028259
+   * - fs_bcs_1p08V_85C
+     - startup met (20.6384), amplitude met (637.552), buffer_startup met (16.7546)
+     - gate_before 0.54232, gate_after 0.54363, tail_step_mv 1.3095, startup_ns 20.638, clk_ns 16.755, amp_mv 637.55, div_err_pct 0.0088842
    * - fs_bcs_1p32V_85C
-     - startup met (20.8056), amplitude met (658.117), buffer_startup met (15.0502)
-     - gate_before 0.78199, gate_after 0.78292, tail_step_mv 0.9263, startup_ns 20.806, clk_ns 15.05, amp_mv 658.12, div_err_pct 0.012303
+     - startup met (20.6326), amplitude met (656.663), buffer_startup met (14.5892)
+     - gate_before 0.78199, gate_after 0.78314, tail_step_mv 1.1552, startup_ns 20.633, clk_ns 14.589, amp_mv 656.66, div_err_pct 0.013461
    * - fs_wcs_1p08V_m40C
-     - startup met (21.8172), amplitude met (850.095), buffer_startup met (17.2204)
-     - gate_before 0.50539, gate_after 0.50719, tail_step_mv 1.7917, startup_ns 21.817, clk_ns 17.22, amp_mv 850.1, div_err_pct 0.020229
+     - startup met (21.5087), amplitude met (849.012), buffer_startup met (15.4623)
+     - gate_before 0.50539, gate_after 0.50713, tail_step_mv 1.7378, startup_ns 21.509, clk_ns 15.462, amp_mv 849.01, div_err_pct 0.02528
+   * - fs_wcs_1p32V_m40C
+     - startup met (21.9469), amplitude met (874.918), buffer_startup met (10.8915)
+     - gate_before 0.74509, gate_after 0.74718, tail_step_mv 2.0911, startup_ns 21.947, clk_ns 10.892, amp_mv 874.92, div_err_pct 0.020304
+   * - sf_bcs_1p08V_85C
+     - startup met (27.4034), amplitude met (599.204), buffer_startup met (15.0265)
+     - gate_before 0.59024, gate_after 0.59183, tail_step_mv 1.5854, startup_ns 27.403, clk_ns 15.027, amp_mv 599.2, div_err_pct 0.017473
    * - sf_bcs_1p32V_85C
-     - startup met (26.6377), amplitude met (620.292), buffer_startup met (17.1885)
-     - gate_before 0.82988, gate_after 0.83134, tail_step_mv 1.4615, startup_ns 26.638, clk_ns 17.189, amp_mv 620.29, div_err_pct 0.013036
+     - startup met (26.5213), amplitude met (619.746), buffer_startup met (13.7597)
+     - gate_before 0.82988, gate_after 0.83112, tail_step_mv 1.236, startup_ns 26.521, clk_ns 13.76, amp_mv 619.75, div_err_pct 0.0089942
    * - sf_wcs_1p08V_m40C
-     - startup met (24.9401), amplitude met (822.747), buffer_startup met (16.6524)
-     - gate_before 0.55096, gate_after 0.55351, tail_step_mv 2.5506, startup_ns 24.94, clk_ns 16.652, amp_mv 822.75, div_err_pct 0.024986
+     - startup met (24.5747), amplitude met (822.84), buffer_startup met (15.7939)
+     - gate_before 0.55096, gate_after 0.55355, tail_step_mv 2.5859, startup_ns 24.575, clk_ns 15.794, amp_mv 822.84, div_err_pct 0.027897
+   * - sf_wcs_1p32V_m40C
+     - startup met (24.2796), amplitude met (847.725), buffer_startup met (10.8453)
+     - gate_before 0.79064, gate_after 0.79268, tail_step_mv 2.0394, startup_ns 24.28, clk_ns 10.845, amp_mv 847.73, div_err_pct 0.023101
    * - ss_1p08V_85C
-     - startup met (32.8154), amplitude met (650.952), buffer_startup met (24.1964)
-     - gate_before 0.5156, gate_after 0.51664, tail_step_mv 1.0366, startup_ns 32.815, clk_ns 24.196, amp_mv 650.95, div_err_pct 0.029688
+     - startup met (32.647), amplitude met (649.601), buffer_startup met (24.2691)
+     - gate_before 0.5156, gate_after 0.51649, tail_step_mv 0.8836, startup_ns 32.647, clk_ns 24.269, amp_mv 649.6, div_err_pct 0.029944
    * - ss_1p32V_m40C
-     - startup met (23.005), amplitude met (917.732), buffer_startup met (11.0089)
-     - gate_before 0.72274, gate_after 0.72426, tail_step_mv 1.5139, startup_ns 23.005, clk_ns 11.009, amp_mv 917.73, div_err_pct 0.019358
+     - startup met (22.6403), amplitude met (917.11), buffer_startup met (11.0017)
+     - gate_before 0.72274, gate_after 0.72487, tail_step_mv 2.1278, startup_ns 22.64, clk_ns 11.002, amp_mv 917.11, div_err_pct 0.019486
    * - ss_bcs_1p08V_m40C
-     - startup met (16.4984), amplitude met (892.334), buffer_startup met (17.2584)
-     - gate_before 0.48477, gate_after 0.4878, tail_step_mv 3.0325, startup_ns 16.498, clk_ns 17.258, amp_mv 892.33, div_err_pct 0.0031917
+     - startup met (16.1974), amplitude met (891.938), buffer_startup met (16.8646)
+     - gate_before 0.48477, gate_after 0.48775, tail_step_mv 2.9759, startup_ns 16.197, clk_ns 16.865, amp_mv 891.94, div_err_pct 0.003409
    * - tt_wcs_1p08V_85C
-     - startup met (32.6496), amplitude met (618.027), buffer_startup met (20.8495)
-     - gate_before 0.56068, gate_after 0.56198, tail_step_mv 1.298, startup_ns 32.65, clk_ns 20.849, amp_mv 618.03, div_err_pct 0.050658
+     - startup met (32.4834), amplitude met (616.819), buffer_startup met (20.876)
+     - gate_before 0.56068, gate_after 0.56199, tail_step_mv 1.3093, startup_ns 32.483, clk_ns 20.876, amp_mv 616.82, div_err_pct 0.05048
 
 ``tail_cell``
 ~~~~~~~~~~~~~
@@ -688,18 +866,30 @@ Summary
    * - ff_wcs_1p32V_85C
      - tail_current met (4.034476)
      - itail 0.0040345, vbias 0.029311, tail_ma 4.0345, vb_mv 29.311
+   * - fs_bcs_1p08V_85C
+     - tail_current met (3.499722)
+     - itail 0.0034997, vbias 0.020902, tail_ma 3.4997, vb_mv 20.902
    * - fs_bcs_1p32V_85C
      - tail_current met (3.509625)
      - itail 0.0035096, vbias 0.021233, tail_ma 3.5096, vb_mv 21.233
    * - fs_wcs_1p08V_m40C
      - tail_current met (3.544529)
      - itail 0.0035445, vbias 0.02562, tail_ma 3.5445, vb_mv 25.62
+   * - fs_wcs_1p32V_m40C
+     - tail_current met (3.556461)
+     - itail 0.0035565, vbias 0.026139, tail_ma 3.5565, vb_mv 26.139
+   * - sf_bcs_1p08V_85C
+     - tail_current met (3.590413)
+     - itail 0.0035904, vbias 0.021427, tail_ma 3.5904, vb_mv 21.427
    * - sf_bcs_1p32V_85C
      - tail_current met (3.601067)
      - itail 0.0036011, vbias 0.021769, tail_ma 3.6011, vb_mv 21.769
    * - sf_wcs_1p08V_m40C
      - tail_current met (3.63337)
      - itail 0.0036334, vbias 0.026247, tail_ma 3.6334, vb_mv 26.247
+   * - sf_wcs_1p32V_m40C
+     - tail_current met (3.646017)
+     - itail 0.003646, vbias 0.026781, tail_ma 3.646, vb_mv 26.781
    * - ss_1p08V_85C
      - tail_current met (3.555982)
      - itail 0.003556, vbias 0.025485, tail_ma 3.556, vb_mv 25.485
@@ -724,38 +914,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - function met (2.42898)
-     - f_ghz 2.429, code 9, div_err_pct 0.0031342
+     - function met (2.42976)
+     - f_ghz 2.4298, code 9, div_err_pct 0.0031131
    * - ff_1p32V_m40C
-     - function met (2.42692)
-     - f_ghz 2.4269, code 7, div_err_pct 0.0036601
+     - function met (2.4278)
+     - f_ghz 2.4278, code 7, div_err_pct 0.0029974
    * - ff_wcs_1p32V_85C
-     - function met (2.43402)
-     - f_ghz 2.434, code 1, div_err_pct 0.0040973
+     - function met (2.43507)
+     - f_ghz 2.4351, code 1, div_err_pct 0.0076666
+   * - fs_bcs_1p08V_85C
+     - function met (2.42816)
+     - f_ghz 2.4282, code 10, div_err_pct 0.0015046
    * - fs_bcs_1p32V_85C
-     - function met (2.43251)
-     - f_ghz 2.4325, code 9, div_err_pct 0.00074792
+     - function met (2.43335)
+     - f_ghz 2.4333, code 9, div_err_pct 0.00092338
    * - fs_wcs_1p08V_m40C
-     - function met (2.42584)
-     - f_ghz 2.4258, code 2, div_err_pct 0.022852
+     - function met (2.42656)
+     - f_ghz 2.4266, code 2, div_err_pct 0.022332
+   * - fs_wcs_1p32V_m40C
+     - function met (2.4298)
+     - f_ghz 2.4298, code 1, div_err_pct 0.019079
+   * - sf_bcs_1p08V_85C
+     - function met (2.42575)
+     - f_ghz 2.4257, code 13, div_err_pct 0.0079814
    * - sf_bcs_1p32V_85C
-     - function met (2.43039)
-     - f_ghz 2.4304, code 12, div_err_pct 0.0072311
+     - function met (2.43138)
+     - f_ghz 2.4314, code 12, div_err_pct 0.007205
    * - sf_wcs_1p08V_m40C
-     - function met (2.42974)
-     - f_ghz 2.4297, code 4, div_err_pct 0.0080576
+     - function met (2.43076)
+     - f_ghz 2.4308, code 4, div_err_pct 0.0076185
+   * - sf_wcs_1p32V_m40C
+     - function met (2.42337)
+     - f_ghz 2.4234, code 4, div_err_pct 0.011033
    * - ss_1p08V_85C
-     - function met (2.42341)
-     - f_ghz 2.4234, code 6, div_err_pct 0.010992
+     - function met (2.42424)
+     - f_ghz 2.4242, code 6, div_err_pct 0.010745
    * - ss_1p32V_m40C
-     - function met (2.42598)
-     - f_ghz 2.426, code 4, div_err_pct 0.020065
+     - function met (2.42692)
+     - f_ghz 2.4269, code 4, div_err_pct 0.020921
    * - ss_bcs_1p08V_m40C
-     - function met (2.42809)
-     - f_ghz 2.4281, code 12, div_err_pct 0.0010853
+     - function met (2.42886)
+     - f_ghz 2.4289, code 12, div_err_pct 0.00046188
    * - tt_wcs_1p08V_85C
-     - function met (2.42744)
-     - f_ghz 2.4274, code 4, div_err_pct 0.0083739
+     - function met (2.42836)
+     - f_ghz 2.4284, code 4, div_err_pct 0.0082844
 
 ``tuning``
 ~~~~~~~~~~
@@ -768,36 +970,48 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - span met (9.01516), monotonic met (51.4157), fixed_capacitance met (1.19637), division_tuning met (0.00432078)
-     - f_800ff_ghz 2.6388, f_900ff_ghz 2.5759, f_1000ff_ghz 2.5173, f_1100ff_ghz 2.4626, f_1200ff_ghz 2.4112, span_pct 9.0152, step_min_mhz 51.416, c_fixed_pf 1.1964, div_err_pct 0.0043208
+     - span met (9.02354), monotonic met (51.4741), fixed_capacitance met (1.19482), division_tuning met (0.00442933)
+     - f_800ff_ghz 2.6398, f_900ff_ghz 2.5769, f_1000ff_ghz 2.5183, f_1100ff_ghz 2.4634, f_1200ff_ghz 2.4119, span_pct 9.0235, step_min_mhz 51.474, c_fixed_pf 1.1948, div_err_pct 0.0044293
    * - ff_1p32V_m40C
-     - span met (8.76124), monotonic met (49.5366), fixed_capacitance met (1.25541), division_tuning met (0.00535069)
-     - f_800ff_ghz 2.6105, f_900ff_ghz 2.55, f_1000ff_ghz 2.4936, f_1100ff_ghz 2.4409, f_1200ff_ghz 2.3914, span_pct 8.7612, step_min_mhz 49.537, c_fixed_pf 1.2554, div_err_pct 0.0053507
+     - span met (8.76218), monotonic met (49.5314), fixed_capacitance met (1.25384), division_tuning met (0.00572182)
+     - f_800ff_ghz 2.6115, f_900ff_ghz 2.551, f_1000ff_ghz 2.4946, f_1100ff_ghz 2.4418, f_1200ff_ghz 2.3923, span_pct 8.7622, step_min_mhz 49.531, c_fixed_pf 1.2538, div_err_pct 0.0057218
    * - ff_wcs_1p32V_85C
-     - span met (8.53034), monotonic met (47.5129), fixed_capacitance met (1.32428), division_tuning met (0.00641819)
-     - f_800ff_ghz 2.5571, f_900ff_ghz 2.4997, f_1000ff_ghz 2.4459, f_1100ff_ghz 2.3954, f_1200ff_ghz 2.3479, span_pct 8.5303, step_min_mhz 47.513, c_fixed_pf 1.3243, div_err_pct 0.0064182
+     - span met (8.53607), monotonic met (47.554), fixed_capacitance met (1.32228), division_tuning met (0.00776778)
+     - f_800ff_ghz 2.5583, f_900ff_ghz 2.5008, f_1000ff_ghz 2.447, f_1100ff_ghz 2.3964, f_1200ff_ghz 2.3489, span_pct 8.5361, step_min_mhz 47.554, c_fixed_pf 1.3223, div_err_pct 0.0077678
+   * - fs_bcs_1p08V_85C
+     - span met (9.04127), monotonic met (51.7284), fixed_capacitance met (1.18192), division_tuning met (0.00574371)
+     - f_800ff_ghz 2.6485, f_900ff_ghz 2.5852, f_1000ff_ghz 2.5263, f_1100ff_ghz 2.4711, f_1200ff_ghz 2.4194, span_pct 9.0413, step_min_mhz 51.728, c_fixed_pf 1.1819, div_err_pct 0.0057437
    * - fs_bcs_1p32V_85C
-     - span met (9.00046), monotonic met (51.4096), fixed_capacitance met (1.19092), division_tuning met (0.00293369)
-     - f_800ff_ghz 2.6425, f_900ff_ghz 2.5796, f_1000ff_ghz 2.5211, f_1100ff_ghz 2.4663, f_1200ff_ghz 2.4149, span_pct 9.0005, step_min_mhz 51.41, c_fixed_pf 1.1909, div_err_pct 0.0029337
+     - span met (9.00567), monotonic met (51.4547), fixed_capacitance met (1.18932), division_tuning met (0.00303615)
+     - f_800ff_ghz 2.6435, f_900ff_ghz 2.5806, f_1000ff_ghz 2.522, f_1100ff_ghz 2.4672, f_1200ff_ghz 2.4157, span_pct 9.0057, step_min_mhz 51.455, c_fixed_pf 1.1893, div_err_pct 0.0030362
    * - fs_wcs_1p08V_m40C
-     - span met (8.4325), monotonic met (47.029), fixed_capacitance met (1.33824), division_tuning met (0.0238742)
-     - f_800ff_ghz 2.5592, f_900ff_ghz 2.5023, f_1000ff_ghz 2.4491, f_1100ff_ghz 2.3991, f_1200ff_ghz 2.3521, span_pct 8.4325, step_min_mhz 47.029, c_fixed_pf 1.3382, div_err_pct 0.023874
+     - span met (8.43159), monotonic met (47.0327), fixed_capacitance met (1.337), division_tuning met (0.0236142)
+     - f_800ff_ghz 2.5599, f_900ff_ghz 2.503, f_1000ff_ghz 2.4498, f_1100ff_ghz 2.3998, f_1200ff_ghz 2.3528, span_pct 8.4316, step_min_mhz 47.033, c_fixed_pf 1.337, div_err_pct 0.023614
+   * - fs_wcs_1p32V_m40C
+     - span met (8.35969), monotonic met (46.484), fixed_capacitance met (1.35349), division_tuning met (0.0227843)
+     - f_800ff_ghz 2.55, f_900ff_ghz 2.4939, f_1000ff_ghz 2.4413, f_1100ff_ghz 2.3919, f_1200ff_ghz 2.3454, span_pct 8.3597, step_min_mhz 46.484, c_fixed_pf 1.3535, div_err_pct 0.022784
+   * - sf_bcs_1p08V_85C
+     - span met (9.26341), monotonic met (53.5198), fixed_capacitance met (1.13278), division_tuning met (0.0077751)
+     - f_800ff_ghz 2.6824, f_900ff_ghz 2.6166, f_1000ff_ghz 2.5555, f_1100ff_ghz 2.4984, f_1200ff_ghz 2.4449, span_pct 9.2634, step_min_mhz 53.52, c_fixed_pf 1.1328, div_err_pct 0.0077751
    * - sf_bcs_1p32V_85C
-     - span met (9.227), monotonic met (53.2097), fixed_capacitance met (1.14053), division_tuning met (0.00693571)
-     - f_800ff_ghz 2.677, f_900ff_ghz 2.6116, f_1000ff_ghz 2.5509, f_1100ff_ghz 2.4941, f_1200ff_ghz 2.4408, span_pct 9.227, step_min_mhz 53.21, c_fixed_pf 1.1405, div_err_pct 0.0069357
+     - span met (9.2127), monotonic met (52.9455), fixed_capacitance met (1.13942), division_tuning met (0.00730777)
+     - f_800ff_ghz 2.6777, f_900ff_ghz 2.6124, f_1000ff_ghz 2.5515, f_1100ff_ghz 2.4948, f_1200ff_ghz 2.4419, span_pct 9.2127, step_min_mhz 52.946, c_fixed_pf 1.1394, div_err_pct 0.0073078
    * - sf_wcs_1p08V_m40C
-     - span met (8.60836), monotonic met (48.233), fixed_capacitance met (1.28566), division_tuning met (0.00849174)
-     - f_800ff_ghz 2.5914, f_900ff_ghz 2.5324, f_1000ff_ghz 2.4774, f_1100ff_ghz 2.4257, f_1200ff_ghz 2.3775, span_pct 8.6084, step_min_mhz 48.233, c_fixed_pf 1.2857, div_err_pct 0.0084917
+     - span met (8.61109), monotonic met (48.2597), fixed_capacitance met (1.28378), division_tuning met (0.00813164)
+     - f_800ff_ghz 2.5926, f_900ff_ghz 2.5335, f_1000ff_ghz 2.4784, f_1100ff_ghz 2.4268, f_1200ff_ghz 2.3785, span_pct 8.6111, step_min_mhz 48.26, c_fixed_pf 1.2838, div_err_pct 0.0081316
+   * - sf_wcs_1p32V_m40C
+     - span met (8.56542), monotonic met (48.1051), fixed_capacitance met (1.29779), division_tuning met (0.0145785)
+     - f_800ff_ghz 2.5838, f_900ff_ghz 2.5255, f_1000ff_ghz 2.4709, f_1100ff_ghz 2.4197, f_1200ff_ghz 2.3716, span_pct 8.5654, step_min_mhz 48.105, c_fixed_pf 1.2978, div_err_pct 0.014578
    * - ss_1p08V_85C
-     - span met (8.81369), monotonic met (49.9863), fixed_capacitance met (1.23491), division_tuning met (0.0132912)
-     - f_800ff_ghz 2.6134, f_900ff_ghz 2.5527, f_1000ff_ghz 2.496, f_1100ff_ghz 2.4427, f_1200ff_ghz 2.3928, span_pct 8.8137, step_min_mhz 49.986, c_fixed_pf 1.2349, div_err_pct 0.013291
+     - span met (8.81959), monotonic met (50.0469), fixed_capacitance met (1.23327), division_tuning met (0.0124005)
+     - f_800ff_ghz 2.6144, f_900ff_ghz 2.5537, f_1000ff_ghz 2.4969, f_1100ff_ghz 2.4436, f_1200ff_ghz 2.3936, span_pct 8.8196, step_min_mhz 50.047, c_fixed_pf 1.2333, div_err_pct 0.012401
    * - ss_1p32V_m40C
-     - span met (8.56904), monotonic met (48.174), fixed_capacitance met (1.29327), division_tuning met (0.0234059)
-     - f_800ff_ghz 2.5866, f_900ff_ghz 2.5282, f_1000ff_ghz 2.4735, f_1100ff_ghz 2.4223, f_1200ff_ghz 2.3741, span_pct 8.569, step_min_mhz 48.174, c_fixed_pf 1.2933, div_err_pct 0.023406
+     - span met (8.56765), monotonic met (48.1778), fixed_capacitance met (1.29169), division_tuning met (0.0246288)
+     - f_800ff_ghz 2.5876, f_900ff_ghz 2.5291, f_1000ff_ghz 2.4745, f_1100ff_ghz 2.4232, f_1200ff_ghz 2.375, span_pct 8.5677, step_min_mhz 48.178, c_fixed_pf 1.2917, div_err_pct 0.024629
    * - ss_bcs_1p08V_m40C
-     - span met (9.09175), monotonic met (52.2959), fixed_capacitance met (1.16594), division_tuning met (0.00181538)
-     - f_800ff_ghz 2.6695, f_900ff_ghz 2.6052, f_1000ff_ghz 2.5454, f_1100ff_ghz 2.4896, f_1200ff_ghz 2.4373, span_pct 9.0917, step_min_mhz 52.296, c_fixed_pf 1.1659, div_err_pct 0.0018154
+     - span met (9.09312), monotonic met (52.3259), fixed_capacitance met (1.16461), division_tuning met (0.00133133)
+     - f_800ff_ghz 2.6704, f_900ff_ghz 2.6061, f_1000ff_ghz 2.5462, f_1100ff_ghz 2.4904, f_1200ff_ghz 2.4381, span_pct 9.0931, step_min_mhz 52.326, c_fixed_pf 1.1646, div_err_pct 0.0013313
    * - tt_wcs_1p08V_85C
-     - span met (8.70158), monotonic met (48.9889), fixed_capacitance met (1.27024), division_tuning met (0.00930881)
-     - f_800ff_ghz 2.5907, f_900ff_ghz 2.5313, f_1000ff_ghz 2.4757, f_1100ff_ghz 2.4236, f_1200ff_ghz 2.3747, span_pct 8.7016, step_min_mhz 48.989, c_fixed_pf 1.2702, div_err_pct 0.0093088
+     - span met (8.70707), monotonic met (49.0389), fixed_capacitance met (1.26849), division_tuning met (0.00907377)
+     - f_800ff_ghz 2.5918, f_900ff_ghz 2.5323, f_1000ff_ghz 2.4767, f_1100ff_ghz 2.4246, f_1200ff_ghz 2.3756, span_pct 8.7071, step_min_mhz 49.039, c_fixed_pf 1.2685, div_err_pct 0.0090738
 

@@ -90,27 +90,30 @@ clk_ref                                 50 MHz, asynchronous to CLKDIV
 
 The three corners of sign-off are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, resistors
 and capacitors at their worst case) and fast (ff, 1.32 V, 85 C, at their best case). Every bench
-that carries a whole-circuit row, and each drawn block's own bench, also ran at eleven crossings of
-these ranges, skewed devices among them (crossings record).
+that carries a whole-circuit row, and each drawn block's own bench, also ran at fifteen crossings
+of these ranges, skewed devices among them (crossings record).
 
 Performance
 -----------
 
-Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit 8473655 with an
-empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 16.5
+Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit 103b0fc with an
+empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 16.7
 minutes on 8 cores. The tables were typed out by ``doc/datasheet_table.py`` from that run's
 ``spec/values.csv``. Least and greatest span the three corners and, for the mismatch rows, the
 eight fixed-seed samples. The column "From" says what was simulated: the extracted gm cell, tail
-and array with the buffer and prescaler as schematics, a schematic block alone, the tank model,
-the counter's RTL or its routed netlist. Every row of the specification is met at the three
-corners, and signoff signed each configuration off (SIGNOFF PASS).
+and array and the drawn coil's ladder with the buffer and prescaler as schematics, a schematic
+block alone, the tank model, the counter's RTL or its routed netlist, or the drawn GDS. Every row
+of the specification is met at the three corners. The run signed off every configuration
+(SIGNOFF PASS) but the array's, whose planted fault's patch no longer applied after the fixed
+pair's cut; with the patch brought up to date the array's configuration signed off on its own.
 
 Pushing is judged from 45 to 70 ns after the supply is set. With the tail out of triode the
 window reads within 0.4% of the settled figure (design notes, tail and core at the crossings).
 Every crossing of the record meets every row that its benches carry, but for function_typ, which
 the specification holds at the typical corner alone. Code 0 at 1.0 pF lies above 2.53 GHz at
-the crossings with bcs capacitors (2.551 GHz at most, at sf devices, bcs passives, 1.32 V and 85 C), where trim brings it back into the band (crossings
-record).
+the crossings with bcs capacitors (2.556 GHz at most, at sf devices, bcs passives, 1.08 V and
+85 C), where trim brings it back into the band at code 13 of 15 (crossings record, commit
+ab899e1).
 
 .. list-table::
    :header-rows: 1
@@ -125,23 +128,23 @@ record).
      - From
    * - Frequency at the divided output times 16, sensor 1.0 pF, offset code 0, whole circuit
      - at least 2.33, at most 2.53
-     - 2.502
-     - 2.502
-     - 2.502
+     - 2.503
+     - 2.503
+     - 2.503
      - GHz
      - extracted core, schematic buffer and prescaler
    * - Frequency at the divided output times 16, sensor 1.0 pF, at the offset code that the trim search picks
      - at least 2.33, at most 2.53
-     - 2.424
-     - 2.427
-     - 2.427
+     - 2.425
+     - 2.428
+     - 2.428
      - GHz
      - extracted core, schematic buffer and prescaler
    * - As function_typ, in each of 8 fixed-seed mismatch samples: the buffer and prescaler still divide by 16
      - at least 2.33, at most 2.53
-     - 2.502
-     - 
      - 2.503
+     - 
+     - 2.504
      - GHz
      - extracted core, schematic buffer and prescaler
    * - The counter, co-simulated with the transistor circuit, against the divided edges of the same run
@@ -153,72 +156,72 @@ record).
      - transistors with RTL
    * - Core enable to 90% of final tank amplitude, tail bias settled, sensor 1.2 pF, full offset code
      - at most 150
-     - 22.41
-     - 23.28
-     - 23.28
+     - 22.14
+     - 23
+     - 23
      - ns
      - extracted core, schematic buffer and prescaler
    * - Differential tank amplitude, peak, sensor 1.2 pF, full offset code (the lowest-Q setting)
      - at least 300
-     - 597.7
-     - 738.7
-     - 883.9
+     - 596.8
+     - 738
+     - 883.4
      - mV
      - extracted core, schematic buffer and prescaler
    * - Frequency span over 0.8 to 1.2 pF at offset code 0, as (f(0.8p) - f(1.2p)) / mean of the two
      - at least 8
      - 8.661
-     - 8.798
-     - 8.991
+     - 8.803
+     - 8.994
      - %
      - extracted core, schematic buffer and prescaler
    * - Least fall of frequency per 0.1 pF sensor step over 0.8 to 1.2 pF at code 0 (above 0: monotonic)
      - at least 0
-     - 48.82
-     - 49.95
-     - 51.17
+     - 48.86
+     - 49.99
+     - 51.25
      - MHz
      - extracted core, schematic buffer and prescaler
    * - Fixed differential tank capacitance at code 0, devices and wiring: the largest of 1/(L(w^2 + (R/L)^2)) - C_sensor over the sensor points, with the coil's L and R at the corner's temperature
      - at most 1.4
-     - 1.203
-     - 1.233
-     - 1.274
+     - 1.201
+     - 1.231
+     - 1.273
      - pF
      - extracted core, schematic buffer and prescaler
    * - Supply pushing, \|f(1.26 V) - f(1.14 V)\| / 0.12 V, sensor 0.8 pF, code 0
      - at most 80
-     - 16.92
-     - 25.33
-     - 44.02
+     - 16.66
+     - 25.14
+     - 44.09
      - MHz/V
      - extracted core, schematic buffer and prescaler
    * - Mean supply current of the whole circuit while oscillating
      - at most 7
-     - 6
-     - 6
-     - 6
+     - 6.001
+     - 6.001
+     - 6.001
      - mA
      - extracted core, schematic buffer and prescaler
    * - Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0
      - at most 1.5
-     - 0.3071
-     - 0.5337
-     - 0.7458
+     - 0.2771
+     - 0.5001
+     - 0.7197
      - %
      - model against transistors
    * - Phase margin of the self-biased buffer's resistive feedback loop
      - at least 45
      - 64.24
      - 64.24
-     - 69.62
+     - 69.42
      - deg
      - schematic block
    * - Core enable to a steady divided clock: every later period within 1% of 16 tank periods
      - at most 150
-     - 12.38
-     - 14.89
-     - 21.39
+     - 11.91
+     - 14.45
+     - 19.66
      - ns
      - extracted core, schematic buffer and prescaler
    * - Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis
@@ -230,9 +233,9 @@ record).
      - extracted core, schematic buffer and prescaler
    * - Frequency drift over -40 to 85 C with the offset bits fixed, sensor 1.0 pF
      - at most 100 (stretch)
-     - 39.37
-     - 52.93
-     - 64.02
+     - 39.38
+     - 53.1
+     - 64.12
      - ppm/C
      - extracted core, schematic buffer and prescaler
    * - Self-checking bench of the counter around the model of the divided clock (Icarus)
@@ -272,58 +275,58 @@ record).
      - routed counter
    * - Largest gate-to-channel voltage on any core, tail or array device while oscillating (the kit's gate-voltage limit)
      - at most 1.65
-     - 1.149
-     - 1.149
+     - 1.148
+     - 1.148
      - 1.321
      - V
      - extracted core, schematic buffer and prescaler
    * - Mean source-drain voltage across the tail while oscillating, so the tail stays out of triode
      - at least 100
-     - 176.3
-     - 379.3
-     - 592.2
+     - 176.6
+     - 379.6
+     - 592.6
      - mV
      - extracted core, schematic buffer and prescaler
    * - Current that reaches the core over 30.25 times IBIAS while oscillating (the tail and VB mirror ratios), so the tail delivers what it is programmed to
      - at least 0.9
-     - 0.9316
+     - 0.932
      - 1.03
      - 1.1
      - 
      - extracted core, schematic buffer and prescaler
    * - Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF
      - at most 1
-     - 0.001992
-     - 0.01095
-     - 0.02507
+     - 0.002517
+     - 0.01084
+     - 0.02262
      - %
      - extracted core, schematic buffer and prescaler
    * - Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply
      - at most 1
-     - 0.0003954
-     - 0.0003954
-     - 0.001123
+     - 0.0003209
+     - 0.0004564
+     - 0.0004564
      - %
      - extracted core, schematic buffer and prescaler
    * - The model's small-signal G_neg times the tank's parallel resistance at 1.2 pF and full code (coil and array loss): the loop gain at start-up
      - at least 2
-     - 2.482
+     - 2.483
      - 3.256
-     - 4.616
+     - 4.618
      - 
      - model parameters
    * - As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner
      - at least 100
-     - 174.1
+     - 174.5
      - 
-     - 177.9
+     - 178.3
      - mV
      - extracted core, schematic buffer and prescaler
    * - As tail_ratio, in each of 8 fixed-seed mismatch samples at the slow corner
      - at least 0.9
-     - 0.9285
+     - 0.9289
      - 
-     - 0.9358
+     - 0.9362
      - 
      - extracted core, schematic buffer and prescaler
    * - Least differential tank amplitude, peak, from which the buffer and prescaler divide a 2.7 GHz tank by 16 (bisection)
@@ -342,14 +345,15 @@ record).
      - schematic block
    * - Worst settled divided period against 16 tank periods at 1.2 pF and full code (the least amplitude), in each of 8 fixed-seed mismatch samples
      - at most 1
-     - 0.00263
+     - 0.002866
      - 
-     - 0.03242
+     - 0.03245
      - %
      - extracted core, schematic buffer and prescaler
 
 The drawn cells have rows of their own, each judged on the cell alone in its own configuration
-(``signoff/ilona_gm.toml``, ``ilona_tail.toml`` and ``ilona_array.toml``) in the same run.
+(``signoff/ilona_gm.toml``, ``ilona_tail.toml``, ``ilona_array.toml`` and ``ilona_coil.toml``) in
+the same run.
 
 **Gm cell**
 
@@ -443,9 +447,9 @@ The drawn cells have rows of their own, each judged on the cell alone in its own
      - extracted cell
    * - Quality factor of the array at 2.4 GHz with every bit on (code 15), the lowest-Q setting
      - at least 30
-     - 84.05
-     - 102.7
-     - 109.9
+     - 81.88
+     - 100.1
+     - 107.1
      - 
      - extracted cell
    * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
@@ -456,6 +460,55 @@ The drawn cells have rows of their own, each judged on the cell alone in its own
      - um
      - drawn GDS
    * - Spaces beside wide Metal1 to Metal5 and TopMetal2 lines below M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured by the project's own script
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - violations
+     - drawn GDS
+
+**Tank coil**
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 9 9 9 8 17
+
+   * - Row
+     - Limit
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+     - From
+   * - Inductance of the drawn coil at 2.4 GHz from the partial-inductance matrix over its GDS (leads and underpass included) with the filament currents solved, against the specification's 1.8 nH within 1%
+     - at least 1.782, at most 1.818
+     - 1.801
+     - 1.801
+     - 1.801
+     - nH
+     - drawn GDS
+   * - The calculator's current-sheet inductance of the drawn octagon against the partial-inductance sum with an even current, held to the calculator's 8% on the measured spirals
+     - at least -8, at most 8
+     - 4.318
+     - 4.318
+     - 4.318
+     - %
+     - drawn GDS
+   * - The ladder's capacitance to substrate, from the kit's coefficients with the full fringe on every edge, over Magic's own extraction of the whole coil: at least Magic's, so the frequency plan errs low, and within 20% of it
+     - at least 1, at most 1.2
+     - 1.111
+     - 1.111
+     - 1.111
+     - 
+     - drawn GDS
+   * - Largest distance from any part of an N+ Activ area outside a well to a substrate tie (LU.b), measured by the project's own script
+     - at most 20
+     - 0
+     - 0
+     - 0
+     - um
+     - drawn GDS
+   * - Spaces beside wide Metal1 to Metal5 and TopMetal2 lines below M1.e, M1.f, Mn.e, Mn.f and TM2.bR, measured by the project's own script, which waives none of them inside the coil's IND marker
      - at most 0
      - 0
      - 0
@@ -512,8 +565,8 @@ The coil is an octagonal spiral on TopMetal2 with a TopMetal1 underpass, drawn b
 ``layout/ilona_coil.py``. Its inductance is the project's own partial-inductance sum over the
 drawn GDS, leads and underpass included, with the filament currents solved at 2.4 GHz, and the
 coil calculator's expressions are held against the same sum with an even current. The figures
-below are the ``coil`` bench's (``signoff/ilona_coil.toml``), which takes them from the drawn GDS,
-so they are the same at every corner.
+below are the ``coil`` bench's (``signoff/ilona_coil.toml``) in the run named above, which takes
+them from the drawn GDS, so they are the same at every corner.
 
 =========================================  ==========================================
 Quantity                                   Value
@@ -526,10 +579,12 @@ Current sheet, modified Wheeler, monomial  1.984, 1.963, 1.976 nH
 Resistance of the drawn metal and cuts     1.35 ohm at DC, 2.14 ohm at 2.4 GHz (27 C)
 Capacitance to substrate                   194 fF (97 fF toward P, 98 fF toward N)
 Between turns, underpass beneath turns     30.1 fF, 10.5 fF
-Differential, as the tank sees it          24.4 fF
+Differential, as the tank sees it          24.4 fF (ladder's energy), 25.3 fF (sine drive)
 =========================================  ==========================================
 
-Every simulation takes the specification's 1.8 nH and 2.714 ohm with 3800 ppm/K, split over a
+The sine drive is the ``margin`` bench's drive of the coil alone at 2.45 GHz at the typical corner
+in the run named above; it reads 27.8 fF with wcs and 22.9 fF with bcs capacitors. Every
+simulation takes the specification's 1.8 nH and 2.714 ohm with 3800 ppm/K, split over a
 16-section ladder that carries the drawn spiral's capacitance along it, since the voltage falls
 from one port to the other along the turns. A lumped pi at the ports would put about twice the
 differential capacitance across the tank. The drawn metal's 2.14 ohm at 2.4 GHz leaves out
@@ -559,17 +614,20 @@ Parameter             typical    slow       fast
 ====================  =========  =========  =========
 G_neg (mS)            14.26      15.99      12.73
 I_lim (mA)            2.146      1.892      2.180
-C_fixed (pF)          1.200      1.233      1.179
+C_fixed (pF)          1.175      1.206      1.157
+coil's own C (fF)     25.3       27.8       22.9
 settled amplitude     790 mV     923 mV     656 mV
-worst error           0.53%      0.75%      0.31%
+worst error           0.50%      0.72%      0.28%
 start-up margin       3.26       4.62       2.48
 ====================  =========  =========  =========
 
 The parameters and errors are from the run named above (``model`` and ``margin`` bench logs).
 The model's C_fixed is the capacitance at the settled amplitude, so it lies below the locked row's
 fixed capacitance, which takes the coil's series R into the tank and holds at every sensor value.
-The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full code (228,
-289 and 195 ohm), the coil's and the array's loss together.
+C_fixed leaves out the coil's own capacitance, which the model's run carries in the coil's
+ladder; the bench measures it by a sine drive of the coil alone and adds it to the start-up
+frequency. The start-up margin is G_neg times the tank's parallel resistance at 1.2 pF and full
+code (228, 289 and 195 ohm), the coil's and the array's loss together.
 
 Using the counter
 -----------------
@@ -615,15 +673,15 @@ sine-driven block runs as in the ``model`` bench, at each corner.
 signoff/records/ilona_records.toml codes --corner CORNER`` at the three corners. For each code the
 array's added capacitance comes from its own sine drive at the settled amplitude, and the model
 then runs at five sensor values. The tables below were typed out by ``benches/codes_table.py`` from
-that run in the clone of commit 8473655 that CI ran (the model's parameters are those of the
+that run in the clone of commit 103b0fc that CI ran (the model's parameters are those of the
 tank model section).
 
 =================  =====================  ==========================
 Corner             Frequency range (GHz)  LSB step at 1.0 pF (MHz)
 =================  =====================  ==========================
-typical            2.2590 to 2.6340       9.74 to 11.90
-slow               2.2363 to 2.6181       10.43 to 12.98
-fast               2.2775 to 2.6427       8.99 to 10.62
+typical            2.2591 to 2.6343       9.75 to 11.91
+slow               2.2364 to 2.6183       10.43 to 12.98
+fast               2.2777 to 2.6430       8.99 to 10.63
 =================  =====================  ==========================
 
 Every code lowers the frequency at every sensor value, so the trim is monotonic at each corner.
@@ -633,22 +691,22 @@ Every code lowers the frequency at every sensor value, so the trim is monotonic 
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6340      2.5703      2.5109      2.4554      2.4034    
-1       2.6205      2.5577      2.4991      2.4444      2.3931    
-2       2.6069      2.5450      2.4873      2.4333      2.3827    
-3       2.5938      2.5328      2.4759      2.4226      2.3726    
-4       2.5801      2.5201      2.4640      2.4115      2.3621    
-5       2.5674      2.5082      2.4529      2.4010      2.3523    
-6       2.5547      2.4963      2.4418      2.3906      2.3425    
-7       2.5423      2.4848      2.4310      2.3804      2.3329    
-8       2.5292      2.4726      2.4195      2.3697      2.3228    
-9       2.5172      2.4613      2.4090      2.3598      2.3134    
-10      2.5052      2.4500      2.3984      2.3498      2.3040    
-11      2.4935      2.4391      2.3881      2.3401      2.2949    
-12      2.4815      2.4278      2.3775      2.3302      2.2855    
-13      2.4701      2.4172      2.3675      2.3207      2.2766    
-14      2.4588      2.4065      2.3575      2.3113      2.2677    
-15      2.4477      2.3962      2.3478      2.3021      2.2590    
+0       2.6343      2.5705      2.5111      2.4556      2.4036    
+1       2.6208      2.5579      2.4994      2.4446      2.3933    
+2       2.6072      2.5453      2.4876      2.4336      2.3829    
+3       2.5940      2.5331      2.4761      2.4229      2.3728    
+4       2.5804      2.5203      2.4642      2.4117      2.3623    
+5       2.5677      2.5085      2.4531      2.4013      2.3525    
+6       2.5549      2.4966      2.4420      2.3908      2.3427    
+7       2.5426      2.4850      2.4312      2.3807      2.3331    
+8       2.5295      2.4728      2.4197      2.3699      2.3230    
+9       2.5175      2.4616      2.4092      2.3600      2.3136    
+10      2.5054      2.4503      2.3986      2.3500      2.3042    
+11      2.4937      2.4394      2.3883      2.3403      2.2951    
+12      2.4817      2.4281      2.3777      2.3304      2.2857    
+13      2.4704      2.4174      2.3677      2.3209      2.2768    
+14      2.4590      2.4068      2.3577      2.3115      2.2678    
+15      2.4480      2.3964      2.3480      2.3023      2.2592    
 ======  ==========  ==========  ==========  ==========  ==========
 
 ``slow_1p08V_m40C``, model frequency (GHz):
@@ -656,22 +714,22 @@ code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6181      2.5559      2.4979      2.4437      2.3929    
-1       2.6034      2.5422      2.4851      2.4317      2.3816    
-2       2.5886      2.5284      2.4723      2.4196      2.3702    
-3       2.5743      2.5152      2.4598      2.4080      2.3593    
-4       2.5595      2.5013      2.4469      2.3958      2.3478    
-5       2.5457      2.4885      2.4348      2.3845      2.3372    
-6       2.5320      2.4756      2.4227      2.3732      2.3265    
-7       2.5186      2.4631      2.4111      2.3622      2.3161    
-8       2.5045      2.4499      2.3986      2.3505      2.3051    
-9       2.4916      2.4378      2.3873      2.3398      2.2950    
-10      2.4786      2.4256      2.3758      2.3290      2.2848    
-11      2.4661      2.4139      2.3648      2.3186      2.2750    
-12      2.4531      2.4017      2.3534      2.3078      2.2648    
-13      2.4410      2.3903      2.3427      2.2977      2.2552    
-14      2.4288      2.3789      2.3319      2.2875      2.2456    
-15      2.4171      2.3678      2.3214      2.2777      2.2363    
+0       2.6183      2.5562      2.4982      2.4440      2.3931    
+1       2.6036      2.5425      2.4854      2.4320      2.3818    
+2       2.5888      2.5287      2.4725      2.4199      2.3704    
+3       2.5746      2.5154      2.4601      2.4082      2.3595    
+4       2.5598      2.5015      2.4471      2.3960      2.3480    
+5       2.5460      2.4887      2.4351      2.3847      2.3374    
+6       2.5322      2.4758      2.4230      2.3734      2.3267    
+7       2.5189      2.4633      2.4113      2.3624      2.3163    
+8       2.5047      2.4501      2.3988      2.3507      2.3053    
+9       2.4918      2.4380      2.3875      2.3400      2.2952    
+10      2.4788      2.4258      2.3761      2.3292      2.2850    
+11      2.4663      2.4141      2.3650      2.3188      2.2752    
+12      2.4534      2.4019      2.3536      2.3080      2.2650    
+13      2.4412      2.3905      2.3428      2.2979      2.2554    
+14      2.4291      2.3791      2.3321      2.2877      2.2458    
+15      2.4173      2.3680      2.3216      2.2778      2.2364    
 ======  ==========  ==========  ==========  ==========  ==========
 
 ``fast_1p32V_85C``, model frequency (GHz):
@@ -679,22 +737,22 @@ code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6427      2.5778      2.5175      2.4611      2.4083    
-1       2.6304      2.5664      2.5068      2.4512      2.3990    
-2       2.6182      2.5551      2.4962      2.4412      2.3896    
-3       2.6063      2.5440      2.4859      2.4315      2.3805    
-4       2.5941      2.5326      2.4753      2.4216      2.3712    
-5       2.5825      2.5218      2.4651      2.4121      2.3623    
-6       2.5710      2.5111      2.4551      2.4027      2.3534    
-7       2.5597      2.5005      2.4452      2.3934      2.3447    
-8       2.5480      2.4896      2.4350      2.3838      2.3357    
-9       2.5370      2.4793      2.4254      2.3748      2.3271    
-10      2.5260      2.4691      2.4158      2.3657      2.3186    
-11      2.5153      2.4590      2.4064      2.3569      2.3103    
-12      2.5044      2.4489      2.3968      2.3479      2.3018    
-13      2.4939      2.4390      2.3876      2.3392      2.2936    
-14      2.4835      2.4293      2.3785      2.3306      2.2855    
-15      2.4733      2.4198      2.3695      2.3221      2.2775    
+0       2.6430      2.5781      2.5177      2.4613      2.4085    
+1       2.6307      2.5667      2.5071      2.4514      2.3992    
+2       2.6185      2.5553      2.4965      2.4415      2.3899    
+3       2.6066      2.5443      2.4861      2.4318      2.3808    
+4       2.5944      2.5329      2.4755      2.4218      2.3714    
+5       2.5828      2.5221      2.4654      2.4123      2.3625    
+6       2.5712      2.5113      2.4553      2.4029      2.3536    
+7       2.5599      2.5008      2.4455      2.3936      2.3449    
+8       2.5483      2.4899      2.4353      2.3840      2.3359    
+9       2.5373      2.4796      2.4256      2.3750      2.3273    
+10      2.5263      2.4693      2.4160      2.3659      2.3188    
+11      2.5155      2.4593      2.4066      2.3571      2.3105    
+12      2.5047      2.4491      2.3970      2.3481      2.3020    
+13      2.4942      2.4393      2.3878      2.3394      2.2938    
+14      2.4838      2.4296      2.3787      2.3308      2.2857    
+15      2.4736      2.4200      2.3697      2.3224      2.2777    
 ======  ==========  ==========  ==========  ==========  ==========
 
 **Capacitance resolution against gate time.** A gate of n_cycles reference periods resolves one

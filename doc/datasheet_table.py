@@ -17,6 +17,7 @@ SOURCES = {
     "counter_flow": "routed counter",
     "count": "transistors with RTL",
     "rules": "drawn GDS",
+    "coil": "drawn GDS",
 }
 TRANSISTORS = "extracted core, schematic buffer and prescaler"
 BLOCK = "schematic block"

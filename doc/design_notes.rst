@@ -278,8 +278,11 @@ pair, the tank's filler, went from 15.55 to 12.94 um a side (two anti-parallel M
 each), which takes about 0.22 pF off the differential tank at typical. Code 0 at 1.0 pF then lies
 at 2.446 GHz at the worst crossing (ff devices, wcs passives, 1.32 V and 85 C), about 0.65% above
 the target, which leaves about 30 fF for the drawn coil, buffer, prescaler and straps. At the other
-end it reaches 2.551 GHz with sf devices and bcs passives at 1.32 V and 85 C, and trim takes it to
-2.430 GHz at code 12 of 15 (crossings record).
+end it reached 2.551 GHz with sf devices and bcs passives at 1.32 V and 85 C, where trim took it to
+2.430 GHz at code 12 of 15 (crossings record of commit 2fdc6f2). With the drawn coil in and the
+fixed pair cut for it (tank coil, below), the record of commit ab899e1 holds code 0 at 1.0 pF at
+2.4413 GHz or more at every crossing, and its fastest crossing, sf devices and bcs passives at
+1.08 V and 85 C, trims to code 13 of 15.
 
 The tank's fixed capacitance by contributor, at the amplitude where the core runs, is below. The
 core is the gm cell, tail and their routes, from the ``model`` bench's sine drive at the settled
@@ -399,10 +402,14 @@ to substrate, whole spiral                     194.4
 between neighbouring turns                     30.1
 underpass beneath the turns                    10.5
 differential, ladder's energy, 16 sections     24.4
+differential, sine drive of the ladder         25.3
 =============================================  ===========
 
 The differential figure from the ladder's stored energy falls from 27.7 to 24.1 fF between 4 and
-256 sections, so 16 sections stand about 1% high.
+256 sections, so 16 sections stand about 1% high. The sine drive is the ``margin`` bench's drive
+of the coil alone at 2.45 GHz, at the typical corner in the CI run of commit 103b0fc, which also
+sees the ladder's own frequency dependence; it reads 27.8 fF with wcs and 22.9 fF with bcs
+capacitors.
 
 Magic extracts the whole coil as one net, P and N joined. With the kit's fill-block layers in
 place (datatype 23 over the IND marker) it finds only the area term, because it reads those

@@ -544,7 +544,7 @@ and steps, device stress (1.31 V), the model (0.80% at the slow corner) and an e
 time (about 16 minutes on 8 cores).
 
 Review of the tank margins, and of the plan for sleep mode and the model with pins
----------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 
 The macro of commit 1a04ce8 was rebuilt and signed off from a clean clone, its start-up waveforms
 and netlists were read, and its benches were run at crossings and mismatch draws outside the

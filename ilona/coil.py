@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ilona import peec, spiral
+from ilona import peec, rules, spiral
 
 # The specification's coil: 1.8 nH and the series R that gives Q = 10 at 2.4 GHz, with TopMetal2's
 # 3800 ppm/K (SG13G2 Process Specification, section 2.13)
@@ -367,20 +367,16 @@ def magic_substrate_ff(path, folder, pdk_root=None):
         raise CoilError(f"no Magic start-up file at {rc}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CoilError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise CoilError(f"{path}: {len(tops)} top cells, not one")
+        layout, top = rules.read_top(path)
+    except rules.RuleError as error:
+        raise CoilError(str(error)) from None
     for index in list(layout.layer_indexes()):
         if layout.get_info(index).datatype == FILL_BLOCK_DATATYPE:
             layout.delete_layer(index)
     layout.write(str(folder / "coil.gds"))
     script = "\n".join([
-        "gds read coil.gds", f"load {tops[0].name}", "select top cell", "extract do local",
+        "gds read coil.gds", f"load {top.name}", "select top cell", "extract do local",
         "extract no resistance", "extract all", "ext2spice cthresh 0", "ext2spice -o coil.spice",
         "quit -noprompt"]) + "\n"
     (folder / "extract.tcl").write_text(script)
