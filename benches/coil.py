@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
 import tempfile
@@ -19,13 +20,17 @@ def main(argv=None):
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"), help="folder for Magic's extraction")
     arguments = parser.parse_args(argv)
 
+    # one reading of the GDS and one partial-inductance matrix serve the sum and the ladder's shares
     bars = peec.read_coil(arguments.gds)
-    uniform = peec.coil_inductance_nh(arguments.gds)
-    drawn, metal_ohms = peec.coil_impedance(arguments.gds, FREQ_HZ)
+    matrix = peec.partial_matrix_nh(bars)
+    uniform = float(matrix.sum())
+    impedance = peec.impedance_ohm(bars, FREQ_HZ)
+    drawn, metal_ohms = impedance.imag / (2 * math.pi * FREQ_HZ) * 1e9, impedance.real
     octagon = coil.drawn_spiral(bars)
     expressions = spiral.inductances_nh(octagon)
     cuts = coil.count_cuts(arguments.gds)
-    capacitors, sections = coil.ladder(bars)
+    capacitors, sections = coil.ladder(bars, shares=matrix.sum(axis=1))
+    found = coil.figures(capacitors, sections)
 
     print(f"# drawn octagon: n {octagon.n:g}, d_out {octagon.d_out:g} um, w {octagon.w:g} um, s {octagon.s:g} um, "
           f"{len(bars)} bars, {cuts} TopVia2 cuts", file=sys.stderr)
@@ -38,7 +43,7 @@ def main(argv=None):
     print(f"r_dc_ohm = {coil.resistance(bars, cuts):.4g}")
     print(f"r_ac_ohm = {metal_ohms + coil.via_ohms(bars, cuts):.4g}")
     # the ladder, along the spiral, and the pi of the coil's own extraction
-    for name, value in coil.figures(capacitors, sections).items():
+    for name, value in found.items():
         if name not in ("c_p_sub_ff", "c_n_sub_ff"):
             print(f"{name} = {value:.4g}")
     for name, value in coil.port_capacitances(Path(arguments.netlist).read_text()).items():
@@ -48,7 +53,7 @@ def main(argv=None):
     work = Path(arguments.work or tempfile.mkdtemp(prefix="coil_"))
     magic = coil.magic_substrate_ff(arguments.gds, work / "magic")
     print(f"c_sub_magic_ff = {magic:.4g}")
-    print(f"c_sub_over_magic = {coil.figures(capacitors, sections)['c_sub_ff'] / magic:.4g}")
+    print(f"c_sub_over_magic = {found['c_sub_ff'] / magic:.4g}")
 
 
 if __name__ == "__main__":

@@ -220,10 +220,7 @@ def crossing_capacitors(bars, path):
 
 # DRAWN GEOMETRY
 
-SHEET_MOHM = {"TopMetal2": 11.0, "TopMetal1": 18.0}  # SG13G2 Process Specification, section 2.13
-TC_PPM = {"TopMetal2": 3800.0, "TopMetal1": 3700.0}
-THICKNESS_UM = {"TopMetal2": 3.0, "TopMetal1": 2.0}  # section 2.16
-TOPVIA2_OHM = 1.1                                    # a cut, section 2.14
+TOPVIA2_OHM = 1.1  # a cut, SG13G2 Process Specification, section 2.14
 
 
 def spiral_bars(bars):
@@ -294,13 +291,8 @@ def via_ohms(bars, cuts):
 
 def resistance(bars, cuts, temp_c=27.0):
     """DC resistance of the drawn metal, by its squares, and of its TopVia2 cuts."""
-    ohms = 0.0
-    for bar in bars:
-        if not planar(bar):
-            continue
-        layer = layer_of(bar)
-        metal = spiral.Metal(sheet_mohm=SHEET_MOHM[layer], thickness_um=THICKNESS_UM[layer], tc_ppm=TC_PPM[layer])
-        ohms += spiral.resistivity(metal, temp_c) * length(bar) / (bar.width * metal.thickness_um * 1e-6)
+    ohms = sum(peec.resistivity_ohm_um(bar, temp_c) * length(bar) / (bar.width * bar.thickness)
+               for bar in bars if planar(bar))
     return ohms + via_ohms(bars, cuts)
 
 
