@@ -136,7 +136,14 @@ def coil_deck(root, header):
     ]) + "\n"
 
 
-TANK_RECORD = recorded_control(f"tran 2p {COMPARE_NS[1]}n 0 5p", "wrdata tank.txt v(tankp) v(tankn)")
+WHOLE_STEP_PS = 5.0
+MODEL_STEP_PS = 5.0
+
+
+def tank_record(step_ps):
+    """Transient up to the comparison's end at a largest step of step_ps, writing both tank nodes."""
+    return recorded_control(f"tran {min(2.0, step_ps):g}p {COMPARE_NS[1]}n 0 {step_ps:g}p",
+                            "wrdata tank.txt v(tankp) v(tankn)")
 
 
 def whole_deck(root, header, netlist, sensor_pf):
@@ -148,11 +155,11 @@ def whole_deck(root, header, netlist, sensor_pf):
         f".include {root}/benches/ilona_bench.spice",
         f".include {root}/spice/ilona_tank.spice",
         ".save v(tankp) v(tankn)",
-        *TANK_RECORD,
+        *tank_record(WHOLE_STEP_PS),
     ]) + "\n"
 
 
-def model_deck(root, header, sensor_pf, g_neg, i_lim, c_fixed):
+def model_deck(root, header, sensor_pf, g_neg, i_lim, c_fixed, step_ps=MODEL_STEP_PS):
     return "\n".join([
         f"* model: tank model at {sensor_pf} pF",
         f".include {header}",
@@ -164,7 +171,7 @@ def model_deck(root, header, sensor_pf, g_neg, i_lim, c_fixed):
         f"csens tankp tankn {sensor_pf}p",
         "ikick tankp tankn pulse(0 1m 0.5n 50p 50p 200p 1)",
         "rcm tankn 0 1meg",
-        *TANK_RECORD,
+        *tank_record(step_ps),
     ]) + "\n"
 
 
@@ -264,6 +271,7 @@ def main(argv=None):
         return
 
     worst = 0.0
+    modelled_at = {}
     rows = ["sensor_pf,transistors_ghz,model_ghz,error_pct"]
     for sensor in SENSORS_PF:
         sub = folder / f"sensor_{sensor}pf"
@@ -273,7 +281,7 @@ def main(argv=None):
         sub_model = folder / f"model_{sensor}pf"
         sub_model.mkdir(exist_ok=True)
         run_deck(sub_model, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"]))
-        modelled = tank_frequency(sub_model / "tank.txt")
+        modelled = modelled_at[sensor] = tank_frequency(sub_model / "tank.txt")
         error = 100 * (modelled - transistors) / transistors
         print(f"# {sensor} pF: transistors {transistors / 1e9:.4f} GHz, model {modelled / 1e9:.4f} GHz, "
               f"{error:+.3f}%", file=sys.stderr)
@@ -281,6 +289,20 @@ def main(argv=None):
         rows.append(f"{sensor},{transistors / 1e9:.6f},{modelled / 1e9:.6f},{error:.4f}")
     (folder / "compare.csv").write_text("\n".join(rows) + "\n")
     print(f"err_pct = {worst:.6g}")
+
+    # the model again at the middle sensor value with a fifth of its step: a step too long for the
+    # model's smooth waveform shifts its frequency, which the comparison above would take as error
+    fine_step = MODEL_STEP_PS / 5
+    middle = SENSORS_PF[len(SENSORS_PF) // 2]
+    sub_fine = folder / "model_fine_step"
+    sub_fine.mkdir(exist_ok=True)
+    run_deck(sub_fine, "model", model_deck(root, header, middle, found["g_neg"], found["i_lim"],
+                                           found["c_fixed"], fine_step))
+    fine = tank_frequency(sub_fine / "tank.txt")
+    coarse = modelled_at[middle]
+    print(f"# model at {middle:g} pF: {coarse / 1e9:.5f} GHz at {MODEL_STEP_PS:g} ps, "
+          f"{fine / 1e9:.5f} GHz at {fine_step:g} ps", file=sys.stderr)
+    print(f"step_err_pct = {100 * abs(coarse - fine) / fine:.6g}")
 
 
 def sweep_codes(folder, root, header, netlist, top, found):
