@@ -136,8 +136,11 @@ def coil_deck(root, header):
     ]) + "\n"
 
 
+# Largest time steps. ngspice's error control keeps the transistor deck's steps well below its
+# bound, but the model's smooth waveform runs at whatever bound it is given, and gear's phase
+# error at 5 ps puts a 2.5 GHz tank 0.2% low. At 1 ps it is under 0.01%.
 WHOLE_STEP_PS = 5.0
-MODEL_STEP_PS = 5.0
+MODEL_STEP_PS = 1.0
 
 
 def tank_record(step_ps):
