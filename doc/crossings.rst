@@ -7,10 +7,10 @@ each drawn block's own bench, at fifteen other crossings of process, supply, tem
 passives, skewed devices among them, to find a case that the three corners hide. These runs are
 outside CI.
 
-The record below comes from ``make crossings`` (``JOBS=8``) in a fresh clone of commit ab899e1,
+The record below comes from ``make crossings`` (``JOBS=8``) in a fresh clone of commit 469ea40,
 whose circuit is the one that CI signed off, with the drawn coil's ladder in the top level. Each
 run is ``signoff sim signoff/crossings/ilona_crossings.toml BENCH --corner CORNER --samples 0``,
-so no mismatch was drawn. The 195 runs took about 40 minutes on 8 cores.
+so no mismatch was drawn. The 195 runs took 52 minutes on 8 cores.
 
 =====================  =======  ====  =====  =========  ==========
 Corner                 MOS      VDD   Temp   R and C    HBT
@@ -63,7 +63,7 @@ Pushing (``pushing``)                    at most 80      45.0 MHz/V             
 Trimmed frequency (``trim``)             2.33 to 2.53    2.4234 to 2.4351 GHz   sf_wcs_1p32V_m40C, ff_wcs_1p32V_85C
 Start-up (``startup``)                   at most 150     32.6 ns                ss_1p08V_85C
 Amplitude (``startup``)                  at least 300    581 mV                 ff_1p08V_85C
-Model against transistors (``model``)    at most 1.5     1.00%                  ff_1p32V_m40C
+Model against transistors (``model``)    at most 1.5     1.22%                  ff_1p32V_m40C
 =======================================  ==============  =====================  ============
 
 The closest cases that are met are these:
@@ -117,7 +117,7 @@ Summary
      - 22.66
      - 581.37
      - 40
-     - 0.24944
+     - 0.47046
    * - ff_1p32V_m40C
      - 2.4946
      - 2.4278
@@ -129,7 +129,7 @@ Summary
      - 16.359
      - 806.33
      - 40
-     - 0.99724
+     - 1.2186
    * - ff_wcs_1p32V_85C
      - 2.447
      - 2.4351
@@ -141,7 +141,7 @@ Summary
      - 30.897
      - 615.38
      - 40
-     - 0.35251
+     - 0.56057
    * - fs_bcs_1p08V_85C
      - 2.5263
      - 2.4282
@@ -153,7 +153,7 @@ Summary
      - 20.638
      - 637.55
      - 75
-     - 0.26768
+     - 0.49019
    * - fs_bcs_1p32V_85C
      - 2.522
      - 2.4333
@@ -165,7 +165,7 @@ Summary
      - 20.633
      - 656.66
      - 40
-     - 0.29555
+     - 0.51739
    * - fs_wcs_1p08V_m40C
      - 2.4498
      - 2.4266
@@ -177,7 +177,7 @@ Summary
      - 21.509
      - 849.01
      - 75
-     - 0.87328
+     - 1.0849
    * - fs_wcs_1p32V_m40C
      - 2.4413
      - 2.4298
@@ -189,7 +189,7 @@ Summary
      - 21.947
      - 874.92
      - 40
-     - 0.99458
+     - 1.2054
    * - sf_bcs_1p08V_85C
      - 2.5555 (exit 1)
      - 2.4257
@@ -201,7 +201,7 @@ Summary
      - 27.403
      - 599.2
      - 75
-     - 0.21635
+     - 0.44448
    * - sf_bcs_1p32V_85C
      - 2.5515 (exit 1)
      - 2.4314
@@ -213,7 +213,7 @@ Summary
      - 26.521
      - 619.75
      - 40
-     - 0.24299
+     - 0.47049
    * - sf_wcs_1p08V_m40C
      - 2.4784
      - 2.4308
@@ -225,7 +225,7 @@ Summary
      - 24.575
      - 822.84
      - 75
-     - 0.79403
+     - 1.0105
    * - sf_wcs_1p32V_m40C
      - 2.4709
      - 2.4234
@@ -237,7 +237,7 @@ Summary
      - 24.28
      - 847.73
      - 40
-     - 0.90016
+     - 1.116
    * - ss_1p08V_85C
      - 2.4969
      - 2.4242
@@ -249,7 +249,7 @@ Summary
      - 32.647
      - 649.6
      - 110
-     - 0.22091
+     - 0.43752
    * - ss_1p32V_m40C
      - 2.4745
      - 2.4269
@@ -261,7 +261,7 @@ Summary
      - 22.64
      - 917.11
      - 40
-     - 0.8678
+     - 1.0841
    * - ss_bcs_1p08V_m40C
      - 2.5462 (exit 1)
      - 2.4289
@@ -273,7 +273,7 @@ Summary
      - 16.197
      - 891.94
      - 180
-     - 0.72183
+     - 0.95132
    * - tt_wcs_1p08V_85C
      - 2.4767
      - 2.4284
@@ -285,7 +285,7 @@ Summary
      - 32.483
      - 616.82
      - 75
-     - 0.25067
+     - 0.46373
 
 ``array``
 ~~~~~~~~~
@@ -634,50 +634,50 @@ Summary
      - Rows
      - Figures
    * - ff_1p08V_85C
-     - model met (0.249443)
-     - c_coil_ff 22.85, g_neg_ms 12.418, i_lim_ma 2.1261, c_fixed_pf 1.1514, startup_margin 2.4162, err_pct 0.24944
+     - model met (0.470462), model_step met (0.00800821)
+     - c_coil_ff 22.85, g_neg_ms 12.418, i_lim_ma 2.1261, c_fixed_pf 1.1514, startup_margin 2.4162, err_pct 0.47046, step_err_pct 0.0080082
    * - ff_1p32V_m40C
-     - model met (0.997244)
-     - c_coil_ff 22.89, g_neg_ms 16.882, i_lim_ma 1.69, c_fixed_pf 1.1809, startup_margin 5.296, err_pct 0.99724
+     - model met (1.21857), model_step met (0.0079534)
+     - c_coil_ff 22.89, g_neg_ms 16.882, i_lim_ma 1.69, c_fixed_pf 1.1809, startup_margin 5.296, err_pct 1.2186, step_err_pct 0.0079534
    * - ff_wcs_1p32V_85C
-     - model met (0.352512)
-     - c_coil_ff 27.74, g_neg_ms 13.749, i_lim_ma 2.3966, c_fixed_pf 1.2687, startup_margin 2.4655, err_pct 0.35251
+     - model met (0.56057), model_step met (0.00756693)
+     - c_coil_ff 27.74, g_neg_ms 13.749, i_lim_ma 2.3966, c_fixed_pf 1.2687, startup_margin 2.4655, err_pct 0.56057, step_err_pct 0.0075669
    * - fs_bcs_1p08V_85C
-     - model met (0.267684)
-     - c_coil_ff 22.85, g_neg_ms 12.588, i_lim_ma 2.3236, c_fixed_pf 1.1378, startup_margin 2.4636, err_pct 0.26768
+     - model met (0.490186), model_step met (0.00805863)
+     - c_coil_ff 22.85, g_neg_ms 12.588, i_lim_ma 2.3236, c_fixed_pf 1.1378, startup_margin 2.4636, err_pct 0.49019, step_err_pct 0.0080586
    * - fs_bcs_1p32V_85C
-     - model met (0.295545)
-     - c_coil_ff 22.85, g_neg_ms 12.925, i_lim_ma 2.3967, c_fixed_pf 1.1441, startup_margin 2.536, err_pct 0.29555
+     - model met (0.517386), model_step met (0.00803042)
+     - c_coil_ff 22.85, g_neg_ms 12.925, i_lim_ma 2.3967, c_fixed_pf 1.1441, startup_margin 2.536, err_pct 0.51739, step_err_pct 0.0080304
    * - fs_wcs_1p08V_m40C
-     - model met (0.873277)
-     - c_coil_ff 27.78, g_neg_ms 16.776, i_lim_ma 1.8901, c_fixed_pf 1.2621, startup_margin 4.8306, err_pct 0.87328
+     - model met (1.08492), model_step met (0.00764456)
+     - c_coil_ff 27.78, g_neg_ms 16.776, i_lim_ma 1.8901, c_fixed_pf 1.2621, startup_margin 4.8306, err_pct 1.0849, step_err_pct 0.0076446
    * - fs_wcs_1p32V_m40C
-     - model met (0.994583)
-     - c_coil_ff 27.78, g_neg_ms 17.367, i_lim_ma 1.9569, c_fixed_pf 1.2732, startup_margin 5.0343, err_pct 0.99458
+     - model met (1.20538), model_step met (0.00761251)
+     - c_coil_ff 27.78, g_neg_ms 17.367, i_lim_ma 1.9569, c_fixed_pf 1.2732, startup_margin 5.0343, err_pct 1.2054, step_err_pct 0.0076125
    * - sf_bcs_1p08V_85C
-     - model met (0.216351)
-     - c_coil_ff 22.85, g_neg_ms 11.186, i_lim_ma 2.1005, c_fixed_pf 1.0914, startup_margin 2.1928, err_pct 0.21635
+     - model met (0.444476), model_step met (0.0082528)
+     - c_coil_ff 22.85, g_neg_ms 11.186, i_lim_ma 2.1005, c_fixed_pf 1.0914, startup_margin 2.1928, err_pct 0.44448, step_err_pct 0.0082528
    * - sf_bcs_1p32V_85C
-     - model met (0.242988)
-     - c_coil_ff 22.85, g_neg_ms 11.547, i_lim_ma 2.1621, c_fixed_pf 1.0967, startup_margin 2.2721, err_pct 0.24299
+     - model met (0.470494), model_step met (0.00822895)
+     - c_coil_ff 22.85, g_neg_ms 11.547, i_lim_ma 2.1621, c_fixed_pf 1.0967, startup_margin 2.2721, err_pct 0.47049, step_err_pct 0.008229
    * - sf_wcs_1p08V_m40C
-     - model met (0.794034)
-     - c_coil_ff 27.78, g_neg_ms 15.637, i_lim_ma 1.7372, c_fixed_pf 1.2132, startup_margin 4.4994, err_pct 0.79403
+     - model met (1.01047), model_step met (0.00782885)
+     - c_coil_ff 27.78, g_neg_ms 15.637, i_lim_ma 1.7372, c_fixed_pf 1.2132, startup_margin 4.4994, err_pct 1.0105, step_err_pct 0.0078289
    * - sf_wcs_1p32V_m40C
-     - model met (0.900163)
-     - c_coil_ff 27.78, g_neg_ms 16.211, i_lim_ma 1.7933, c_fixed_pf 1.2228, startup_margin 4.7083, err_pct 0.90016
+     - model met (1.11597), model_step met (0.00778781)
+     - c_coil_ff 27.78, g_neg_ms 16.211, i_lim_ma 1.7933, c_fixed_pf 1.2228, startup_margin 4.7083, err_pct 1.116, step_err_pct 0.0077878
    * - ss_1p08V_85C
-     - model met (0.220908)
-     - c_coil_ff 27.74, g_neg_ms 12.29, i_lim_ma 2.4586, c_fixed_pf 1.1859, startup_margin 2.2214, err_pct 0.22091
+     - model met (0.437521), model_step met (0.00786774)
+     - c_coil_ff 27.74, g_neg_ms 12.29, i_lim_ma 2.4586, c_fixed_pf 1.1859, startup_margin 2.2214, err_pct 0.43752, step_err_pct 0.0078677
    * - ss_1p32V_m40C
-     - model met (0.867801)
-     - c_coil_ff 27.78, g_neg_ms 16.638, i_lim_ma 1.9678, c_fixed_pf 1.218, startup_margin 4.8535, err_pct 0.8678
+     - model met (1.08411), model_step met (0.00780192)
+     - c_coil_ff 27.78, g_neg_ms 16.638, i_lim_ma 1.9678, c_fixed_pf 1.218, startup_margin 4.8535, err_pct 1.0841, step_err_pct 0.0078019
    * - ss_bcs_1p08V_m40C
-     - model met (0.721832)
-     - c_coil_ff 22.89, g_neg_ms 15.596, i_lim_ma 1.7959, c_fixed_pf 1.1039, startup_margin 4.9214, err_pct 0.72183
+     - model met (0.951317), model_step met (0.00825142)
+     - c_coil_ff 22.89, g_neg_ms 15.596, i_lim_ma 1.7959, c_fixed_pf 1.1039, startup_margin 4.9214, err_pct 0.95132, step_err_pct 0.0082514
    * - tt_wcs_1p08V_85C
-     - model met (0.250669)
-     - c_coil_ff 27.74, g_neg_ms 12.599, i_lim_ma 2.3639, c_fixed_pf 1.2195, startup_margin 2.2681, err_pct 0.25067
+     - model met (0.463726), model_step met (0.00774695)
+     - c_coil_ff 27.74, g_neg_ms 12.599, i_lim_ma 2.3639, c_fixed_pf 1.2195, startup_margin 2.2681, err_pct 0.46373, step_err_pct 0.0077469
 
 ``prescaler``
 ~~~~~~~~~~~~~

@@ -54,7 +54,7 @@ VDDD           supply     buffers and prescaler, 1.2 V
 VSS            ground
 IBIAS          current    120 uA sunk from the pin, mirrored 1:30 into the core
 EN             input      high: core running, low: tail current parked in a replica stack
-B0 to B3       input      binary offset code, B3 the MSB, 9.0 to 13.0 MHz per LSB at 1.0 pF (code sweep)
+B0 to B3       input      binary offset code, B3 the MSB, 9.0 to 13.1 MHz per LSB at 1.0 pF (code sweep)
 TANKP, TANKN   analog     tank nodes, the sensor is connected between them
 CLKDIV         output     tank frequency divided by 16
 =============  =========  ===================================================================
@@ -96,16 +96,19 @@ of these ranges, skewed devices among them (crossings record).
 Performance
 -----------
 
-Every figure below comes from one run, ``.ci/run`` in a fresh clone of commit 103b0fc with an
-empty HOME, which ran ``signoff run`` on each configuration in ``signoff/`` and took 16.7
-minutes on 8 cores. The tables were typed out by ``doc/datasheet_table.py`` from that run's
-``spec/values.csv``. Least and greatest span the three corners and, for the mismatch rows, the
-eight fixed-seed samples. The column "From" says what was simulated: the extracted gm cell, tail
-and array and the drawn coil's ladder with the buffer and prescaler as schematics, a schematic
-block alone, the tank model, the counter's RTL or its routed netlist, or the drawn GDS. Every row
-of the specification is met at the three corners. The run signed off every configuration
-(SIGNOFF PASS) but the array's, whose planted fault's patch no longer applied after the fixed
-pair's cut; with the patch brought up to date the array's configuration signed off on its own.
+Every figure below but those of the tank model's two rows comes from one run, ``.ci/run`` in a
+fresh clone of commit 103b0fc with an empty HOME, which ran ``signoff run`` on each configuration
+in ``signoff/`` and took 16.7 minutes on 8 cores. The model's rows, against the transistors and
+against a fifth of its time step, come from ``signoff sim signoff/ilona.toml model`` at the three
+corners in a fresh clone of commit 469ea40, which took 6.4 minutes on 3 cores. The tables were
+typed out by ``doc/datasheet_table.py`` from each run's ``spec/values.csv``. Least and greatest
+span the three corners and, for the mismatch rows, the eight fixed-seed samples. The column "From"
+says what was simulated: the extracted gm cell, tail and array and the drawn coil's ladder with
+the buffer and prescaler as schematics, a schematic block alone, the tank model, the counter's RTL
+or its routed netlist, or the drawn GDS. Every row of the specification is met at the three
+corners. The CI run signed off every configuration (SIGNOFF PASS) but the array's, whose planted
+fault's patch no longer applied after the fixed pair's cut; with the patch brought up to date the
+array's configuration signed off on its own.
 
 Pushing is judged from 45 to 70 ns after the supply is set. With the tail out of triode the
 window reads within 0.4% of the settled figure (design notes, tail and core at the crossings).
@@ -113,7 +116,7 @@ Every crossing of the record meets every row that its benches carry, but for fun
 the specification holds at the typical corner alone. Code 0 at 1.0 pF lies above 2.53 GHz at
 the crossings with bcs capacitors (2.556 GHz at most, at sf devices, bcs passives, 1.08 V and
 85 C), where trim brings it back into the band at code 13 of 15 (crossings record, commit
-ab899e1).
+469ea40).
 
 .. list-table::
    :header-rows: 1
@@ -205,9 +208,9 @@ ab899e1).
      - extracted core, schematic buffer and prescaler
    * - Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0
      - at most 1.5
-     - 0.2771
-     - 0.5001
-     - 0.7197
+     - 0.4976
+     - 0.7192
+     - 0.9369
      - %
      - model against transistors
    * - Phase margin of the self-biased buffer's resistive feedback loop
@@ -315,6 +318,13 @@ ab899e1).
      - 4.618
      - 
      - model parameters
+   * - The model's frequency at 1.0 pF and code 0 at the model deck's largest time step against a fifth of that step, so the model row judges a converged frequency
+     - at most 0.02
+     - 0.007851
+     - 0.007936
+     - 0.007988
+     - %
+     - tank model
    * - As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner
      - at least 100
      - 174.5
@@ -520,7 +530,8 @@ Curves
 ------
 
 The curves were drawn by ``doc/plots/plot_datasheet.py`` (``make datasheet-plots``) from the
-same run's bench records.
+bench records of the CI run named above, but for the first, which it drew from the ``model``
+bench's run of commit 469ea40.
 
 .. figure:: plots/frequency.png
 
@@ -617,11 +628,12 @@ I_lim (mA)            2.146      1.892      2.180
 C_fixed (pF)          1.175      1.206      1.157
 coil's own C (fF)     25.3       27.8       22.9
 settled amplitude     790 mV     923 mV     656 mV
-worst error           0.50%      0.72%      0.28%
+worst error           0.72%      0.94%      0.50%
 start-up margin       3.26       4.62       2.48
 ====================  =========  =========  =========
 
-The parameters and errors are from the run named above (``model`` and ``margin`` bench logs).
+The parameters, errors and margins are from the ``model`` bench's run of commit 469ea40 named
+above, whose parameters and margins equal those of the CI run.
 The model's C_fixed is the capacitance at the settled amplitude, so it lies below the locked row's
 fixed capacitance, which takes the coil's series R into the tank and holds at every sensor value.
 C_fixed leaves out the coil's own capacitance, which the model's run carries in the coil's
@@ -673,15 +685,15 @@ sine-driven block runs as in the ``model`` bench, at each corner.
 signoff/records/ilona_records.toml codes --corner CORNER`` at the three corners. For each code the
 array's added capacitance comes from its own sine drive at the settled amplitude, and the model
 then runs at five sensor values. The tables below were typed out by ``benches/codes_table.py`` from
-that run in the clone of commit 103b0fc that CI ran (the model's parameters are those of the
-tank model section).
+that run in a fresh clone of commit 469ea40 (the model's parameters are those of the tank model
+section).
 
 =================  =====================  ==========================
 Corner             Frequency range (GHz)  LSB step at 1.0 pF (MHz)
 =================  =====================  ==========================
-typical            2.2591 to 2.6343       9.75 to 11.91
-slow               2.2364 to 2.6183       10.43 to 12.98
-fast               2.2777 to 2.6430       8.99 to 10.63
+typical            2.2628 to 2.6400       9.80 to 11.98
+slow               2.2399 to 2.6240       10.49 to 13.05
+fast               2.2814 to 2.6488       9.04 to 10.69
 =================  =====================  ==========================
 
 Every code lowers the frequency at every sensor value, so the trim is monotonic at each corner.
@@ -691,22 +703,22 @@ Every code lowers the frequency at every sensor value, so the trim is monotonic 
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6343      2.5705      2.5111      2.4556      2.4036    
-1       2.6208      2.5579      2.4994      2.4446      2.3933    
-2       2.6072      2.5453      2.4876      2.4336      2.3829    
-3       2.5940      2.5331      2.4761      2.4229      2.3728    
-4       2.5804      2.5203      2.4642      2.4117      2.3623    
-5       2.5677      2.5085      2.4531      2.4013      2.3525    
-6       2.5549      2.4966      2.4420      2.3908      2.3427    
-7       2.5426      2.4850      2.4312      2.3807      2.3331    
-8       2.5295      2.4728      2.4197      2.3699      2.3230    
-9       2.5175      2.4616      2.4092      2.3600      2.3136    
-10      2.5054      2.4503      2.3986      2.3500      2.3042    
-11      2.4937      2.4394      2.3883      2.3403      2.2951    
-12      2.4817      2.4281      2.3777      2.3304      2.2857    
-13      2.4704      2.4174      2.3677      2.3209      2.2768    
-14      2.4590      2.4068      2.3577      2.3115      2.2678    
-15      2.4480      2.3964      2.3480      2.3023      2.2592    
+0       2.6400      2.5759      2.5161      2.4603      2.4080    
+1       2.6264      2.5632      2.5043      2.4492      2.3976    
+2       2.6127      2.5505      2.4924      2.4381      2.3871    
+3       2.5995      2.5382      2.4809      2.4273      2.3770    
+4       2.5858      2.5254      2.4689      2.4161      2.3665    
+5       2.5730      2.5134      2.4578      2.4056      2.3566    
+6       2.5602      2.5015      2.4466      2.3951      2.3467    
+7       2.5477      2.4899      2.4357      2.3849      2.3371    
+8       2.5346      2.4775      2.4242      2.3741      2.3269    
+9       2.5225      2.4663      2.4136      2.3641      2.3175    
+10      2.5103      2.4549      2.4029      2.3541      2.3081    
+11      2.4986      2.4439      2.3926      2.3444      2.2989    
+12      2.4865      2.4326      2.3820      2.3343      2.2894    
+13      2.4751      2.4219      2.3719      2.3249      2.2805    
+14      2.4637      2.4112      2.3618      2.3154      2.2715    
+15      2.4526      2.4007      2.3520      2.3061      2.2628    
 ======  ==========  ==========  ==========  ==========  ==========
 
 ``slow_1p08V_m40C``, model frequency (GHz):
@@ -714,22 +726,22 @@ code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6183      2.5562      2.4982      2.4440      2.3931    
-1       2.6036      2.5425      2.4854      2.4320      2.3818    
-2       2.5888      2.5287      2.4725      2.4199      2.3704    
-3       2.5746      2.5154      2.4601      2.4082      2.3595    
-4       2.5598      2.5015      2.4471      2.3960      2.3480    
-5       2.5460      2.4887      2.4351      2.3847      2.3374    
-6       2.5322      2.4758      2.4230      2.3734      2.3267    
-7       2.5189      2.4633      2.4113      2.3624      2.3163    
-8       2.5047      2.4501      2.3988      2.3507      2.3053    
-9       2.4918      2.4380      2.3875      2.3400      2.2952    
-10      2.4788      2.4258      2.3761      2.3292      2.2850    
-11      2.4663      2.4141      2.3650      2.3188      2.2752    
-12      2.4534      2.4019      2.3536      2.3080      2.2650    
-13      2.4412      2.3905      2.3428      2.2979      2.2554    
-14      2.4291      2.3791      2.3321      2.2877      2.2458    
-15      2.4173      2.3680      2.3216      2.2778      2.2364    
+0       2.6240      2.5614      2.5031      2.4485      2.3974    
+1       2.6092      2.5476      2.4902      2.4365      2.3861    
+2       2.5943      2.5337      2.4772      2.4243      2.3746    
+3       2.5800      2.5204      2.4647      2.4126      2.3636    
+4       2.5650      2.5065      2.4517      2.4004      2.3521    
+5       2.5512      2.4935      2.4396      2.3890      2.3414    
+6       2.5373      2.4806      2.4274      2.3776      2.3306    
+7       2.5239      2.4680      2.4157      2.3665      2.3202    
+8       2.5097      2.4547      2.4032      2.3548      2.3091    
+9       2.4967      2.4426      2.3918      2.3440      2.2990    
+10      2.4836      2.4303      2.3803      2.3332      2.2887    
+11      2.4710      2.4185      2.3692      2.3227      2.2789    
+12      2.4580      2.4063      2.3577      2.3119      2.2686    
+13      2.4458      2.3948      2.3469      2.3017      2.2590    
+14      2.4336      2.3833      2.3361      2.2915      2.2493    
+15      2.4217      2.3722      2.3256      2.2816      2.2399    
 ======  ==========  ==========  ==========  ==========  ==========
 
 ``fast_1p32V_85C``, model frequency (GHz):
@@ -737,22 +749,22 @@ code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF
 ======  ==========  ==========  ==========  ==========  ==========
 code    0.8 pF      0.9 pF      1 pF        1.1 pF      1.2 pF    
 ======  ==========  ==========  ==========  ==========  ==========
-0       2.6430      2.5781      2.5177      2.4613      2.4085    
-1       2.6307      2.5667      2.5071      2.4514      2.3992    
-2       2.6185      2.5553      2.4965      2.4415      2.3899    
-3       2.6066      2.5443      2.4861      2.4318      2.3808    
-4       2.5944      2.5329      2.4755      2.4218      2.3714    
-5       2.5828      2.5221      2.4654      2.4123      2.3625    
-6       2.5712      2.5113      2.4553      2.4029      2.3536    
-7       2.5599      2.5008      2.4455      2.3936      2.3449    
-8       2.5483      2.4899      2.4353      2.3840      2.3359    
-9       2.5373      2.4796      2.4256      2.3750      2.3273    
-10      2.5263      2.4693      2.4160      2.3659      2.3188    
-11      2.5155      2.4593      2.4066      2.3571      2.3105    
-12      2.5047      2.4491      2.3970      2.3481      2.3020    
-13      2.4942      2.4393      2.3878      2.3394      2.2938    
-14      2.4838      2.4296      2.3787      2.3308      2.2857    
-15      2.4736      2.4200      2.3697      2.3224      2.2777    
+0       2.6488      2.5835      2.5228      2.4660      2.4129    
+1       2.6365      2.5720      2.5121      2.4560      2.4035    
+2       2.6242      2.5606      2.5014      2.4460      2.3942    
+3       2.6122      2.5494      2.4910      2.4363      2.3850    
+4       2.5999      2.5380      2.4803      2.4263      2.3756    
+5       2.5882      2.5271      2.4701      2.4167      2.3666    
+6       2.5766      2.5163      2.4600      2.4073      2.3577    
+7       2.5652      2.5057      2.4501      2.3980      2.3490    
+8       2.5535      2.4947      2.4398      2.3883      2.3399    
+9       2.5424      2.4844      2.4301      2.3792      2.3313    
+10      2.5313      2.4741      2.4204      2.3701      2.3227    
+11      2.5205      2.4640      2.4110      2.3612      2.3144    
+12      2.5096      2.4537      2.4014      2.3522      2.3058    
+13      2.4991      2.4439      2.3921      2.3435      2.2976    
+14      2.4886      2.4341      2.3829      2.3348      2.2895    
+15      2.4784      2.4245      2.3739      2.3263      2.2814    
 ======  ==========  ==========  ==========  ==========  ==========
 
 **Capacitance resolution against gate time.** A gate of n_cycles reference periods resolves one

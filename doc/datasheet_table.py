@@ -19,6 +19,8 @@ SOURCES = {
     "rules": "drawn GDS",
     "coil": "drawn GDS",
 }
+# Rows whose bench's source doesn't describe them
+ROW_SOURCES = {"model_step": "tank model"}
 TRANSISTORS = "extracted core, schematic buffer and prescaler"
 BLOCK = "schematic block"
 BLOCK_BENCHES = {"bufloop", "prescaler", "headroom", "array", "array_stress"}
@@ -45,6 +47,8 @@ def limit(row):
 
 
 def source(row, cell):
+    if row["name"] in ROW_SOURCES:
+        return ROW_SOURCES[row["name"]]
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]

@@ -706,3 +706,22 @@ the kit's overlap coefficients, the frequency plan at M1's crossing with the coi
 and 1.3539 pF), the ladder against a lumped coil (11.9 MHz and 22.6 fF at M1's crossing, against
 21.5 fF cut from the fixed pair), the coil's LVS and planted fault, the changed noise and model
 benches, and CI's time (the ladder costs none).
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - N1
+     - The model's deck stepped at 5 ps, reading the model 0.2% low, so its error against the
+       transistors read 0.50% for 0.72% at typical.
+     - low
+     - The model's decks step at 1 ps at most.
+     - Row model_step.

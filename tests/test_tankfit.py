@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -139,3 +140,17 @@ def test_coil_deck_drives_the_coil_alone():
     assert "spice/ilona_coil.spice" in deck and "spice/ilona_coil_model.spice" in deck
     assert "xcoil coilp coiln ilona_coil" in deck
     assert "ilona_tank" not in deck
+
+
+def largest_step_ps(deck):
+    found = re.search(r"(?m)^tran \S+ \S+ 0 (\S+)p$", deck)
+    assert found, "no transient with a largest step"
+    return float(found.group(1))
+
+
+def test_model_deck_takes_the_step_it_is_given():
+    # model_step compares two runs of this deck, so a step that did not reach it would read 0%
+    coarse = model.model_deck(ROOT, "header.spice", 1.0, 14e-3, 2e-3, 1.2e-12)
+    fine = model.model_deck(ROOT, "header.spice", 1.0, 14e-3, 2e-3, 1.2e-12, model.MODEL_STEP_PS / 5)
+    assert largest_step_ps(coarse) == model.MODEL_STEP_PS <= 1.0
+    assert largest_step_ps(fine) == pytest.approx(model.MODEL_STEP_PS / 5)

@@ -21,6 +21,7 @@ CORNERS = {"typ_1p20V_27C": "typ", "slow_1p08V_m40C": "slow", "fast_1p32V_85C": 
 COLOURS = {"typ_1p20V_27C": "tab:blue", "slow_1p08V_m40C": "tab:orange", "fast_1p32V_85C": "tab:red"}
 SIZE = (5.0, 3.4)
 REFERENCE_NS = 20.0
+PLOTS = ("frequency", "startup", "trim", "resolution")
 GATE_CYCLES = numpy.unique(numpy.round(numpy.logspace(0, numpy.log10(65535), 60)))
 
 
@@ -133,13 +134,23 @@ def resolution_plot(run, out, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="build/signoff/ilona of the run")
+    parser.add_argument("plots", nargs="*", metavar="PLOT",
+                        help=f"plots to draw, of {', '.join(PLOTS)} (default: all)")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent)
     arguments = parser.parse_args()
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
+    arguments.plots = arguments.plots or PLOTS
     values = read_values(arguments.run)
-    frequency(arguments.run, arguments.out)
-    startup(arguments.run, arguments.out)
-    trim(arguments.run, arguments.out, values)
-    resolution_plot(arguments.run, arguments.out, values)
+    if "frequency" in arguments.plots:
+        frequency(arguments.run, arguments.out)
+    if "startup" in arguments.plots:
+        startup(arguments.run, arguments.out)
+    if "trim" in arguments.plots:
+        trim(arguments.run, arguments.out, values)
+    if "resolution" in arguments.plots:
+        resolution_plot(arguments.run, arguments.out, values)
 
 
 if __name__ == "__main__":

@@ -61,11 +61,13 @@ The counter (`rtl/ilona_counter.sv`) is synthesised apart from the analog macro.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` (`signoff run` on each configuration in
-`signoff/`) in a fresh clone of commit 103b0fc with an empty HOME, which took 16.7 minutes on 8
-cores, and the table is that run's `spec/table.md`. The gm cell, the tail and the array are
-simulated from their drawn layout, extracted by Magic (capacitance only) with each device's
-fingers merged. The tank coil is drawn too, and every bench carries it as a ladder of the
+Every figure below but those of the tank model's two rows comes from one run: `.ci/run`
+(`signoff run` on each configuration in `signoff/`) in a fresh clone of commit 103b0fc with an
+empty HOME, which took 16.7 minutes on 8 cores, and the table is that run's `spec/table.md`. The
+rows `model` and `model_step` come from `signoff sim signoff/ilona.toml model` at the three
+corners in a fresh clone of commit 469ea40 (that run's `spec/table.md`). The gm cell, the tail
+and the array are simulated from their drawn layout, extracted by Magic (capacitance only) with
+each device's fingers merged. The tank coil is drawn too, and every bench carries it as a ladder of the
 specification's 1.8 nH and 2.714 ohm with the drawn spiral's capacitance along it. The series
 resistance of the drawn tank paths, computed from the layout by `ilona/tankres.py`, and the
 planned routes between cells sit in the top level. The buffer and prescaler are schematics with
@@ -94,7 +96,7 @@ are in `signoff/ilona_gm.toml`, `ilona_tail.toml`, `ilona_array.toml` and `ilona
 | Fixed differential tank capacitance at code 0, devices and wiring: the largest of 1/(L(w^2 + (R/L)^2)) - C_sensor over the sensor points, with the coil's L and R at the corner's temperature | at most 1.4 | 1.2726 | pF | slow_1p08V_m40C | 1.201 | 1.2726 | met on the schematic |
 | Supply pushing, \|f(1.26 V) - f(1.14 V)\| / 0.12 V, sensor 0.8 pF, code 0 | at most 80 | 44.094 | MHz/V | slow_1p08V_m40C | 16.663 | 44.094 | met on the schematic |
 | Mean supply current of the whole circuit while oscillating | at most 7 | 6.0008 | mA | typ_1p20V_27C | 6.0008 | 6.0008 | met on the schematic |
-| Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0 | at most 1.5 | 0.71966 | % | slow_1p08V_m40C | 0.27714 | 0.71966 | met on the schematic |
+| Worst \|f(model) - f(transistors)\| / f(transistors) over the sensor range at code 0 | at most 1.5 | 0.93689 | % | slow_1p08V_m40C | 0.49758 | 0.93689 | met on the schematic |
 | Phase margin of the self-biased buffer's resistive feedback loop | at least 45 | 64.24 | deg | typ_1p20V_27C | 64.24 | 69.42 | met on the schematic |
 | Core enable to a steady divided clock: every later period within 1% of 16 tank periods | at most 150 | 19.66 | ns | slow_1p08V_m40C | 11.906 | 19.66 | met on the schematic |
 | Phase noise at 1 MHz offset: a Leeson estimate from .noise and the coil's Q, not a periodic noise analysis | at most -110 | -118.07 | dBc/Hz | fast_1p32V_85C | -123.44 | -118.07 | met on the schematic (stretch) |
@@ -110,6 +112,7 @@ are in `signoff/ilona_gm.toml`, `ilona_tail.toml`, `ilona_array.toml` and `ilona
 | Worst settled divided period against 16 tank periods, at each sensor value from 0.8 to 1.2 pF | at most 1 | 0.022616 | % | slow_1p08V_m40C | 0.0025169 | 0.022616 | met on the schematic |
 | Worst settled divided period against 16 tank periods, at the corner's, the low and the high supply | at most 1 | 0.00045644 | % | typ_1p20V_27C | 0.00032089 | 0.00045644 | met on the schematic |
 | The model's small-signal G_neg times the tank's parallel resistance at 1.2 pF and full code (coil and array loss): the loop gain at start-up | at least 2 | 2.4825 |  | fast_1p32V_85C | 2.4825 | 4.6175 | met on the schematic |
+| The model's frequency at 1.0 pF and code 0 at the model deck's largest time step against a fifth of that step, so the model row judges a converged frequency | at most 0.02 | 0.0079884 | % | fast_1p32V_85C | 0.0078508 | 0.0079884 | met on the schematic |
 | As tail_headroom, in each of 8 fixed-seed mismatch samples at the slow corner | at least 100 | 174.49 | mV | slow_1p08V_m40C sample 3 | 174.49 | 178.25 | met on the schematic |
 | As tail_ratio, in each of 8 fixed-seed mismatch samples at the slow corner | at least 0.9 | 0.9289 |  | slow_1p08V_m40C sample 6 | 0.9289 | 0.93617 | met on the schematic |
 | Least differential tank amplitude, peak, from which the buffer and prescaler divide a 2.7 GHz tank by 16 (bisection) | at most 300 | 180 | mV | slow_1p08V_m40C | 40 | 180 | met on the schematic |
@@ -117,7 +120,7 @@ are in `signoff/ilona_gm.toml`, `ilona_tail.toml`, `ilona_array.toml` and `ilona
 | Worst settled divided period against 16 tank periods at 1.2 pF and full code (the least amplitude), in each of 8 fixed-seed mismatch samples | at most 1 | 0.032445 | % | slow_1p08V_m40C sample 8 | 0.0028656 | 0.032445 | met on the schematic |
 
 The same benches ran at fifteen crossings of the ranges outside CI (`make crossings` at commit
-ab899e1, recorded in `doc/crossings.rst`). Every row that they carry is met there, but for
+469ea40, recorded in `doc/crossings.rst`). Every row that they carry is met there, but for
 function_typ, which the specification holds at the typical corner alone: code 0 at 1.0 pF reaches
 2.556 GHz with sf devices and bcs capacitors at 1.08 V and 85 C, and trim brings it into the band
 at code 13 of 15. With the drawn coil in, the worst crossing figures are 2.4413 GHz for code 0 at
