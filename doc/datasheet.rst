@@ -2,11 +2,12 @@ ILONA-Tank datasheet
 ====================
 
 ILONA-Tank is a hard-macro LC oscillator for IHP SG13G2 that turns a capacitive pressure or
-humidity sensor of 0.8 to 1.2 pF into a frequency between 2.33 and 2.53 GHz. The sensor sits across
-the differential tank of a complementary cross-coupled core with a filtered PMOS tail, built on
-1.2 V ``sg13_lv`` devices. A four-bit capacitor array trims the frequency at the sensor's middle
-value, a TSPC prescaler divides the tank by 16, and a SystemVerilog counter counts the divided
-clock over a number of reference periods set at its pins.
+humidity sensor of 0.8 to 1.2 pF into a frequency that, once trimmed, lies between 2.33 and 2.53
+GHz at the sensor's middle value of 1.0 pF; over the whole sensor range it spans more than that
+band. The sensor sits across the differential tank of a complementary cross-coupled core with a
+filtered PMOS tail, built on 1.2 V ``sg13_lv`` devices. A four-bit capacitor array trims the
+frequency at the sensor's middle value, a TSPC prescaler divides the tank by 16, and a
+SystemVerilog counter counts the divided clock over a number of reference periods set at its pins.
 
 The gm cell, the tail and the offset array are drawn in Magic and simulated from their extracted
 netlists (capacitance only). The buffers and the prescaler are schematics with the kit's estimated
@@ -87,6 +88,11 @@ Tank coil                               1.8 nH, 2.71 ohm series at 27 C (Q 10 at
 Load on CLKDIV                          10 fF (the counter's clock input and its wire)
 clk_ref                                 50 MHz, asynchronous to CLKDIV
 ======================================  =============================================
+
+The start-up time holds from EN with the tail's bias settled. After VDD and IBIAS are applied,
+the tail's gate filter (50 kohm, 20 pF) keeps the tail off for several microseconds, and the
+oscillator does not start within 150 ns of power-up. Apply VDD and IBIAS with EN low, and raise
+EN once the filter has settled.
 
 The three corners of sign-off are typical (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, resistors
 and capacitors at their worst case) and fast (ff, 1.32 V, 85 C, at their best case). Every bench

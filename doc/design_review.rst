@@ -725,3 +725,9 @@ Faults found after sign-off
      - low
      - The model's decks step at 1 ps at most.
      - Row model_step.
+   * - N2
+     - The documents implied a start 150 ns after power-up, which the tail's gate filter delays by
+       microseconds, and the band over the whole sensor range.
+     - medium
+     - A power-up note in the datasheet, and the band at 1.0 pF.
+     - None (documents).

@@ -1,12 +1,14 @@
 # ILONA-Tank
 
 ILONA-Tank is a hard-macro LC oscillator for IHP SG13G2 that turns a capacitive pressure or
-humidity sensor of 0.8 to 1.2 pF into a frequency between 2.33 and 2.53 GHz. The sensor sits
-across the differential tank of a complementary cross-coupled core with a filtered PMOS tail,
-built on 1.2 V `sg13_lv` devices. A TSPC prescaler divides the tank by 16 for an on-chip
-counter. At a 1 ms gate one count is about 29 aF at 1.0 pF, several hundred times the 0.05 aF
-that the oscillator's phase noise would allow, so the count's quantisation, and not the noise,
-sets the smallest capacitance step that can be resolved (datasheet, capacitance resolution).
+humidity sensor of 0.8 to 1.2 pF into a frequency that, once trimmed, lies between 2.33 and 2.53
+GHz at the sensor's middle value of 1.0 pF; over the whole sensor range it spans more than that
+band. The sensor sits across the differential tank of a complementary cross-coupled core with a
+filtered PMOS tail, built on 1.2 V `sg13_lv` devices. A TSPC prescaler divides the tank by 16
+for an on-chip counter. At a 1 ms gate one count is about 29 aF at 1.0 pF, several hundred times
+the 0.05 aF that the oscillator's phase noise would allow, so the count's quantisation, and not
+the noise, sets the smallest capacitance step that can be resolved (datasheet, capacitance
+resolution).
 
 ```
  VDD ──┬──────────────────────────────────────────────┐ VDDD ──┐
