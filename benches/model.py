@@ -182,6 +182,13 @@ def tank_frequency(record):
     return waves.tank_frequency(waves.read_table(record), COMPARE_NS[0] * 1e-9)
 
 
+def model_frequency(sub, root, header, sensor_pf, g_neg, i_lim, c_fixed, step_ps=MODEL_STEP_PS):
+    """Runs the model deck in its own folder and returns its tank frequency."""
+    sub.mkdir(exist_ok=True)
+    run_deck(sub, "model", model_deck(root, header, sensor_pf, g_neg, i_lim, c_fixed, step_ps))
+    return tank_frequency(sub / "tank.txt")
+
+
 # PARAMETERS
 
 def drive_currents(folder, header, netlist, top, amplitude_mv, code):
@@ -281,10 +288,8 @@ def main(argv=None):
         sub.mkdir(exist_ok=True)
         run_deck(sub, "whole", whole_deck(root, header, netlist, sensor))
         transistors = tank_frequency(sub / "tank.txt")
-        sub_model = folder / f"model_{sensor}pf"
-        sub_model.mkdir(exist_ok=True)
-        run_deck(sub_model, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"]))
-        modelled = modelled_at[sensor] = tank_frequency(sub_model / "tank.txt")
+        modelled = modelled_at[sensor] = model_frequency(folder / f"model_{sensor}pf", root, header, sensor,
+                                                         found["g_neg"], found["i_lim"], found["c_fixed"])
         error = 100 * (modelled - transistors) / transistors
         print(f"# {sensor} pF: transistors {transistors / 1e9:.4f} GHz, model {modelled / 1e9:.4f} GHz, "
               f"{error:+.3f}%", file=sys.stderr)
@@ -297,11 +302,8 @@ def main(argv=None):
     # model's smooth waveform shifts its frequency, which the comparison above would take as error
     fine_step = MODEL_STEP_PS / 5
     middle = SENSORS_PF[len(SENSORS_PF) // 2]
-    sub_fine = folder / "model_fine_step"
-    sub_fine.mkdir(exist_ok=True)
-    run_deck(sub_fine, "model", model_deck(root, header, middle, found["g_neg"], found["i_lim"],
-                                           found["c_fixed"], fine_step))
-    fine = tank_frequency(sub_fine / "tank.txt")
+    fine = model_frequency(folder / "model_fine_step", root, header, middle, found["g_neg"], found["i_lim"],
+                           found["c_fixed"], fine_step)
     coarse = modelled_at[middle]
     print(f"# model at {middle:g} pF: {coarse / 1e9:.5f} GHz at {MODEL_STEP_PS:g} ps, "
           f"{fine / 1e9:.5f} GHz at {fine_step:g} ps", file=sys.stderr)
@@ -317,10 +319,8 @@ def sweep_codes(folder, root, header, netlist, top, found):
     for code in range(2 ** 4):
         added = drive_currents(folder, header, netlist, top, amplitude_mv, code)["load"][1] - base if code else 0.0
         for sensor in SENSORS_PF:
-            sub = folder / f"code{code}_{sensor}pf"
-            sub.mkdir(exist_ok=True)
-            run_deck(sub, "model", model_deck(root, header, sensor, found["g_neg"], found["i_lim"], found["c_fixed"] + added))
-            table[code, sensor] = tank_frequency(sub / "tank.txt")
+            table[code, sensor] = model_frequency(folder / f"code{code}_{sensor}pf", root, header, sensor,
+                                                  found["g_neg"], found["i_lim"], found["c_fixed"] + added)
             rows.append(f"{code},{sensor},{table[code, sensor] / 1e9:.6f}")
     (folder / "codes.csv").write_text("\n".join(rows) + "\n")
 

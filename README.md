@@ -69,8 +69,8 @@ empty HOME, which took 16.7 minutes on 8 cores, and the table is that run's `spe
 rows `model` and `model_step` come from `signoff sim signoff/ilona.toml model` at the three
 corners in a fresh clone of commit 469ea40 (that run's `spec/table.md`). The gm cell, the tail
 and the array are simulated from their drawn layout, extracted by Magic (capacitance only) with
-each device's fingers merged. The tank coil is drawn too, and every bench carries it as a ladder of the
-specification's 1.8 nH and 2.714 ohm with the drawn spiral's capacitance along it. The series
+each device's fingers merged. The tank coil is drawn too, and every bench carries it as a ladder of
+the specification's 1.8 nH and 2.714 ohm with the drawn spiral's capacitance along it. The series
 resistance of the drawn tank paths, computed from the layout by `ilona/tankres.py`, and the
 planned routes between cells sit in the top level. The buffer and prescaler are schematics with
 the kit's estimated wire loads. Each row gives its worst figure over the three corners (typ
